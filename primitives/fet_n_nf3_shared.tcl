@@ -1,0 +1,6 @@
+# ==========================================================================
+#  fet_n_nf3_shared.tcl : nfet test layout, 3 fingers, shared diffusion
+# ==========================================================================
+set ports [selda::test::fet_block n 3 drain 0]
+selda::test::label_ports $ports {D G S B}
+selda::test::boundary

@@ -1,0 +1,4 @@
+* fet_p_nf1 : pfet test layout, 1 finger(s) of W 0.42 um
+.subckt fet_p_nf1 D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

@@ -1,0 +1,4 @@
+* ring_n : ntap ring around a pfet
+.subckt ring_n D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

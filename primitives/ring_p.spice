@@ -1,0 +1,4 @@
+* ring_p : ptap ring around a nfet
+.subckt ring_p D G S B
+XM1 D G S B sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+.ends

@@ -1,0 +1,6 @@
+# ==========================================================================
+#  tap_n.tcl : ntap strip 1.2 um wide, tying the body of a pfet
+# ==========================================================================
+set ports [selda::test::fet_block p 1 drain 0 0 "" 1.2]
+selda::test::label_ports $ports {D G S B}
+selda::test::boundary

@@ -1,0 +1,5 @@
+# ==========================================================================
+#  via_met1_met2.tcl : met1 to met2 stack, two cuts, between resistor arms
+# ==========================================================================
+set ports [selda::test::via_block met1 met2 2 0]
+selda::test::label_ports $ports {A B}
