@@ -66,10 +66,9 @@ proc selda::fet {name args} {
     if {$contacts eq ""} {
         set contacts [lrepeat $columns 1]
     }
-    if {[llength $contacts] != $columns || [lindex $contacts 0] eq "0" || [lindex $contacts end] eq "0"
-            || [llength [lsearch -all -not -regexp $contacts {^[012]$}]]
+    if {[llength $contacts] != $columns || [llength [lsearch -all -not -regexp $contacts {^[012]$}]]
             || ($shared eq "none" && "0" in $contacts)} {
-        error "selda::fet: -contacts '$contacts' must give 0, 1 or 2 contact columns for each of the $columns diffusion columns, none at an end"
+        error "selda::fet: -contacts '$contacts' must give 0, 1 or 2 contact columns for each of the $columns diffusion columns"
     }
 
     # Dimensions (internal units)
@@ -80,7 +79,7 @@ proc selda::fet {name args} {
     set space [i [rule licon_space]]
     set gap [i [rule [expr {$sc ? "licon_scgate_space" : "licon_gate_space"}]]]
     set enclosure [i [rule licon_diff_enc]]
-    set bare [i [rule poly_space]]
+    set past [i [rule diff_past_gate]]
     set endcap [i [rule poly_endcap]]
     set edge [i [rule licon_diff_enc_dir]]
     set li_over [i [rule li_licon_enc_dir]]
@@ -119,12 +118,14 @@ proc selda::fet {name args} {
         for {set column 0} {$column <= $nf} {incr column} {
             set count [lindex $contacts $column]
             set region [expr {$count * ($cut + $space) - $space}]
-            if {$column == 0} {
+            # An uncontacted end stops poly.7 past the gate, for a neighbour that brings the contact;
+            # an uncontacted inner column keeps the contacted pitch, to line up with the other row
+            if {$count == 0} {
+                lappend column_x ""
+                set x [expr {$x + (($column == 0 || $column == $nf) ? $past : 2 * $gap + $cut)}]
+            } elseif {$column == 0} {
                 lappend column_x [expr {$x + $enclosure}]
                 set x [expr {$x + $enclosure + $region + $gap}]
-            } elseif {$count == 0} {
-                lappend column_x ""
-                set x [expr {$x + $bare}]
             } else {
                 lappend column_x [expr {$x + $gap}]
                 set x [expr {$x + $gap + $region + ($column == $nf ? $enclosure : $gap)}]
@@ -170,7 +171,8 @@ proc selda::fet {name args} {
         paint_i $diffusion $island
     }
     set bbox [union $islands]
-    if {$polarity eq "p"} {
+    # A row cell's template carries the well
+    if {$polarity eq "p" && !$sc} {
         set well [at_least [grow $bbox [i [rule nwell_pdiff_enc]]] [i [rule nwell_width]] [i [rule nwell_width]]]
         paint_i nwell $well
     }

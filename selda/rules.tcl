@@ -93,6 +93,9 @@ namespace eval selda::rules {
         psdm_y2             2.91    hd
         hvtp_y1             1.25    hd
         hvtp_y2             2.72    hd
+        npc_y1              0.975   hd
+        npc_y2              1.345   hd
+        pc_y1               1.075   hd
     } {
         dict set value $name [list $number $rule]
     }

@@ -45,11 +45,11 @@ proc selda::template::row {args} {
     lappend ports [selda::label_port VPB nwell [selda::rect_um [list $label_x [expr {$H - $li_half}] [expr {$label_x + $cut}] [expr {$H + $li_half}]]] \
         -index [incr index] -class bidirectional -use power]
 
-    # Boundary and implants (R1, R4): internal units, hd's full-width extents
+    # Boundary, implants and the poly contact band (R1, R4): internal units, hd's full-width extents
     set previous [snap]
     snap internal
     property FIXED_BBOX [list 0 0 $W $H]
-    foreach {layer y1 y2} {NSDM nsdm_y1 nsdm_y2 PSDM psdm_y1 psdm_y2 HVTP hvtp_y1 hvtp_y2} {
+    foreach {layer y1 y2} {NSDM nsdm_y1 nsdm_y2 PSDM psdm_y1 psdm_y2 HVTP hvtp_y1 hvtp_y2 NPC npc_y1 npc_y2} {
         property MASKHINTS_$layer [list 0 [selda::i [selda::rule $y1]] $W [selda::i [selda::rule $y2]]]
     }
     property LEFclass CORE
@@ -78,7 +78,7 @@ proc selda::template::track_in {name rect} {
 
 # A signal pin on li1 that covers at least one hd track crossing
 proc selda::template::pin {name rect args} {
-    set option [selda::options pin {index 1 class input} $args]
+    set option [selda::options pin {index "" class input} $args]
     track_in $name $rect
     return [selda::label_port $name li1 $rect -index [dict get $option index] -class [dict get $option class] -use signal]
 }

@@ -1,0 +1,90 @@
+# ==========================================================================
+#  d3l22.tcl : d3l22, Y = A B from a split NAND2 stack and an inverter
+# ==========================================================================
+
+dict set drives d3l22 {1}
+
+# Columns, left to right (x of gates, um):
+#   ndiff  [VGND] B [x1] A [Yb] A [x2] B [VGND] I [Y]     gates 0.43 0.85 1.27 1.69 2.175
+#   pdiff                  [VPWR] A [Yb] B [VPWR] I [Y]
+# The NAND2 pull-down is split into B-A and A-B halves that mirror about Yb,
+# so that its inner nodes see the same charge whichever input comes first.
+proc d3l22 {args} {
+    set option [selda::options d3l22 {drive 1} $args]
+    set frame [selda::template::row -sites 6]
+    set pc_y1 [selda::rule pc_y1]
+    set pc_y2 [expr {$pc_y1 + [selda::rule licon]}]
+    set enc [selda::rule licon_poly_enc]
+    set enc_y [selda::rule licon_poly_enc_dir]
+    set li_over [selda::rule li_licon_enc_dir]
+
+    # Devices
+    set nand_n [selda::fet MN -type nfet_01v8 -w 0.36 -nf 4 -shared source -sc 1 -gate none \
+        -at {0.17 0.275} -contacts {1 0 1 0 0}]
+    set inv_n  [selda::fet MNI -type nfet_01v8 -w 0.60 -nf 1 -sc 1 -gate none -at {1.915 0.275}]
+    set nand_p [selda::fet MP -type pfet_01v8_hvt -w 0.42 -nf 2 -shared source -sc 1 -gate none \
+        -at {1.01 1.485} -contacts {1 1 0}]
+    set inv_p  [selda::fet MPI -type pfet_01v8_hvt -w 0.96 -nf 1 -sc 1 -gate none -at {1.915 1.485}]
+    set gates [lmap finger [concat [dict get $nand_n fingers] [dict get $inv_n fingers]] {dict get $finger rect}]
+    lassign $gates g0 g1 g2 g3 g4
+    set p_top [lindex [dict get [lindex [dict get $nand_p fingers] 0] rect] 3]
+    set p_inv_top [lindex [dict get [lindex [dict get $inv_p fingers] 0] rect] 3]
+
+    # Poly: B (gates 0 and 3) joined over the top, A (gates 1 and 2) across the channel
+    set bridge_y1 [expr {$p_top + [selda::rule poly_space]}]
+    set bridge_y2 [expr {$bridge_y1 + [selda::rule poly_width]}]
+    selda::rect poly [lindex $g0 0] [lindex $g0 1] [lindex $g0 2] $bridge_y2
+    selda::rect poly [lindex $g3 0] [lindex $g3 1] [lindex $g3 2] $bridge_y2
+    selda::rect poly [lindex $g0 0] $bridge_y1 [lindex $g3 2] $bridge_y2
+    selda::rect poly [lindex $g2 0] [lindex $g2 1] [lindex $g2 2] $p_top
+    selda::rect poly [lindex $g1 0] [lindex $g1 1] [lindex $g1 2] [expr {$pc_y2 + $enc_y}]
+    selda::rect poly [lindex $g4 0] [lindex $g4 1] [lindex $g4 2] $p_inv_top
+
+    # Gate contacts in the hd poly contact row
+    set contacts [dict create B 0.155 A 1.05 I 2.10]
+    dict for {name x} $contacts {
+        selda::rect poly [expr {$x - $enc}] [expr {$pc_y1 - $enc_y}] [expr {$x + [selda::rule licon] + $enc}] [expr {$pc_y2 + $enc_y}]
+        selda::rect polyc $x $pc_y1 [expr {$x + [selda::rule licon]}] $pc_y2
+        selda::rect li1 $x [expr {$pc_y1 - $li_over}] [expr {$x + [selda::rule licon]}] [expr {$pc_y2 + $li_over}]
+    }
+    selda::rect poly 0.105 [expr {$pc_y1 - $enc_y}] [lindex $g0 2] [expr {$pc_y2 + $enc_y}]
+    selda::rect poly [lindex $g1 0] [expr {$pc_y1 - $enc_y}] [lindex $g2 2] [expr {$pc_y2 + $enc_y}]
+    selda::rect poly 2.05 [expr {$pc_y1 - $enc_y}] [lindex $g4 2] [expr {$pc_y2 + $enc_y}]
+
+    # li1 wiring
+    set n_cols [dict get $nand_n columns]
+    set p_cols [dict get $nand_p columns]
+    set rail_li [selda::rule rail_li_half]
+    set height [selda::rule row_height]
+    foreach rect [list [dict get [lindex $n_cols 0] li] [dict get [lindex [dict get $inv_n columns] 0] li]] {
+        lassign $rect x1 y1 x2 y2
+        selda::rect li1 $x1 0 $x2 $y2
+    }
+    foreach rect [list [dict get [lindex $p_cols 0] li] [dict get [lindex [dict get $inv_p columns] 0] li]] {
+        lassign $rect x1 y1 x2 y2
+        selda::rect li1 $x1 $y1 $x2 $height
+    }
+
+    # Yb: the pull-down output, across to the pull-up output and on to the inverter's gate
+    lassign [dict get [lindex $n_cols 2] li] x1 y1 x2 y2
+    lassign [dict get [lindex $p_cols 1] li] px1 py1 px2 py2
+    selda::rect li1 $x1 $y2 $px2 [expr {$y2 + 0.17}]
+    selda::rect li1 $px1 $y2 $px2 $py1
+    selda::rect li1 $px1 $pc_y1 [expr {[dict get $contacts I] + [selda::rule licon]}] $pc_y2
+
+    # Y: both output columns, joined at the right edge, clear of the inverter's gate contact
+    lassign [dict get [lindex [dict get $inv_n columns] 1] li] nx1 ny1 nx2 ny2
+    lassign [dict get [lindex [dict get $inv_p columns] 1] li] qx1 qy1 qx2 qy2
+    set edge [expr {[dict get $frame width] - $rail_li}]
+    selda::rect li1 [expr {$edge - 0.17}] $ny1 $edge $qy2
+    selda::rect li1 $nx1 $ny1 $edge $ny2
+    selda::rect li1 $qx1 $qy1 $edge $qy2
+
+    # Pins on hd track crossings
+    set pins {}
+    lappend pins [selda::template::pin A [list 1.05 [expr {$pc_y1 - $li_over}] 1.22 [expr {$pc_y2 + $li_over}]]]
+    lappend pins [selda::template::pin B [list 0.155 [expr {$pc_y1 - $li_over}] 0.325 [expr {$pc_y2 + $li_over}]]]
+    lappend pins [selda::template::pin Y [list [expr {$edge - 0.17}] $ny1 $edge $qy2] -class output]
+    return [dict create sites 6 width [dict get $frame width] pins $pins \
+        devices [list $nand_n $inv_n $nand_p $inv_p]]
+}
