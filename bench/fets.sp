@@ -93,8 +93,8 @@ Xkit_fet_p_nf4_split_4 dkit_fet_p_nf4_split 0 vdd vdd sky130_fd_pr__pfet_01v8_hv
 .control
 op
 
-* each layout against its bare devices
-let ratio = vector(14)
+* each layout against its bare devices; an entry never set stays 0 and fails the row
+let ratio = vector(14) * 0
 let ratio_fet_n_nf1 = i(vlay_fet_n_nf1) / i(vkit_fet_n_nf1)
 let ratio[0] = ratio_fet_n_nf1
 echo "ion_ratio_fet_n_nf1 = $&ratio_fet_n_nf1"
