@@ -56,7 +56,9 @@ char block:
 #  Tests and sign-off
 # --------------------------------------------------------------------------
 
+# Magic exits 0 on a script it cannot read, so the file is checked first
 unit: build/views.stamp
+	@test -f tests/run.tcl || { echo "unit: no tests/run.tcl" >&2; exit 1; }
 	$(MAGIC) tests/run.tcl </dev/null
 
 signoff: views extract

@@ -35,7 +35,7 @@ proc selda::gds::shapes {path {structure ""}} {
     set element ""
     while {$position + 4 <= $size} {
         binary scan $data @${position}Sucucu length record kind
-        if {$length < 4} {
+        if {$length < 4 || $position + $length > $size} {
             error "selda::gds: $path is cut short or garbled at byte $position"
         }
         set body [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]]
@@ -64,8 +64,11 @@ proc selda::gds::shapes {path {structure ""}} {
                 dict set shapes $current $key [linsert $list end $rect]
             }
             17 { set element "" }
-            4 { break }
+            4 { set ended 1; break }
         }
+    }
+    if {![info exists ended]} {
+        error "selda::gds: $path is cut short: no ENDLIB record"
     }
     if {$scale eq ""} {
         error "selda::gds: $path has no UNITS record"

@@ -185,6 +185,10 @@ proc selda::label_port {name layer rect args} {
 
 # Open a fresh, empty cell for editing
 proc selda::fresh {name} {
+    # Magic passes a dotted name of load to Tcl's library loader
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "selda: cell name '$name' is not letters, digits and _"
+    }
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         load $name -silent
         select top cell

@@ -52,15 +52,19 @@ proc selda::tap {kind args} {
     return $result
 }
 
-# Bounding box of the edit cell's paint, in internal units
+# Bounding box of the edit cell's paint, in internal units; Magic gives an empty cell a 1x1 box,
+# so emptiness is asked of the paint itself
 proc selda::cell_box {} {
+    box values -1000000 -1000000 1000000 1000000
+    select area
+    set found [join [what -list] ""]
+    select clear
+    if {$found eq ""} {
+        error "selda::ring: -around cellbox, but the edit cell is empty"
+    }
     select top cell
     set box [box values]
     select clear
-    lassign $box x1 y1 x2 y2
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "selda::ring: the edit cell is empty, so there is no cellbox to ring"
-    }
     return $box
 }
 
@@ -71,11 +75,12 @@ proc selda::ring {kind args} {
     require_number ring -gap [dict get $option gap] [rule diff_space]
     if {$around eq "cellbox"} {
         set inner [cell_box]
-    } elseif {[llength $around] == 4 && [string is list $around] \
-            && [llength [lsearch -all -not -regexp $around {^-?[0-9.]+$}]] == 0} {
+    } elseif {[string is list $around] && [llength $around] == 4
+            && [llength [lmap value $around {expr {[string is double -strict $value] ? $value : [continue]}}]] == 4
+            && [lindex $around 2] > [lindex $around 0] && [lindex $around 3] > [lindex $around 1]} {
         set inner [rect_i $around]
     } else {
-        error "selda::ring: -around '$around' is not cellbox or a box {x1 y1 x2 y2}"
+        error "selda::ring: -around '$around' is not cellbox or a box {x1 y1 x2 y2} with x2 > x1 and y2 > y1"
     }
 
     set gap [i [dict get $option gap]]

@@ -1,0 +1,505 @@
+# ==========================================================================
+#  selda.test : unit tests of the selda package
+# ==========================================================================
+# Run by tests/run.tcl inside Magic, after make views.
+
+package require tcltest 2.5
+
+# --------------------------------------------------------------------------
+#  Helpers
+# --------------------------------------------------------------------------
+
+namespace eval selda::unit {
+    namespace export blank refused accepted drawn counts extent cases
+}
+
+# 1 if the edit cell holds no paint, label or subcell
+proc selda::unit::blank {} {
+    box values -1000000 -1000000 1000000 1000000
+    select area
+    set found [what -list]
+    select clear
+    return [expr {[join $found ""] eq ""}]
+}
+
+# The error of a script run in a fresh cell, if one line and nothing painted
+proc selda::unit::refused {cell script} {
+    selda::fresh $cell
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted: $message"
+    }
+    if {[string first "\n" $message] >= 0} {
+        return "more than one line: $message"
+    }
+    if {![blank]} {
+        return "painted, then: $message"
+    }
+    return $message
+}
+
+# "painted" if a script runs in a fresh cell and paints
+proc selda::unit::accepted {cell script} {
+    selda::fresh $cell
+    if {[catch {uplevel 1 $script} message]} {
+        return "refused: $message"
+    }
+    if {[blank]} {
+        return "nothing painted"
+    }
+    return painted
+}
+
+# Result of a script run in a fresh cell
+proc selda::unit::drawn {cell script} {
+    selda::fresh $cell
+    return [uplevel 1 $script]
+}
+
+# S and D column counts of an nfet for nf 1 to 4
+proc selda::unit::counts {shared} {
+    set result {}
+    foreach nf {1 2 3 4} {
+        set fet [drawn fet_count_${shared}_$nf {selda::fet M -type nfet_01v8 -w 0.36 -nf $nf -shared $shared}]
+        set terminals [dict get $fet terminals]
+        lappend result [llength [dict get $terminals S]] [llength [dict get $terminals D]]
+    }
+    return $result
+}
+
+# Extent of one layer/datatype in the written d3l22_1 GDS, in um
+proc selda::unit::extent {key} {
+    variable d3l22
+    if {![info exists d3l22]} {
+        set d3l22 [selda::gds::shapes [file join $::selda::home build gds d3l22_1.gds] d3l22_1]
+    }
+    return [selda::gds::extent $d3l22 $key]
+}
+
+# A test input under tests/cases
+proc selda::unit::cases {name} {
+    return [file join [tcltest::testsDirectory] cases $name]
+}
+
+# Numbers and nested lists of them equal within 1 pm
+proc selda::unit::same {expected actual} {
+    if {[string is double -strict $expected] && [string is double -strict $actual]} {
+        return [expr {abs($expected - $actual) < 1e-6}]
+    }
+    if {[catch {llength $expected} n] || [catch {llength $actual} m] || $n != $m} {
+        return 0
+    }
+    if {$n == 1 && [lindex $expected 0] eq $expected} {
+        return [expr {$expected eq $actual}]
+    }
+    foreach e $expected a $actual {
+        if {![same $e $a]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+namespace import selda::unit::*
+tcltest::customMatch numbers selda::unit::same
+
+# --------------------------------------------------------------------------
+#  The empty-cell check
+# --------------------------------------------------------------------------
+
+tcltest::test blank-fresh-cell-is-empty {a fresh cell holds nothing} -body {
+    selda::fresh blank_fresh
+    blank
+} -result 1
+
+tcltest::test blank-sees-one-grid-square {5 nm of li1 is found} -body {
+    selda::fresh blank_paint
+    selda::rect li1 0 0 0.005 0.005
+    blank
+} -result 0
+
+tcltest::test blank-sees-a-label {a label alone is found} -body {
+    selda::fresh blank_label
+    selda::label_port X li1 {0 0 0.17 0.17}
+    blank
+} -result 0
+
+tcltest::test refused-sees-paint-before-error {paint before an error is reported} -body {
+    refused refused_paint {selda::rect li1 0 0 1 1; error "stop"}
+} -result {painted, then: stop}
+
+# --------------------------------------------------------------------------
+#  selda::fet: the returned dict
+# --------------------------------------------------------------------------
+
+tcltest::test fet-keys {the dict's keys} -body {
+    lsort [dict keys [drawn fet_keys {selda::fet M -type nfet_01v8 -w 0.36}]]
+} -result [lsort {name type model w l nf shared sc gate terminals columns fingers diffusion bbox}]
+
+tcltest::test fet-model-nfet-under-0.42-special {W 0.36 is the standard-cell nfet} -body {
+    dict get [drawn fet_model_036 {selda::fet M -type nfet_01v8 -w 0.36}] model
+} -result sky130_fd_pr__special_nfet_01v8
+
+tcltest::test fet-model-nfet-at-0.42 {W 0.42 is the plain nfet} -body {
+    dict get [drawn fet_model_042 {selda::fet M -type nfet_01v8 -w 0.42}] model
+} -result sky130_fd_pr__nfet_01v8
+
+tcltest::test fet-model-pfet-hvt {pfet_01v8_hvt model} -body {
+    dict get [drawn fet_model_p {selda::fet M -type pfet_01v8_hvt -w 0.42}] model
+} -result sky130_fd_pr__pfet_01v8_hvt
+
+tcltest::test fet-terminals-shared-drain {S D counts for nf 1 to 4} -body {
+    counts drain
+} -result {1 1 2 1 2 2 3 2}
+
+tcltest::test fet-terminals-shared-source {S D counts for nf 1 to 4} -body {
+    counts source
+} -result {1 1 1 2 2 2 2 3}
+
+tcltest::test fet-terminals-shared-none {S D counts for nf 1 to 4} -body {
+    counts none
+} -result {1 1 2 2 3 3 4 4}
+
+tcltest::test fet-gate-top-one-li1-rect {G is the contact's li1 pad} -body {
+    set fet [drawn fet_gate_top {selda::fet M -type nfet_01v8 -w 0.36 -nf 3 -gate top}]
+    lmap item [dict get $fet terminals G] {dict get $item layer}
+} -result li1
+
+tcltest::test fet-gate-none-poly-per-finger {G is one poly strip a finger} -body {
+    set fet [drawn fet_gate_none {selda::fet M -type nfet_01v8 -w 0.36 -nf 3 -gate none}]
+    lmap item [dict get $fet terminals G] {dict get $item layer}
+} -result {poly poly poly}
+
+# 0.04 licon.5a + 0.17 licon + 0.05 licon.11 to a standard-cell gate, each side of 0.15
+tcltest::test fet-sc-nf1-diffusion-0.67 {one finger, W 0.36, -sc 1} -body {
+    dict get [drawn fet_sc_length {selda::fet M -type nfet_01v8 -w 0.36 -sc 1}] diffusion
+} -match numbers -result {{0 0 0.67 0.36}}
+
+# 0.055 licon.11 to a plain gate
+tcltest::test fet-nf1-diffusion-0.68 {one finger, W 0.42, -sc 0} -body {
+    dict get [drawn fet_length {selda::fet M -type nfet_01v8 -w 0.42 -sc 0}] diffusion
+} -match numbers -result {{0 0 0.68 0.42}}
+
+# Inner columns: 0.05 + 0.17 + 0.05 between gates
+tcltest::test fet-sc-nf2-diffusion-1.09 {two fingers, shared drain} -body {
+    dict get [drawn fet_sc_nf2 {selda::fet M -type nfet_01v8 -w 0.36 -nf 2}] diffusion
+} -match numbers -result {{0 0 1.09 0.36}}
+
+# licon.14: poly contact 0.19 from diffusion
+tcltest::test fet-gate-contact-0.19-above-diffusion {-gate top} -body {
+    set fet [drawn fet_pc {selda::fet M -type nfet_01v8 -w 0.36}]
+    set pad [dict get [lindex [dict get $fet terminals G] 0] rect]
+    expr {[lindex $pad 1] - 0.36}
+} -match numbers -result 0.19
+
+# --------------------------------------------------------------------------
+#  selda::fet: argument errors
+# --------------------------------------------------------------------------
+
+tcltest::test fet-type-nokit-refused {unknown -type} -body {
+    refused fet_bad_type {selda::fet M -type nokit_fet -w 0.42}
+} -match glob -result {selda::fet: *-type 'nokit_fet'*}
+
+tcltest::test fet-type-missing-refused {no -type} -body {
+    refused fet_no_type {selda::fet M -w 0.42}
+} -match glob -result {selda::fet: *-type is required*}
+
+tcltest::test fet-w-missing-refused {no -w} -body {
+    refused fet_no_w {selda::fet M -type nfet_01v8}
+} -match glob -result {selda::fet: *-w is required*}
+
+tcltest::test fet-unknown-option-refused {-nokit} -body {
+    refused fet_bad_option {selda::fet M -type nfet_01v8 -w 0.42 -nokit 1}
+} -match glob -result {selda::fet: *unknown option '-nokit'*}
+
+tcltest::test fet-nf-0-refused {just under 1} -body {
+    refused fet_nf0 {selda::fet M -type nfet_01v8 -w 0.36 -nf 0}
+} -match glob -result {selda::fet: *-nf '0'*}
+
+tcltest::test fet-nf-1-accepted {the lower limit} -body {
+    accepted fet_nf1 {selda::fet M -type nfet_01v8 -w 0.36 -nf 1}
+} -result painted
+
+tcltest::test fet-nf-4-accepted {the upper limit} -body {
+    accepted fet_nf4 {selda::fet M -type nfet_01v8 -w 0.36 -nf 4}
+} -result painted
+
+tcltest::test fet-nf-5-refused {just past 4} -body {
+    refused fet_nf5 {selda::fet M -type nfet_01v8 -w 0.36 -nf 5}
+} -match glob -result {selda::fet: *-nf '5'*}
+
+# difftap.2: 0.36 in a standard cell, 0.42 otherwise
+tcltest::test fet-sc-w-0.355-refused {just under 0.36} -body {
+    refused fet_sc_w0355 {selda::fet M -type nfet_01v8 -w 0.355 -sc 1}
+} -match glob -result {selda::fet: *-w 0.355 *}
+
+tcltest::test fet-sc-w-0.36-accepted {at 0.36} -body {
+    accepted fet_sc_w036 {selda::fet M -type nfet_01v8 -w 0.36 -sc 1}
+} -result painted
+
+tcltest::test fet-nfet-w-0.415-refused {just under 0.42, -sc 0} -body {
+    refused fet_n_w0415 {selda::fet M -type nfet_01v8 -w 0.415 -sc 0}
+} -match glob -result {selda::fet: *-w 0.415 *}
+
+tcltest::test fet-nfet-w-0.42-accepted {at 0.42, -sc 0} -body {
+    accepted fet_n_w042 {selda::fet M -type nfet_01v8 -w 0.42 -sc 0}
+} -result painted
+
+tcltest::test fet-pfet-w-0.415-refused {just under 0.42} -body {
+    refused fet_p_w0415 {selda::fet M -type pfet_01v8_hvt -w 0.415}
+} -match glob -result {selda::fet: *-w 0.415 *}
+
+tcltest::test fet-pfet-w-0.42-accepted {at 0.42} -body {
+    accepted fet_p_w042 {selda::fet M -type pfet_01v8_hvt -w 0.42}
+} -result painted
+
+tcltest::test fet-l-0.16-refused {L other than 0.15} -body {
+    refused fet_l016 {selda::fet M -type nfet_01v8 -w 0.42 -l 0.16}
+} -match glob -result {selda::fet: *-l 0.16 *}
+
+tcltest::test fet-l-0.15-accepted {L 0.15} -body {
+    accepted fet_l015 {selda::fet M -type nfet_01v8 -w 0.42 -l 0.15}
+} -result painted
+
+# --------------------------------------------------------------------------
+#  selda::tap
+# --------------------------------------------------------------------------
+
+tcltest::test tap-terminals {one li1 strip, tap} -body {
+    set tap [drawn tap_terminals {selda::tap ptap -width 1.0}]
+    list [dict keys [dict get $tap terminals]] [llength [dict get $tap terminals tap]] \
+        [dict get [lindex [dict get $tap terminals tap] 0] layer]
+} -result {tap 1 li1}
+
+# licon.7: 0.12 ends; licon 0.17 at 0.17 space
+tcltest::test tap-contacts-count {widths 0.41, 1.0 and 1.1} -body {
+    lmap width {0.41 1.0 1.1} {
+        dict get [drawn tap_count_[string map {. p} $width] {selda::tap ptap -width $width}] contacts
+    }
+} -result {1 2 3}
+
+# licon.5c: 0.06 above and below one contact
+tcltest::test tap-height-0.29 {strip height} -body {
+    dict get [drawn tap_height {selda::tap ptap -width 1.0}] bbox
+} -match numbers -result {0 0 1.0 0.29}
+
+tcltest::test tap-nwell-for-ntap-only {nwell key} -body {
+    list [dict exists [drawn tap_n {selda::tap ntap -width 1.0}] nwell] \
+         [dict exists [drawn tap_p {selda::tap ptap -width 1.0}] nwell]
+} -result {1 0}
+
+# difftap.10: nwell 0.18 around ntap; nwell.1: 0.84 wide
+tcltest::test tap-ntap-nwell-rules {enclosure and width} -body {
+    set tap [drawn tap_n_rules {selda::tap ntap -width 0.41}]
+    lassign [dict get $tap nwell] x1 y1 x2 y2
+    lassign [dict get $tap bbox] bx1 by1 bx2 by2
+    expr {$bx1 - $x1 >= 0.18 && $by1 - $y1 >= 0.18 && $x2 - $bx2 >= 0.18 && $y2 - $by2 >= 0.18
+          && $x2 - $x1 >= 0.84 && $y2 - $y1 >= 0.84}
+} -result 1
+
+tcltest::test tap-kind-nokit-refused {unknown kind} -body {
+    refused tap_bad_kind {selda::tap nokit_tap -width 1.0}
+} -match glob -result {selda::tap: *'nokit_tap'*}
+
+tcltest::test tap-width-0.405-refused {just under 0.41} -body {
+    refused tap_w0405 {selda::tap ptap -width 0.405}
+} -match glob -result {selda::tap: *-width 0.405 *}
+
+tcltest::test tap-width-0.41-accepted {one contact with licon.7 ends} -body {
+    accepted tap_w041 {selda::tap ptap -width 0.41}
+} -result painted
+
+# --------------------------------------------------------------------------
+#  selda::ring
+# --------------------------------------------------------------------------
+
+# Inner edge 0.27 out (difftap.3), strips 0.29 high
+tcltest::test ring-around-box-closed {four li1 strips meet at the corners} -body {
+    set ring [drawn ring_box {selda::ring ptap -around {0 0 1 1}}]
+    lmap strip [dict get $ring terminals tap] {
+        list [dict get $strip layer] [dict get $strip rect]
+    }
+} -match numbers -result {
+    {li1 {-0.56 -0.56 1.56 -0.27}} {li1 {-0.56 1.27 1.56 1.56}}
+    {li1 {-0.56 -0.27 -0.27 1.27}} {li1 {1.27 -0.27 1.56 1.27}}
+}
+
+tcltest::test ring-around-cellbox {rings what is painted} -body {
+    selda::fresh ring_cellbox
+    selda::rect li1 0 0 1 1
+    set ring [selda::ring ntap -around cellbox]
+    list [dict get $ring inner] [dict get $ring bbox] [dict exists $ring nwell]
+} -match numbers -result {{-0.27 -0.27 1.27 1.27} {-0.56 -0.56 1.56 1.56} 1}
+
+tcltest::test ring-cellbox-empty-refused {nothing to ring} -body {
+    refused ring_empty {selda::ring ptap -around cellbox}
+} -match glob -result {selda::ring: *cellbox*}
+
+tcltest::test ring-around-inverted-box-refused {x2 under x1} -body {
+    refused ring_inverted {selda::ring ptap -around {1 1 0 0}}
+} -match glob -result {selda::ring: *-around*}
+
+# --------------------------------------------------------------------------
+#  selda::via
+# --------------------------------------------------------------------------
+
+tcltest::test via-layers-li1-met3 {one pad per metal, bottom up} -body {
+    set via [drawn via_li1_met3 {selda::via li1 met3 -at {0 0}}]
+    lmap pad [dict get $via layers] {dict get $pad layer}
+} -result {li1 met1 met2 met3}
+
+tcltest::test via-layers-met1-met2 {one pad per metal, bottom up} -body {
+    set via [drawn via_met1_met2 {selda::via met1 met2 -at {0 0}}]
+    lmap pad [dict get $via layers] {dict get $pad layer}
+} -result {met1 met2}
+
+tcltest::test via-terminals-from-to {bottom and top pads} -body {
+    set via [drawn via_terminals {selda::via li1 met3 -at {0 0}}]
+    set terminals [dict get $via terminals]
+    list [dict keys $terminals] \
+        [expr {[dict get $terminals li1] eq [list [lindex [dict get $via layers] 0]]}] \
+        [expr {[dict get $terminals met3] eq [list [lindex [dict get $via layers] end]]}]
+} -result {{li1 met3} 1 1}
+
+# ct.1 0.17 cuts, ct.2 0.19 apart: 2 * 0.17 + 0.19 = 0.53
+tcltest::test via-mcon-row-2-cuts-0.53 {the painted mcon row} -body {
+    selda::fresh via_mcon_row
+    selda::via li1 met1 -at {0 0} -cuts 2
+    box values -1000000 -1000000 1000000 1000000
+    select area [selda::magic_type mcon]
+    set row [selda::rect_um [select bbox]]
+    select clear
+    set row
+} -match numbers -result {-0.265 -0.085 0.265 0.085}
+
+# m1.4 0.03 and m1.5 0.06 around the mcon row
+tcltest::test via-met1-pad-2-cuts {met1 around the mcon row} -body {
+    set via [drawn via_met1_pad {selda::via li1 met1 -at {0 0} -cuts 2}]
+    dict get [lindex [dict get $via layers] 1] rect
+} -match numbers -result {-0.325 -0.115 0.325 0.115}
+
+tcltest::test via-met9-refused {unknown layer} -body {
+    refused via_met9 {selda::via li1 met9 -at {0 0}}
+} -match glob -result {selda::via: *'met9'*}
+
+tcltest::test via-to-below-from-refused {met1 to li1} -body {
+    refused via_down {selda::via met1 li1 -at {0 0}}
+} -match glob -result {selda::via: *'li1' is not above 'met1'*}
+
+tcltest::test via-to-same-refused {met1 to met1} -body {
+    refused via_same {selda::via met1 met1 -at {0 0}}
+} -match glob -result {selda::via: *'met1' is not above 'met1'*}
+
+tcltest::test via-cuts-0-refused {just under 1} -body {
+    refused via_cuts0 {selda::via li1 met1 -at {0 0} -cuts 0}
+} -match glob -result {selda::via: *-cuts '0'*}
+
+tcltest::test via-cuts-1-accepted {the lower limit} -body {
+    accepted via_cuts1 {selda::via li1 met1 -at {0 0} -cuts 1}
+} -result painted
+
+tcltest::test via-cuts-8-accepted {the upper limit} -body {
+    accepted via_cuts8 {selda::via li1 met3 -at {0 0} -cuts 8}
+} -result painted
+
+tcltest::test via-cuts-9-refused {just past 8} -body {
+    refused via_cuts9 {selda::via li1 met1 -at {0 0} -cuts 9}
+} -match glob -result {selda::via: *-cuts '9'*}
+
+# --------------------------------------------------------------------------
+#  selda::cell
+# --------------------------------------------------------------------------
+
+tcltest::test cell-nokit22-refused {no recipe} -body {
+    refused cell_nokit {selda::cell nokit22}
+} -match glob -result {selda::cell: *'nokit22'*}
+
+tcltest::test cell-d3l22-drive-3-refused {no such drive} -body {
+    refused cell_drive3 {selda::cell d3l22 -drive 3}
+} -match glob -result {selda::cell: *-drive 3*}
+
+tcltest::test cell-d3l22-drive-1-ports {ports in name order} -body {
+    dict get [selda::cell d3l22 -drive 1] ports
+} -result {A B VGND VNB VPB VPWR Y}
+
+# --------------------------------------------------------------------------
+#  The written GDS of d3l22_1: hd's full-width extents
+# --------------------------------------------------------------------------
+
+tcltest::test gds-standardc-is-cell-box {areaid.standardc 81/4} -body {
+    extent 81/4
+} -match numbers -result {0 0 2.76 2.72}
+
+tcltest::test gds-nsdm-full-width {nsdm 93/44} -body {
+    extent 93/44
+} -match numbers -result {0 -0.19 2.76 1.015}
+
+tcltest::test gds-psdm-full-width {psdm 94/20} -body {
+    extent 94/20
+} -match numbers -result {0 1.355 2.76 2.91}
+
+tcltest::test gds-hvtp-full-width {hvtp 78/44} -body {
+    extent 78/44
+} -match numbers -result {0 1.25 2.76 2.72}
+
+tcltest::test gds-nwell-extent {nwell 64/20} -body {
+    extent 64/20
+} -match numbers -result {-0.19 1.305 2.95 2.91}
+
+# --------------------------------------------------------------------------
+#  selda::gds::shapes on bad input
+# --------------------------------------------------------------------------
+
+tcltest::test gds-missing-file-refused {no such file} -body {
+    selda::gds::shapes [cases nokit.gds]
+} -returnCodes error -match glob -result {selda::gds: no file *}
+
+tcltest::test gds-missing-structure-refused {no such structure} -body {
+    selda::gds::shapes [file join $::selda::home build gds d3l22_1.gds] nokit
+} -returnCodes error -match glob -result {selda::gds: * has no structure nokit}
+
+tcltest::test gds-head-30-bytes-refused {the first 30 bytes of a GDS} -body {
+    selda::gds::shapes [cases gds_head30.bin]
+} -returnCodes error -match glob -result {selda::gds: *}
+
+tcltest::test gds-text-file-refused {a text file} -body {
+    selda::gds::shapes [cases gds_text.txt]
+} -returnCodes error -match glob -result {selda::gds: *}
+
+tcltest::test gds-zeros-refused {a record length of 0} -body {
+    selda::gds::shapes [cases gds_zeros.bin]
+} -returnCodes error -match glob -result {selda::gds: * garbled *}
+
+tcltest::test gds-cut-in-structure-refused {cut inside the first XY record} -body {
+    selda::gds::shapes [cases gds_cut150.bin]
+} -returnCodes error -match glob -result {selda::gds: *}
+
+# --------------------------------------------------------------------------
+#  selda::template::pin: hd track crossings
+# --------------------------------------------------------------------------
+# Tracks x = 0.23 + 0.46 i, y = 0.17 + 0.34 j
+
+tcltest::test pin-on-crossing-accepted {covers 0.23, 0.17} -body {
+    accepted pin_on {selda::template::pin P {0.15 0.10 0.31 0.24}}
+} -result painted
+
+tcltest::test pin-edge-on-crossing-accepted {corner on 0.23, 0.17} -body {
+    accepted pin_edge {selda::template::pin P {0.06 0.0 0.23 0.17}}
+} -result painted
+
+tcltest::test pin-right-of-track-refused {x from 0.235} -body {
+    refused pin_right {selda::template::pin P {0.235 0.10 0.405 0.24}}
+} -match glob -result {selda: *pin P *covers no crossing*}
+
+tcltest::test pin-left-of-track-refused {x to 0.225} -body {
+    refused pin_left {selda::template::pin P {0.055 0.10 0.225 0.24}}
+} -match glob -result {selda: *pin P *covers no crossing*}
+
+tcltest::test pin-above-track-refused {y from 0.175} -body {
+    refused pin_above {selda::template::pin P {0.15 0.175 0.31 0.345}}
+} -match glob -result {selda: *pin P *covers no crossing*}
+
+tcltest::test pin-below-track-refused {y to 0.165} -body {
+    refused pin_below {selda::template::pin P {0.15 -0.005 0.31 0.165}}
+} -match glob -result {selda: *pin P *covers no crossing*}
+
+tcltest::cleanupTests
