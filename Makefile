@@ -2,7 +2,9 @@
 #  Makefile : views, extraction, tests and sign-off of selda_d3l
 # ==========================================================================
 
-PDK_ROOT   ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 

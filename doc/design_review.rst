@@ -2,9 +2,8 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the request and the plan. The
-first round gave R1 to R16, the second (read from the plan and the specification, with nothing simulated)
-gave C1 to C4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+The plan has had two reviews. The first, before design work, gave R1 to R16. The second was made by
+reading the plan and the specification, with nothing simulated, and gave C1 to C4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. The project's table of tests and their state is docs/review.md.
 
 .. list-table::
