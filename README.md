@@ -58,8 +58,8 @@ check.
 | d3l22_1 | Y = A B | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
 
 d3l22_1 is a NAND2 and an inverter. Its pull-down is split into a B-then-A and an A-then-B half that mirror
-about the NAND output, so that the inner nodes draw the same charge whichever input of a token arrives first.
-The split costs one site over and2_1. Its figures from `signoff run signoff/d3l.toml` are an area of 7.507 um2
+about the NAND output. The split is meant to let the inner nodes draw the same charge whichever input of a
+token arrives first, which the AND bench of step 3 will measure, and it costs one site over and2_1. Its figures from `signoff run signoff/d3l.toml` are an area of 7.507 um2
 and 3.38 fF of extracted wiring.
 
 ## 4. Step 1: the primitives
