@@ -40,16 +40,19 @@ proc d3l22 {args} {
     selda::rect poly [lindex $g1 0] [lindex $g1 1] [lindex $g1 2] [expr {$pc_y2 + $enc_y}]
     selda::rect poly [lindex $g4 0] [lindex $g4 1] [lindex $g4 2] $p_inv_top
 
-    # Gate contacts in the hd poly contact row
+    # Gate contacts in the hd poly contact row, each on a poly strip that reaches its gates
     set contacts [dict create B 0.155 A 1.05 I 2.10]
+    set pads [dict create]
     dict for {name x} $contacts {
-        selda::rect poly [expr {$x - $enc}] [expr {$pc_y1 - $enc_y}] [expr {$x + [selda::rule licon] + $enc}] [expr {$pc_y2 + $enc_y}]
         selda::rect polyc $x $pc_y1 [expr {$x + [selda::rule licon]}] $pc_y2
-        selda::rect li1 $x [expr {$pc_y1 - $li_over}] [expr {$x + [selda::rule licon]}] [expr {$pc_y2 + $li_over}]
+        dict set pads $name [list $x [expr {$pc_y1 - $li_over}] [expr {$x + [selda::rule licon]}] [expr {$pc_y2 + $li_over}]]
+        selda::rect li1 {*}[dict get $pads $name]
     }
-    selda::rect poly 0.105 [expr {$pc_y1 - $enc_y}] [lindex $g0 2] [expr {$pc_y2 + $enc_y}]
-    selda::rect poly [lindex $g1 0] [expr {$pc_y1 - $enc_y}] [lindex $g2 2] [expr {$pc_y2 + $enc_y}]
-    selda::rect poly 2.05 [expr {$pc_y1 - $enc_y}] [lindex $g4 2] [expr {$pc_y2 + $enc_y}]
+    set strip_y1 [expr {$pc_y1 - $enc_y}]
+    set strip_y2 [expr {$pc_y2 + $enc_y}]
+    selda::rect poly [expr {[dict get $contacts B] - $enc}] $strip_y1 [lindex $g0 2] $strip_y2
+    selda::rect poly [lindex $g1 0] $strip_y1 [lindex $g2 2] $strip_y2
+    selda::rect poly [expr {[dict get $contacts I] - $enc}] $strip_y1 [lindex $g4 2] $strip_y2
 
     # li1 wiring
     set n_cols [dict get $nand_n columns]
@@ -76,15 +79,16 @@ proc d3l22 {args} {
     lassign [dict get [lindex [dict get $inv_n columns] 1] li] nx1 ny1 nx2 ny2
     lassign [dict get [lindex [dict get $inv_p columns] 1] li] qx1 qy1 qx2 qy2
     set edge [expr {[dict get $frame width] - $rail_li}]
-    selda::rect li1 [expr {$edge - 0.17}] $ny1 $edge $qy2
+    set output [list [expr {$edge - [selda::rule li_width]}] $ny1 $edge $qy2]
+    selda::rect li1 {*}$output
     selda::rect li1 $nx1 $ny1 $edge $ny2
     selda::rect li1 $qx1 $qy1 $edge $qy2
 
     # Pins on hd track crossings
     set pins {}
-    lappend pins [selda::template::pin A [list 1.05 [expr {$pc_y1 - $li_over}] 1.22 [expr {$pc_y2 + $li_over}]]]
-    lappend pins [selda::template::pin B [list 0.155 [expr {$pc_y1 - $li_over}] 0.325 [expr {$pc_y2 + $li_over}]]]
-    lappend pins [selda::template::pin Y [list [expr {$edge - 0.17}] $ny1 $edge $qy2] -class output]
+    lappend pins [selda::template::pin A [dict get $pads A]]
+    lappend pins [selda::template::pin B [dict get $pads B]]
+    lappend pins [selda::template::pin Y $output -class output]
     return [dict create sites 6 width [dict get $frame width] pins $pins \
         devices [list $nand_n $inv_n $nand_p $inv_p]]
 }
