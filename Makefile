@@ -1,5 +1,5 @@
 # ==========================================================================
-#  Makefile : views, extraction, tests and sign-off of selda_d3l
+#  Makefile : views, extraction, Liberty, tests and sign-off of selda_d3l
 # ==========================================================================
 
 ifndef PDK_ROOT
@@ -7,16 +7,28 @@ $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON     ?= python3
+CHAR       := $(PYTHON) -m char
+JOBS       ?= $(shell nproc)
 
 # Library cells built so far (architecture, section 5), and the step-1 test layouts
 CELLS      := d3l22_1
 PRIMITIVES := $(sort $(basename $(notdir $(filter-out primitives/common.tcl,$(wildcard primitives/*.tcl)))))
 
+# The kit's hd neighbours, characterised beside them, and the corners of both
+HDREF      := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__xnor2_1
+CORNERS    := tt_025C_1v80 ss_100C_1v60
+
 SELDA      := selda.tcl $(wildcard selda/*.tcl selda/cells/*.tcl)
+CHAR_SRC   := $(wildcard char/*.py) char/library.toml
+LIBS       := $(foreach corner,$(CORNERS),build/lib/selda_d3l__$(corner).lib)
+HDREF_LIBS := $(foreach corner,$(CORNERS),build/lib/hdref/hdref__$(corner).lib)
+SHEETS     := $(foreach cell,$(CELLS),build/datasheet/$(cell).md)
 
-.PHONY: all views gds extract char block signoff test unit lef clean
+.PHONY: all views gds extract char char-libs datasheets block signoff test unit pytest lef lib \
+        bench-char clean
 
-all: views extract
+all: views extract char
 
 # --------------------------------------------------------------------------
 #  Views: mag, GDS, LEF and Magic's SPICE of every cell and test layout
@@ -37,20 +49,74 @@ lef: views
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
 # --------------------------------------------------------------------------
-#  Extraction: the netlist that sign-off simulates and char/ characterises
+#  Extraction: the netlists that sign-off simulates and char characterises
 # --------------------------------------------------------------------------
 
-extract: build/extract.stamp
+extract: build/extract.stamp build/extract-hdref.stamp
 
 build/extract.stamp: build/views.stamp $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract signoff/d3l.toml $(CELLS) >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	@touch $@
 
+build/extract-hdref.stamp: signoff/hdref.toml
+	@mkdir -p build
+	signoff extract signoff/hdref.toml $(HDREF) >build/extract-hdref.log 2>&1 || { cat build/extract-hdref.log; exit 1; }
+	@touch $@
+
 # --------------------------------------------------------------------------
-#  Not built yet: characterisation and the routed block
+#  Characterisation: one ngspice process a cell and corner, -j over the cores
 # --------------------------------------------------------------------------
 
-char block:
+char: extract
+	$(MAKE) -j$(JOBS) char-libs
+
+char-libs: $(LIBS) $(HDREF_LIBS) datasheets
+
+.SECONDEXPANSION:
+.PRECIOUS: build/char/%.lib build/char/hdref/%.lib
+
+# build/char/hdref/CORNER/CELL.lib, a kit cell
+build/char/hdref/%.lib: build/extract-hdref.stamp char/hd/$$(notdir $$*).toml $(CHAR_SRC)
+	@mkdir -p $(dir $@)
+	$(CHAR) cell $(notdir $*) $(patsubst %/,%,$(dir $*)) --config signoff/hdref.toml \
+		--run build/char/run/hdref/$* --out $@
+
+# build/char/CORNER/CELL.lib, a library cell
+build/char/%.lib: build/extract.stamp cells/$$(notdir $$*)/char.toml cells/$$(notdir $$*)/$$(notdir $$*).v $(CHAR_SRC)
+	@mkdir -p $(dir $@)
+	$(CHAR) cell $(notdir $*) $(patsubst %/,%,$(dir $*)) --config signoff/d3l.toml \
+		--run build/char/run/$* --out $@
+
+build/lib/selda_d3l__%.lib: $$(foreach cell,$$(CELLS),build/char/%/$$(cell).lib)
+	$(CHAR) merge --corner $* --name selda_d3l__$* --out $@ $^
+
+build/lib/hdref/hdref__%.lib: $$(foreach cell,$$(HDREF),build/char/hdref/%/$$(cell).lib)
+	$(CHAR) merge --config signoff/hdref.toml --corner $* --name hdref__$* --out $@ $^
+
+# Datasheets read the committed Liberty, so that they follow lib/ exactly
+datasheets: $(SHEETS)
+
+build/datasheet/%.md: $(wildcard lib/*.lib lib/hdref/*.lib) cells/%/char.toml lef/%.lef $(CHAR_SRC)
+	$(CHAR) datasheet $* --out $@
+
+# Copy the rebuilt Liberty over the committed one, after a characterisation
+# change; the specify blocks and the datasheets follow it
+lib: char
+	cp $(LIBS) lib/
+	cp $(HDREF_LIBS) lib/hdref/
+	$(foreach cell,$(CELLS),$(CHAR) specify $(cell) --write --lib $(foreach corner,$(CORNERS),lib/selda_d3l__$(corner).lib) &&) true
+	$(MAKE) datasheets
+	$(foreach cell,$(CELLS),cp build/datasheet/$(cell).md cells/$(cell)/datasheet.md &&) true
+
+# Wall time, peak memory and time per arc sweep of d3l22_1 and the kit's four
+bench-char: extract
+	$(CHAR) bench -j $(JOBS) d3l22_1 $(HDREF)
+
+# --------------------------------------------------------------------------
+#  Not built yet: the routed block
+# --------------------------------------------------------------------------
+
+block:
 	@echo "make $@: not built yet; signoff/pending lists what it leaves open" >&2
 	@exit 1
 
@@ -63,12 +129,17 @@ unit: build/views.stamp
 	@test -f tests/run.tcl || { echo "unit: no tests/run.tcl" >&2; exit 1; }
 	$(MAGIC) tests/run.tcl </dev/null
 
-signoff: views extract
+pytest: extract
+	$(PYTHON) -m pytest -q tests
+
+signoff: views extract char
 	signoff run signoff/primitives.toml
+	signoff run signoff/hdref.toml
 	signoff run signoff/d3l.toml
 
-test: views extract
+test: views extract char
 	$(MAKE) unit
+	$(MAKE) pytest
 	$(MAKE) signoff
 
 clean:

@@ -1,0 +1,79 @@
+# ==========================================================================
+#  test_char_pick.py : the slowest side state, and the largest capacitance
+# ==========================================================================
+import pytest
+
+from char import characterise
+
+GRID = {"slews": [0.01, 0.1], "loads": [0.001, 0.01]}
+SETUP = {"named": {"slew": 0.01, "load": 0.001}}
+CORNER = {"name": "tt", "vdd": 1.8}
+
+
+def majority():
+    return {"name": "case_maj3", "area": 10.0, "footprint": "case_maj3", "supplies": ["VGND", "VPWR"],
+            "inputs": ["A", "B", "C"], "outputs": ["Y"], "function": {"Y": "A B | A C | B C"}, "grid": GRID}
+
+
+def synthetic(cell, slower_side, delays, charges=None):
+    """Results in which pin A is slow by side state, and every other arc takes 50 ps."""
+    groups, points = characterise.plan(cell)
+    results = {}
+    for index, point in enumerate(points):
+        group = groups[point["group"]]
+        side = tuple(sorted(group["side"].items()))
+        delay = 50e-12
+        if group["pin"] == "A" and group["sensitized"]:
+            delay = delays[0] if side == slower_side else delays[1]
+        charge = (charges or {}).get((group["pin"], side), 2e-15) * 1.8
+        edges = {}
+        for edge in ("rise", "fall"):
+            outputs = {}
+            for output in group["sensitized"]:
+                rising = (group["high"][output] == 1) == (edge == "rise")
+                outputs[output] = {"rising": rising, "delay": delay, "slew": 0.4 * delay, "internal": 1e-15}
+            edges[edge] = {"energy": 1e-15, "charge": charge if edge == "rise" else -charge, "outputs": outputs}
+        results[index] = {"edges": edges}
+    return groups, points, results
+
+
+@pytest.mark.parametrize("delays", [(80e-12, 60e-12), (60e-12, 80e-12)])
+def test_table_takes_the_slowest_side_state(delays):
+    cell = majority()
+    side = (("B", 0), ("C", 1))
+    groups, points, results = synthetic(cell, side, delays)
+    tables = characterise.assemble(cell, CORNER, SETUP, groups, points, results, [("", 1.0)])
+    arc = [arc for arc in tables["outputs"][0]["arcs"] if arc["pin"] == "A"][0]
+    assert "when" not in arc
+    assert arc["sense"] == "positive_unate"
+    for kind in ("cell_rise", "cell_fall"):
+        assert all(value == pytest.approx(80e-3) for row in arc[kind] for value in row)
+    for kind in ("rise_transition", "fall_transition"):
+        assert all(value == pytest.approx(0.4 * 80e-3) for row in arc[kind] for value in row)
+
+
+@pytest.mark.parametrize("order", [(3e-15, 2e-15), (2e-15, 3e-15)])
+def test_capacitance_takes_the_largest_state(order):
+    cell = majority()
+    charges = {("A", (("B", 0), ("C", 1))): order[0], ("A", (("B", 1), ("C", 0))): order[1]}
+    groups, points, results = synthetic(cell, (("B", 0), ("C", 1)), (50e-12, 50e-12), charges)
+    tables = characterise.assemble(cell, CORNER, SETUP, groups, points, results, [("", 1.0)])
+    pin = [pin for pin in tables["inputs"] if pin["name"] == "A"][0]
+    assert pin["rise_capacitance"] == pytest.approx(3e-3)
+    assert pin["fall_capacitance"] == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("first, second, expected", [(70e-12, 90e-12, 90e-12), (90e-12, 70e-12, 90e-12)])
+def test_slowest_in_both_orders(first, second, expected):
+    picked = characterise.slowest([{"delay": first}, {"delay": second}])
+    assert picked["delay"] == expected
+
+
+def test_binate_arc_gets_conditions():
+    cell = {"name": "case_xnor2", "area": 10.0, "footprint": "case_xnor2", "supplies": [],
+            "inputs": ["A", "B"], "outputs": ["Y"], "function": {"Y": "!(A^B)"}, "grid": GRID}
+    groups, points, results = synthetic(cell, (), (50e-12, 50e-12))
+    tables = characterise.assemble(cell, CORNER, SETUP, groups, points, results, [("", 1.0)])
+    arcs = {(arc["pin"], arc["sense"]): arc["when"] for arc in tables["outputs"][0]["arcs"]}
+    assert arcs == {("A", "negative_unate"): "!B", ("A", "positive_unate"): "B",
+                    ("B", "negative_unate"): "!A", ("B", "positive_unate"): "A"}

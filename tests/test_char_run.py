@@ -1,0 +1,95 @@
+# ==========================================================================
+#  test_char_run.py : settling, attempts and the 10 ps step on d3l22_1
+# ==========================================================================
+import copy
+import os
+import tomllib
+
+import numpy
+import pytest
+
+from char import characterise, spice
+from char import __main__ as command
+
+ROOT = command.ROOT
+
+
+def library():
+    with open(os.path.join(ROOT, "char", "library.toml"), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def tt():
+    return command.corner_of("signoff/d3l.toml", "tt_025C_1v80")
+
+
+def stuck_vectors(copies, inputs, outputs, level):
+    """Vectors in which every output sits at one level, whatever the inputs do."""
+    time = numpy.linspace(0, 1e-6, 11)
+    vectors = {"time": time}
+    for copy_index in range(copies):
+        vectors[f"i(vsup_{copy_index})"] = numpy.zeros_like(time)
+        for pin in inputs:
+            vectors[f"v(in_{pin.lower()}_{copy_index})"] = numpy.zeros_like(time)
+            vectors[f"i(vin_{pin.lower()}_{copy_index})"] = numpy.zeros_like(time)
+        for output in outputs:
+            vectors[f"v(out_{output.lower()}_{copy_index})"] = numpy.full_like(time, level)
+    return vectors
+
+
+def fake_ngspice(monkeypatch, level, decks):
+    def run(deck, folder):
+        decks.append(deck)
+        return "Total analysis time (seconds) = 0.1\nngspice-45 done\n"
+
+    def read_raw(path):
+        return stuck_vectors(8, ["A", "B"], ["Y"], level)
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_raw", read_raw)
+
+
+def test_points_that_never_settle_fail_after_the_attempts(monkeypatch, tmp_path):
+    decks = []
+    fake_ngspice(monkeypatch, 0.9, decks)
+    setup = library()
+    with pytest.raises(characterise.CharError, match="did not settle after 3 attempts"):
+        characterise.run("d3l22_1", tt(), setup, ROOT, str(tmp_path))
+    assert len(decks) == setup["run"]["attempts"]
+
+
+def test_one_attempt_is_the_limit_when_set(monkeypatch, tmp_path):
+    decks = []
+    fake_ngspice(monkeypatch, 0.9, decks)
+    setup = copy.deepcopy(library())
+    setup["run"]["attempts"] = 1
+    with pytest.raises(characterise.CharError, match="after 1 attempts"):
+        characterise.run("d3l22_1", tt(), setup, ROOT, str(tmp_path))
+    assert len(decks) == 1
+
+
+def test_missing_raw_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "ngspice-45 done\n")
+    with pytest.raises(spice.SpiceError, match="no raw file"):
+        characterise.run("d3l22_1", tt(), library(), ROOT, str(tmp_path))
+
+
+def test_kit_that_is_not_there_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(characterise.CharError, match="no such model library"):
+        characterise.run("d3l22_1", tt(), library(), ROOT, str(tmp_path / "run"))
+
+
+def test_ten_ps_step_within_one_ps_of_one_ps(tmp_path):
+    """One arc, A to Y of d3l22_1 at tt, every grid point, as char runs it and at 1 ps (R8)."""
+    setup = library()
+    coarse = characterise.run("d3l22_1", tt(), setup, ROOT, str(tmp_path / "10ps"), pins=["A"])
+    fine = characterise.run("d3l22_1", tt(), setup, ROOT, str(tmp_path / "1ps"), step_ps=1, pins=["A"])
+    compared = 0
+    for index, result in coarse["results"].items():
+        for edge, entry in result["edges"].items():
+            for output, measured in entry["outputs"].items():
+                reference = fine["results"][index]["edges"][edge]["outputs"][output]
+                assert abs(measured["delay"] - reference["delay"]) < 1e-12, (index, edge)
+                compared += 1
+    assert compared == 2 * 49

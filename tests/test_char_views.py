@@ -1,0 +1,171 @@
+# ==========================================================================
+#  test_char_views.py : functions, Liberty, specify blocks and cell set-up
+# ==========================================================================
+import os
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from char import cell as cells
+from char import expr, liberty, specify
+from char import __main__ as command
+
+ROOT = command.ROOT
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+GRID = {"slews": [0.01, 0.1], "loads": [0.001, 0.01], "slew_low": 0.2, "slew_high": 0.8}
+
+
+# Liberty functions
+
+@pytest.mark.parametrize("text, values, result", [
+    ("A B | C", {"A": 1, "B": 0, "C": 1}, 1),
+    ("A B | C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("!A&B", {"A": 0, "B": 1}, 1),
+    ("A'", {"A": 1}, 0),
+    ("A ^ B & C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("!(A^B)", {"A": 1, "B": 1}, 1),
+    ("(A+B)*C", {"A": 0, "B": 1, "C": 1}, 1),
+])
+def test_function_values(text, values, result):
+    assert expr.value(text, values) == result
+
+
+@pytest.mark.parametrize("text", ["", "A &", "(A | B", "A % B", "A B)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(expr.ExprError):
+        expr.value(text, {"A": 1, "B": 1})
+
+
+# Liberty writer and reader
+
+def state_cell():
+    table = [[0.1, 0.2], [0.3, 0.4]]
+    arc = {"pin": "A", "sense": "positive_unate", "when": "B",
+           "cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table,
+           "rise_power": table, "fall_power": table}
+    return {"name": "case_th22", "area": 10.0, "footprint": "case_th22",
+            "supplies": ["VGND", "VNB", "VPB", "VPWR"], "slews": GRID["slews"], "loads": GRID["loads"],
+            "leakage": [("!A&!B", 0.01), ("A&B", 0.02)], "leakage_mean": 0.015,
+            "statetable": {"inputs": ["A", "B"], "nodes": ["IQ"],
+                           "rows": ["H H : - : H", "L L : - : L", "H L : - : N", "L H : - : N"]},
+            "inputs": [{"name": pin, "capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}
+                       for pin in ("A", "B")],
+            "outputs": [{"name": "Y", "internal_node": "IQ", "arcs": [arc, dict(arc, pin="B", when="A")]}]}
+
+
+def test_writer_handles_when_and_statetable():
+    text = liberty.library("case", CORNER, GRID, [state_cell()], "tests")
+    group = liberty.parse(text).one("cell", "case_th22")
+    table = group.one("statetable")
+    assert table.args == ["A B", "IQ"]
+    assert len(table.get("table").split(",")) == 4
+    timing = group.one("pin", "Y").find("timing")
+    assert [item.get("when") for item in timing] == ["B", "A"]
+    assert group.one("pin", "Y").get("internal_node") == "IQ"
+
+
+def test_opensta_reads_the_statetable_library(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(liberty.library("case", CORNER, GRID, [state_cell()], "tests"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells case/*]]\"\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert "cells 1" in output
+    assert "Warning" not in output and "Error" not in output
+
+
+def test_cut_library_fails():
+    text = liberty.library("case", CORNER, GRID, [state_cell()], "tests")
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text[:len(text) // 2])
+
+
+def test_merge_refuses_another_corner(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(liberty.library("case", CORNER, GRID, [state_cell()], "tests"))
+    liberty.merge("both", CORNER, GRID, [str(path)], "tests")
+    slow = dict(CORNER, name="ss_100C_1v60", vdd=1.6)
+    with pytest.raises(liberty.LibertyError, match="not at ss_100C_1v60"):
+        liberty.merge("both", slow, GRID, [str(path)], "tests")
+
+
+# Cell set-up against its Verilog
+
+@pytest.fixture
+def case_root(tmp_path):
+    shutil.copytree(os.path.join(CASES, "char_cell"), tmp_path / "root")
+    return tmp_path / "root"
+
+
+def setup():
+    with open(os.path.join(ROOT, "char", "library.toml"), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_good_description_loads(case_root):
+    cell = cells.load("case_and2", str(case_root), setup(), CORNER)
+    assert cell["inputs"] == ["A", "B"] and cell["outputs"] == ["Y"]
+    assert cell["supplies"] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert cell["area"] == pytest.approx(2.76 * 2.72)
+
+
+def test_function_against_the_verilog_fails(case_root):
+    description = case_root / "cells" / "case_and2" / "char.toml"
+    description.write_text(description.read_text().replace('Y = "A B"', 'Y = "A | B"'))
+    with pytest.raises(cells.CellError, match="the Verilog 0"):
+        cells.load("case_and2", str(case_root), setup(), CORNER)
+
+
+def test_unknown_key_fails(case_root):
+    description = case_root / "cells" / "case_and2" / "char.toml"
+    description.write_text('drive = 2\n' + description.read_text())
+    with pytest.raises(cells.CellError, match="unknown keys"):
+        cells.load("case_and2", str(case_root), setup(), CORNER)
+
+
+def test_missing_netlist_fails(case_root):
+    os.remove(case_root / "cells" / "case_and2" / "case_and2.spice")
+    with pytest.raises(cells.CellError, match="no extracted netlist"):
+        cells.load("case_and2", str(case_root), setup(), CORNER)
+
+
+def test_ifdef_chooses_the_ports():
+    text = "module m (input A,\n`ifdef P\n inout VPWR,\n`else\n input Q,\n`endif\n output Y);\nendmodule\n"
+    assert cells.verilog_ports(text, "m", ["P"]) == {"A": "input", "VPWR": "inout", "Y": "output"}
+    assert cells.verilog_ports(text, "m") == {"A": "input", "Q": "input", "Y": "output"}
+
+
+def test_midpoints_are_geometric(case_root):
+    description = case_root / "cells" / "case_and2" / "char.toml"
+    description.write_text(description.read_text().replace("[function]", 'grid = {midpoints = ["slews"]}\n[function]'))
+    cell = cells.load("case_and2", str(case_root), setup(), CORNER)
+    slews = setup()["grid"]["slews"]
+    assert len(cell["grid"]["slews"]) == 2 * len(slews) - 1
+    assert cell["grid"]["slews"][1] == pytest.approx((slews[0] * slews[1]) ** 0.5, rel=1e-5)
+
+
+# Specify blocks
+
+def test_committed_specify_blocks_follow_the_committed_liberty():
+    libraries = [os.path.join(ROOT, "lib", f"selda_d3l__{corner}.lib") for corner in ("tt_025C_1v80", "ss_100C_1v60")]
+    with open(os.path.join(ROOT, "Makefile")) as handle:
+        cells_line = [line for line in handle if line.startswith("CELLS ")][0]
+    for cell in cells_line.split(":=")[1].split():
+        assert command.main(["specify", cell, "--lib"] + libraries) == 0, cell
+
+
+def test_specify_delay_outside_another_corner_fails(tmp_path):
+    fast = state_cell()
+    slow = state_cell()
+    for arc in slow["outputs"][0]["arcs"]:
+        for kind in ("cell_rise", "cell_fall"):
+            arc[kind] = [[value * 10 for value in row] for row in arc[kind]]
+    (tmp_path / "fast.lib").write_text(liberty.library("fast", CORNER, GRID, [fast], "tests"))
+    (tmp_path / "slow.lib").write_text(liberty.library("slow", CORNER, GRID, [slow], "tests"))
+    specify.block("case_th22", str(tmp_path / "slow.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
+    with pytest.raises(specify.SpecifyError, match="outside"):
+        specify.block("case_th22", str(tmp_path / "fast.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
