@@ -41,7 +41,7 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 | B to Y | rise | tt_025C_1v80 | 148 | 112 | 187 | 114 |
 | B to Y | rise | ss_100C_1v60 | 243 | 156 | 286 | 161 |
 | B to Y | fall | tt_025C_1v80 | 230 | 62.8 | 220 | 61.4 |
-| B to Y | fall | ss_100C_1v60 | 338 | 96.6 | 327 | 94.5 |
+| B to Y | fall | ss_100C_1v60 | 338 | 96.6 | 327 | 94.6 |
 
 ## 5. Energy
 
@@ -49,9 +49,9 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | d3l22_1 (fJ) | and2_1 (fJ) |
 |---|---|---|---|
-| A to Y | tt_025C_1v80 | 17.2 | 19.5 |
+| A to Y | tt_025C_1v80 | 17.3 | 19.6 |
 | A to Y | ss_100C_1v60 | 14.2 | 16 |
-| B to Y | tt_025C_1v80 | 21.1 | 21.5 |
+| B to Y | tt_025C_1v80 | 20.7 | 21.5 |
 | B to Y | ss_100C_1v60 | 16.5 | 17.4 |
 
 ## 6. Leakage
