@@ -1,13 +1,12 @@
 # ==========================================================================
 #  characterise.py : one cell at one corner, in one ngspice process
 # ==========================================================================
-import json
 import os
 import re
 import time
 
 from . import cell as cells
-from . import expr, liberty, measure, spice
+from . import expr, measure, spice
 
 
 class CharError(RuntimeError):
@@ -83,8 +82,7 @@ def pwl(points):
 def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
     """Text of one deck: the copies, the leakage states, then each batch."""
     vdd = float(corner["vdd"])
-    copies = max(len(batch["points"]) for batch in work) if work else setup["run"]["copies"]
-    copies = max(copies, min(setup["run"]["copies"], 2 ** len(cell["inputs"]))) if leakage else copies
+    copies = setup["run"]["copies"]
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise CharError("PDK_ROOT is not set")

@@ -32,6 +32,12 @@ def test_rc_delay_is_069_rc(tmp_path):
         assert delay == pytest.approx(math.log(2) * tau, rel=0.01)
 
 
+def test_capacitance_is_charge_over_swing(tmp_path):
+    vectors = simulate(tmp_path, "char_rc.sp", "char_rc.raw")
+    charge = -measure.charge(vectors["time"], vectors["i(vin)"], 0.5e-9, 10.9e-9)
+    assert charge / 1.8 == pytest.approx(150e-15, rel=0.01)
+
+
 def test_energy_of_one_charge_is_c_v2(tmp_path):
     vectors = simulate(tmp_path, "char_energy.sp", "char_energy.raw")
     time = vectors["time"]

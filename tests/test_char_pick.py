@@ -77,3 +77,19 @@ def test_binate_arc_gets_conditions():
     arcs = {(arc["pin"], arc["sense"]): arc["when"] for arc in tables["outputs"][0]["arcs"]}
     assert arcs == {("A", "negative_unate"): "!B", ("A", "positive_unate"): "B",
                     ("B", "negative_unate"): "!A", ("B", "positive_unate"): "A"}
+
+
+@pytest.mark.parametrize("slews", [[0.01, 1.0], [1.0, 0.01]])
+def test_batch_takes_the_longest_window_and_the_finest_step(slews):
+    cell = dict(majority(), grid={"slews": slews, "loads": [0.001]})
+    setup = {"run": {"copies": 8, "max_step_ps": 10, "step_per_ramp": 0.25},
+             "thresholds": {"slew_low": 0.2, "slew_high": 0.8},
+             "window": {"intrinsic_ps": 400, "drive_kohm": 5, "tail": 6, "factor": {"tt": 1.0}}}
+    corner = {"process": "tt"}
+    points = [{"group": 0, "slew": 0, "load": 0}, {"group": 0, "slew": 1, "load": 0}]
+    windows = [characterise.window(cell, corner, setup, point) for point in points]
+    steps = [characterise.step(cell, setup, point) for point in points]
+    work = characterise.batches(cell, corner, setup, points)
+    assert len(work) == 1
+    assert work[0]["window"] >= max(windows) and work[0]["window"] < max(windows) + 50e-12
+    assert work[0]["step"] == min(steps) == pytest.approx(0.25 * 0.01e-9 / 0.6)

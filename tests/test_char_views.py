@@ -9,7 +9,7 @@ import tomllib
 import pytest
 
 from char import cell as cells
-from char import expr, liberty, specify
+from char import datasheet, expr, liberty, specify
 from char import __main__ as command
 
 ROOT = command.ROOT
@@ -169,3 +169,21 @@ def test_specify_delay_outside_another_corner_fails(tmp_path):
     specify.block("case_th22", str(tmp_path / "slow.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
     with pytest.raises(specify.SpecifyError, match="outside"):
         specify.block("case_th22", str(tmp_path / "fast.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
+
+
+# Datasheet
+
+@pytest.mark.parametrize("order", [[("!A&!B", 0.01), ("A&B", 0.02)], [("A&B", 0.02), ("!A&!B", 0.01)]])
+def test_datasheet_leakage_range_in_both_orders(tmp_path, order):
+    root = tmp_path / "root"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "signoff", "d3l.limits.toml"), root / "signoff")
+    (root / "cells" / "case_th22").mkdir(parents=True)
+    (root / "cells" / "case_th22" / "char.toml").write_text('[function]\nY = "IQ"\n')
+    (root / "lib").mkdir()
+    for name in ("tt_025C_1v80", "ss_100C_1v60"):
+        cell = dict(state_cell(), leakage=order)
+        (root / "lib" / f"selda_d3l__{name}.lib").write_text(
+            liberty.library(f"selda_d3l__{name}", dict(CORNER, name=name), GRID, [cell], "tests"))
+    text = datasheet.write("case_th22", str(root), setup())
+    assert "| tt_025C_1v80 | 15 | 10 to 20 |" in text

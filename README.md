@@ -12,8 +12,13 @@ Two commands build and check the library from a clone.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell and test layout (mag, GDS, LEF, Magic's SPICE) and writes the netlists that sign-off simulates |
-| `make test` | runs `make`, the unit tests, and the sign-off runs in order: primitives, then d3l |
+| `make` | draws every cell and test layout (mag, GDS, LEF, Magic's SPICE), writes the netlists that sign-off simulates, and characterises the library and the kit's hd neighbours at both corners |
+| `make test` | runs `make`, the Tcl unit tests, the pytest suite of char/, and the sign-off runs in order: primitives, hdref, d3l |
+
+Two more commands follow a change of layout or circuit: `make lef` copies the rebuilt LEF into lef/, and
+`make lib` copies the rebuilt Liberty into lib/ and regenerates the specify blocks of the Verilog models and
+the datasheets from it. One cell at one corner is characterised by its own target, for example
+`make build/char/tt_025C_1v80/d3l22_1.lib`.
 
 The package is loaded into Magic with the sky130A tech file, and its commands can be typed at the prompt
 or piped on standard input:
@@ -41,17 +46,20 @@ The project needs the tools below, all on the machine's PATH, and the sky130A ki
 | Magic 8.3 | drawing, GDS, LEF and extraction |
 | netgen, KLayout | LVS and the kit's DRC deck, through signoff |
 | ngspice | benches and characterisation |
+| Icarus Verilog | the truth table of each Verilog model, which char holds the Liberty function to |
+| OpenSTA (sta) | reads the statetable Liberty in the tests of char/ |
+| Python 3.11 with NumPy and pytest | char/ and its tests |
 | signoff | the project's sign-off |
 
-`signoff` judges what the project builds; the project configures it in signoff/primitives.toml and
-signoff/d3l.toml and writes no check of its own for what it judges. The last line of a run is its verdict.
+`signoff` judges what the project builds; the project configures it in signoff/primitives.toml,
+signoff/hdref.toml and signoff/d3l.toml and writes no check of its own for what it judges. The last line of a run is its verdict.
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, with its reason; CI prints that list and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## 3. Cells
 
 The library so far holds one cell of the first release; the other ten stand in signoff/pending, check by
-check.
+check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside its nearest hd cell.
 
 | cell | function | sites | area (um2) | nearest hd cell | its area (um2) |
 |---|---|---|---|---|---|
@@ -61,6 +69,18 @@ d3l22_1 is a NAND2 and an inverter. Its pull-down is split into a B-then-A and a
 about the NAND output. The split is meant to let the inner nodes draw the same charge whichever input of a
 token arrives first, which the AND bench of step 3 will measure, and it costs one site over and2_1. Its figures from `signoff run signoff/d3l.toml` are an area of 7.507 um2
 and 3.38 fF of extracted wiring.
+
+The table below compares d3l22_1 with and2_1 at an input transition of 122 ps and a load of 8.9 fF. The
+figures come from the committed Liberty, which `make char` made on 2026-12-19 and CI rebuilds in every
+run. Delay and energy are from A, and leakage is the mean over the input states.
+
+| figure | d3l22_1 tt | and2_1 tt | d3l22_1 ss | and2_1 ss |
+|---|---|---|---|---|
+| delay, Y rising (ps) | 145 | 187 | 236 | 279 |
+| delay, Y falling (ps) | 199 | 202 | 294 | 298 |
+| internal energy, rise plus fall (fJ) | 17.3 | 19.6 | 14.2 | 16.0 |
+| leakage (pW) | 4.17 | 4.14 | 7.26 | 7.45 |
+| input capacitance A / B (fF) | 2.06 / 2.46 | | 1.94 / 2.33 | |
 
 ## 4. Step 1: the primitives
 
@@ -83,7 +103,35 @@ devices of the same W, L and finger count. The specification asks a least ratio 
 `signoff run signoff/primitives.toml` on 2026-12-19 gave 0.930 at tt, 0.946 at ss and 0.918 at ff, the
 least each time from a shared-diffusion layout.
 
-## 5. Repository
+## 5. Characterisation
+
+char/ is the characteriser: Python that drives ngspice and reads its output. It characterises the netlist
+that `signoff extract` writes (build/extracted/CELL.spice), with the kit's models from libs.tech/combined,
+at the two corners of the specification, tt_025C_1v80 and ss_100C_1v60. Pins come from the cell's Verilog,
+and the Liberty function given in cells/CELL/char.toml must match the truth table that Icarus Verilog
+simulates from it. One ngspice process serves one cell at one corner: it loads the models once, measures
+leakage in every input state, and then runs each input of each side state through a rise and a fall at
+every grid point. Eight copies of the cell share one transient, each with its own input source, load and
+supply, so that a batch of points with like windows costs one transient. A point whose outputs have not
+settled to 0.5% of vdd by the next edge is run again with its window doubled, at most twice.
+
+The grid, thresholds and run limits are in char/library.toml. The index grid is the kit's for hd cells of
+drive 1 (7 slews by 7 loads), slews are taken between 20% and 80% and delays at 50%, and the input is a
+straight ramp. The largest transient step is 10 ps, and at most a quarter of the input ramp, so that the
+10 ps slew is taken with 4 ps steps. Leakage is taken at a gmin of 1e-15 S, because ngspice's default of
+1e-12 S on each node would add about 10 pW to a leakage of a few pW.
+
+The kit's hd neighbours (and2_1, or2_1, maj3_1 and xnor2_1) are characterised by the same code from their
+own layouts, extracted by signoff with C only, on the kit's own grid of each corner with a slew added between each pair.
+signoff/hdref.toml holds them to the kit's tables. At tt the median error of delays and slews is 3.5%
+against a limit of 10%. At ss the falls come out 15 to 21% faster than the kit's own ss_100C_1v60
+tables, for a median of 10.7%. That corner is left out of the hdref sign-off and listed in
+signoff/pending. Its Liberty is still built and feeds the datasheets.
+
+`make bench-char` characterises d3l22_1 and the four hd cells at both corners and prints the wall time, the
+peak memory and the time a sweep takes.
+
+## 6. Repository
 
 The layout of the repository follows the plan.
 
@@ -91,16 +139,25 @@ The layout of the repository follows the plan.
 |---|---|
 | selda.tcl, selda/ | the Tcl package: rules, painting, primitives, template, cell recipes (selda/cells/), views |
 | primitives/ | step-1 test layouts and their schematics |
-| cells/CELL/ | a library cell's hand-written CDL and Verilog model |
-| lef/ | committed LEF views, equal to the rebuilt ones |
+| cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
+| char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
+| lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
 | bench/ | SPICE benches of the proof |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs |
-| tests/ | tcltest suites; tests/cases/ holds inputs the project wrote |
+| tests/ | tcltest suites and the pytest suite of char/; tests/cases/ holds inputs the project wrote |
 | docs/, doc/ | the review tables |
 
-## 6. CI
+## 7. CI
 
-`.ci/run` checks for the tools, runs `make test`, prints signoff/pending and fails on a failed sign-off. A run
-on a fresh clone with an empty HOME took 26 s on this 8-core machine on 2026-12-19, against CI's limit
-of 60 minutes. The characterisation budget at both locked corners is recounted in doc/design_review.rst (C3).
+`.ci/run` checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
+signoff/pending and fails on a failed sign-off. A run on a fresh clone with an empty HOME took 161 s for
+`make test` on this 8-core machine on 2026-12-19, against CI's limit of 60 minutes. Characterisation is
+most of it.
+
+`make bench-char` on 2026-12-19 characterised d3l22_1 and the four hd cells at both corners in 111 s of
+wall time with eight workers, and in 169 s with two, which stands for a 2-core machine. The jobs took
+308 s in all, and the largest ngspice process peaked at 141 MB. The slowest job is maj3_1 at ss, which
+takes 88 s on the kit's ss grid of slews up to 5 ns and loads up to 0.33 pF. A sweep of 49 points (both edges of one
+arc in one side state) costs 1.7 s of simulation for d3l22_1 at tt and 3.0 s at ss, beside about 5 s a
+process to load the models.
