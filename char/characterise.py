@@ -92,8 +92,7 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
     lines = [f"char {cell['name']} {corner['name']}",
              f".lib \"{models}\" {corner['process']}",
              f".include \"{os.path.abspath(cell['netlist'])}\"",
-             f".temp {corner['temp']}",
-             f".param vdd={vdd}"]
+             f".temp {corner['temp']}"]
     for copy in range(copies):
         lines.append(f"vsup_{copy} vdd_{copy} 0 {vdd}")
         for pin in cell["inputs"]:
@@ -134,7 +133,7 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
 
     # switching: one transient a batch
     first = setup["run"]["first_edge_ps"] * 1e-12
-    for number, batch in enumerate(work):
+    for batch in work:
         span = batch["window"]
         for copy in range(copies):
             point = points[batch["points"][copy] if copy < len(batch["points"]) else batch["points"][0]]
