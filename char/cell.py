@@ -8,7 +8,7 @@ import subprocess
 import tempfile
 import tomllib
 
-from . import expr
+from . import expr, liberty
 
 SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -76,13 +76,8 @@ def verilog_ports(text, module, defines=()):
     words = re.findall(r"`\w+|[A-Za-z_]\w*|\[[^\]]*\]|[;,()]", text[match.end():end])
     ports = {}
     direction = None
-    skip_next = False
     for word in words:
-        if skip_next:
-            skip_next = False
-            continue
         if word.startswith("`"):
-            skip_next = word in ("`ifdef", "`ifndef", "`elsif")
             continue
         if word in ("input", "output", "inout"):
             direction = word
@@ -178,7 +173,6 @@ def netlist_ports(path, cell):
 
 def kit_grid(path, cell):
     """The index grid of a kit cell's first delay table, read where the kit lies."""
-    from . import liberty
     group = liberty.read_cell(path, cell)
     for pin in group.find("pin"):
         for timing in pin.find("timing"):
@@ -197,6 +191,9 @@ def load(cell, root, setup, corner):
         except tomllib.TOMLDecodeError as error:
             raise CellError(f"{path}: {error}") from None
     known = {"function", "verilog", "defines", "lef", "netlist", "footprint", "neighbour", "summary", "grid", "statetable"}
+    # The planner drives combinational arcs only; a cell with state must not pass as one
+    if "statetable" in description:
+        raise CellError(f"{path}: char does not yet plan the arcs of a cell with state")
     unknown = set(description) - known
     if unknown:
         raise CellError(f"{path}: unknown keys {sorted(unknown)}")

@@ -187,3 +187,10 @@ def test_datasheet_leakage_range_in_both_orders(tmp_path, order):
             liberty.library(f"selda_d3l__{name}", dict(CORNER, name=name), GRID, [cell], "tests"))
     text = datasheet.write("case_th22", str(root), setup())
     assert "| tt_025C_1v80 | 15 | 10 to 20 |" in text
+
+
+def test_cell_with_state_is_refused(case_root):
+    description = case_root / "cells" / "case_and2" / "char.toml"
+    description.write_text(description.read_text() + '\n[statetable]\nnodes = ["IQ"]\n')
+    with pytest.raises(cells.CellError, match="with state"):
+        cells.load("case_and2", str(case_root), setup(), CORNER)
