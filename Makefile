@@ -26,7 +26,7 @@ HDREF_LIBS := $(foreach corner,$(CORNERS),build/lib/hdref/hdref__$(corner).lib)
 SHEETS     := $(foreach cell,$(CELLS),build/datasheet/$(cell).md)
 
 .PHONY: all views gds extract char char-libs datasheets block signoff test unit pytest lef lib \
-        bench-char clean
+        bench-char study clean
 
 all: views extract char
 
@@ -113,6 +113,14 @@ bench-char: extract
 	$(CHAR) bench -j $(JOBS) d3l22_1 $(HDREF)
 
 # --------------------------------------------------------------------------
+#  Studies: printed, not gated
+# --------------------------------------------------------------------------
+
+# d3l22_1's supply charge in each window, A first against B first (README section 5)
+study: extract
+	$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --corner $(corner) &&) true
+
+# --------------------------------------------------------------------------
 #  Not built yet: the routed block
 # --------------------------------------------------------------------------
 
@@ -140,6 +148,7 @@ signoff: views extract char
 test: views extract char
 	$(MAKE) unit
 	$(MAKE) pytest
+	$(MAKE) study
 	$(MAKE) signoff
 
 clean:

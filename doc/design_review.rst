@@ -2,100 +2,135 @@
 Design review
 =============
 
-The plan has had two reviews. The first, before design work, gave R1 to R16. The second was made by
-reading the plan and the specification, with nothing simulated, and gave C1 to C4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. The project's table of tests and their state is docs/review.md.
+The plan has had four reviews. The first, before design work, gave R1 to R16. The second was made by
+reading the plan and the specification, with nothing simulated, and gave C1 to C4. The third, of step 2's
+plan after step 1 landed, gave S1 to S5, S5 from a second simulation of the extracted d3l22_1. The fourth,
+of the early routed block, gave B1 to B5. Each row gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it, and the state of that test. This is the project's one
+review table.
+
+A state says "shown" only where the named test or run passes today; "partly" says what is and is not
+covered; "not yet" names the part that brings the test.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 45 8 27 15
+   :widths: 4 30 6 22 22 16
 
    * - id
      - failing case
      - severity
      - fix
      - test or run
+     - state
    * - R1
      - Magic grows nsdm, psdm and hvtp from the devices, so they stop short of the cell side and break
        nsdm.1 and hvtp.2 beside inv_1 in every flip.
      - high
      - The template sets MASKHINTS_NSDM, _PSDM and _HVTP to hd's full-width extents.
-     - abutment; GDS extents test
+     - ``signoff run signoff/d3l.toml``, check abutment (d3l22_1 beside the kit's cells, every flip);
+       tests/selda.test reads nsdm, psdm and hvtp at hd's extents from the GDS of d3l22_1.
+     - shown for d3l22_1
    * - R2
      - A FET drawn alone fails nwell.4, LU.2 and LU.3 in Magic's full rules.
      - high
      - Every FET test layout carries its own body tap; arrays carry taps.
-     - primitives drc
+     - ``signoff run signoff/primitives.toml``, check drc on the fourteen FET layouts and both FET arrays,
+       each with its body tap.
+     - shown
    * - R3
      - An nfet of W 0.36 um has no nfet_01v8 model in ngspice and extracts as special_nfet_01v8.
      - high
      - Schematics name it sky130_fd_pr__special_nfet_01v8; selda::fet returns the model.
-     - lvs of fet_n_nf1, d3l22_1
+     - ``signoff run signoff/primitives.toml``, check lvs of fet_n_nf1 at W 0.36 um; ``signoff run
+       signoff/d3l.toml``, check lvs of d3l22_1.
+     - shown
    * - R4
      - areaid.standardc cannot be painted, and without FIXED_BBOX in internal units it came out doubled.
      - high
-     - Standard-cell device types after ``tech unlock``; FIXED_BBOX in internal units; selda::views checks 81/4.
-     - GDS test on d3l22_1
+     - Standard-cell device types after ``tech unlock``; FIXED_BBOX in internal units; selda::views checks
+       81/4.
+     - tests/selda.test: 81/4 equals the cell box in the GDS of d3l22_1; selda::views refuses a row cell
+       whose 81/4 differs.
+     - shown
    * - R5
      - ``make test`` on a fresh clone built nothing, and hdref was left out of CI.
      - high
      - ``test`` depends on what it checks; three sign-off runs in order.
-     - .ci/run
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+     - partly: ``make test`` builds the views, the extracted netlists and the Liberty, and runs primitives,
+       hdref and d3l in that order; the block is not built yet
    * - R6
      - Kind analog with no spec row can never pass.
      - high
      - Locked row fet_ion_ratio at three corners on bench/fets.sp.
-     - primitives spec
+     - ``signoff run signoff/primitives.toml``, row fet_ion_ratio at tt, ss and ff; tests/bench.test picks
+       the least ratio from unequal values in both orders.
+     - shown: least ratio 0.918 at ff (bound 0.90), with the shared FETs drawn with selda::fet's default
+       contacts (``signoff run signoff/primitives.toml``, 2026-12-19)
    * - R7
      - The ring cannot start: no reset, Verilog at X, silicon anywhere.
      - high
      - Reset variants as extra cells; the block bench starts in reset.
-     - block bench
+     - block gate-level bench from reset.
+     - not yet: lands with d3lreg_1, kigen_1 and the block
    * - R8
      - Characterisation costed at 10 minutes; measured sweeps make it 18 minutes a corner on 2 cores.
      - medium
      - 10 ps largest step held to a 1 ps run; ff and drives only when CI shows room.
-     - step test; CI times
+     - tests/test_char_run.py holds char's own run of A to Y of d3l22_1 at tt (largest step 10 ps, and a
+       quarter of the input ramp) to a 1 ps run at all 49 points of both edges; CI times in README section
+       7.
+     - shown: worst 0.49 ps (pytest, 2026-12-19, layout before the S5 redraw); a flat 10 ps step gave 1.05
+       ps at the 10 ps slew, which the ramp limit answers
    * - R9
      - Whole-library characterisation leaves two edit loops an issue.
      - low
      - Per-cell Liberty targets, merged.
-     - per-cell make target
+     - ``make build/char/tt_025C_1v80/d3l22_1.lib`` rebuilds one cell at one corner, and the merged library
+       follows it.
+     - shown: about 10 s for d3l22_1 at one corner
    * - R10
      - One bench over all eleven cells cannot pass before step 3.
      - medium
      - Benches and rows split by step.
-     - step-2 rows alone
+     - step-2 spec rows pass with step 2 alone.
+     - not yet: lands with the step-2 benches
    * - R11
      - An error in the null-only deck would leave CI green.
      - medium
      - One deck runs both sequences.
-     - broken-copy digest test
+     - a broken copy of the null part of bench/and.sp fails the digest.
+     - not yet: lands with bench/and.sp
    * - R12
      - A run shifted by one spacer puts a spacer-to-spacer step in a window.
      - medium
      - One unmeasured token shifts the parity.
-     - synthetic-trace digest test
+     - digest test on a synthetic trace with the parity shift.
+     - not yet: lands with bench/and.sp
    * - R13
      - A spread in per cent is diluted by dead load.
      - medium
      - The binding figure is spread_fc in fC.
-     - and_charge_spread row
+     - row and_charge_spread reads spread_fc.
+     - not yet: lands with bench/and.sp
    * - R14
      - The second charge method read the same current over the same window.
      - medium
      - A 100 pF reservoir and a hand sum of C V over the rising nodes.
-     - one-token comparison
+     - reservoir and hand-sum comparisons at one token.
+     - not yet: lands with bench/and.sp
    * - R15
      - The 3% bound was missed 2.8 times and the fault moved the figure the wrong way.
      - high
      - Bound in fC; fault sized by its measured effect once the clean cells meet the bound.
-     - and_rail_pulldown fault
+     - fault and_rail_pulldown fails spec:and_charge_spread.
+     - not yet: lands with bench/and.sp
    * - R16
      - A mismatches figure repeated the sign-off's logic check.
      - low
      - Dropped.
-     - none needed
+     - none needed: the row is gone from the specification.
+     - closed
    * - C1
      - After the filter register captures a spacer, its own ps flips the filter's output, so with KN low
        the register can fall and rise again between spacers with no data; rail skew can make false data.
@@ -103,25 +138,115 @@ run that covers it. The project's table of tests and their state is docs/review.
      - The filter's PS comes from a resettable latch that follows ps only while every bit of D is data and
        holds from the first returning spacer until all bits are data again. Which cell holds it is settled
        with spfilter_1.
-     - ring bench, with the next stage's acknowledge early
+     - ring bench, with the next stage's acknowledge early.
+     - not yet: lands with spfilter_1 and the block; listed in signoff/pending under block:function
    * - C2
      - The key-add stage acknowledges a spacer that has reached X while K still holds data, and then
        captures a valid word made with the old key.
      - high
      - Acknowledge with a C-element over the completions of X, K and the result register, as the AND of the
        D3L paper's figure 3 does.
-     - ring bench with each operand's spacer delayed in turn
+     - ring bench with each operand's spacer delayed in turn.
+     - not yet: lands with the block; listed in signoff/pending under block:function
    * - C3
      - The CI budget counts characterisation at one corner and a 120-minute limit; at two corners and 60
        minutes, the reset variants alone can overrun.
      - medium
-     - The limit is 60 minutes and both locked corners are costed; sweeps are to be shortened (several loads
-       in one transient) with the accuracy checks kept.
-     - CI log times
+     - The limit is 60 minutes and both locked corners are costed; sweeps are to be shortened (several
+       loads in one transient) with the accuracy checks kept.
+     - CI log times against the 60-minute limit; ``make bench-char``.
+     - partly: see README section 7 for the last CI time; ``make bench-char`` with two workers took 169 s
+       for d3l22_1 and the four hd cells at both corners (2026-12-19). The whole library and the reset
+       variants are not drawn yet, so the budget is not shown for them
    * - C4
      - Stacks to met3 can be drawn but no test layout checks them; a one-cut met3 pad at minimum enclosure
        breaks m3.6.
      - medium
      - selda::via sizes every pad to its layer's minimum area; three met3 stack layouts with one and two
        cuts, and all six stacks in array_via.
-     - primitives drc and lvs
+     - ``signoff run signoff/primitives.toml``: via_li1_met3, via_met1_met3 and via_met2_met3 (one and two
+       cuts each), and array_via with all six stacks at one and two cuts, pass drc and lvs.
+     - shown
+   * - S1
+     - d3l34w22 chosen by its own charge spread: alone it spread 4.28 fC in planning, inside the AND 3.57
+       fC; a candidate that looks better alone may beat only the gate's figure, and a miss found in step 3
+       would reopen a signed-off step-2 cell.
+     - high
+     - Choose it by the AND deck's spread_fc at both parities, with a schematic C-element standing in for
+       th33_1.
+     - bench/study/and_study.sp, its table in the closing note of the d3l34w22 issue.
+     - not yet: lands with d3l34w22_1
+   * - S2
+     - Orders and widths alone were tried in planning (six orders, 4.4 to 7.0 fC); each drawn trial costs a
+       DRC- and LVS-clean layout.
+     - medium
+     - Search other circuits too (a network split per product term), on schematics first; draw only the
+       winner and confirm on extraction.
+     - the same study, schematic and extracted rows.
+     - not yet: lands with d3l34w22_1
+   * - S3
+     - One issue for xnor2_1, th22_1, two benches, a fault and three repairs, with char/ proven only on a
+       positive-unate cell: th22_1 needs state set-up and a statetable, xnor2_1 binate arcs, d3l34 and
+       d3l34w22 the slowest of up to seven side states.
+     - medium
+     - th22_1 with state characterisation; xnor2_1 with binate arcs and side states; repairs apart.
+     - each cell's arcs and liberty checks at both corners.
+     - not yet: lands with th22_1 and xnor2_1; char/ refuses a cell with state until then
+   * - S4
+     - A repair would have renamed this file, the review record the request names.
+     - low
+     - This file stays and is the one review table, with the state of each test; the project's former
+       second table (docs/review.md) is folded into it.
+     - this file, with a state for each row.
+     - shown
+   * - S5
+     - d3l22_1's documents described a B-then-A and an A-then-B half, but the CDL and the layout put B next
+       to VGND in both (the same stack twice), so x1 and x2 charged in one input order only (on
+       extraction, when B fell before A); B's input capacitance was 2.46 fF against A's 2.06 fF
+       (extracted, tt).
+     - high
+     - One half redrawn as VGND-A-B-yb: gates B A B A, B joined by a poly bridge over the pull-up, A by li1
+       over gate 2, Yb on met1, still 6 sites; pin capacitances within 5%.
+     - ``python3 -m digest order`` (``make study``) on bench/study/d3l22_order.sp: charge per window, A
+       first against B first, old and new layout; tests/test_digest_order.py; d3l.toml drawn checks and
+       logic of d3l22_1.
+     - shown: largest order difference 1.228 fC old, 0.091 fC new at tt (0.770 and 0.070 fC at ss); A 2.33
+       fF, B 2.37 fF at tt (2026-12-19)
+   * - B1
+     - ORFS's defaults put kit buffers on every port and may swap a library xnor2_1 for the kit's; the
+       routed check still passes, because its LVS compares the GDS with the database's own netlist;
+       dont_touch on instances breaks power connection and then LVS.
+     - high
+     - DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR, the library's own cell_footprint, no instance dont_touch
+       at the power grid, and an instance check of 6_final.odb against block/*.v.
+     - the instance check, with a planted extra buffer and a swapped master that must fail it.
+     - not yet: lands with the routed block
+   * - B2
+     - The floorplan's eliminate_dead_logic removes any cell whose output reaches no port: a closed ring
+       would vanish and the routed check would find its cells missing.
+     - high
+     - Every cell's output reaches a port, or cells are protected only around that step.
+     - the instance check; the routed check's use of every cell.
+     - not yet: lands with the routed block
+   * - B3
+     - The routed check judges every listed cell; with step-3 cells undrawn it failed on a missing GDS even
+       with routed:run pending.
+     - medium
+     - One pending row a cell not drawn yet (d3l:routed:CELL), removed as each cell joins the block.
+     - signoff routed open on exactly those rows.
+     - not yet: lands with the routed block
+   * - B4
+     - A small core stops at the power grid: PDN-0185, insufficient width for met4 straps at the platform's
+       27.14 um pitch.
+     - medium
+     - A fixed die and core area that fits the grid, grown as cells join.
+     - ``make block`` in CI.
+     - not yet: lands with the routed block
+   * - B5
+     - With SYNTH_NETLIST_FILES every ``make`` re-runs the whole flow, a failed step leaves the previous
+       6_final in place, and detailed routing with violations exits 0.
+     - medium
+     - File targets on the sources; old results deleted first; results copied only on success; violations
+       fail the build.
+     - a second ``make block`` does nothing; a planted routing failure leaves no 6_final.
+     - not yet: lands with the routed block

@@ -17,15 +17,9 @@ proc selda::test::type {polarity} {
 proc selda::test::fet_block {polarity nf shared x {flip 0} {suffix ""} {tap_width ""}} {
     variable width
     set w [dict get $width $polarity]
-    # An inner source column carries two fingers, so it gets two contact columns
-    set contacts {}
-    if {$shared ne "none"} {
-        for {set column 0} {$column <= $nf} {incr column} {
-            lappend contacts [expr {$column % 2 == 0 && $column > 0 && $column < $nf ? 2 : 1}]
-        }
-    }
+    # Contact columns as selda::fet draws them by default, so that sign-off judges what a user gets
     set fet [selda::fet M$suffix -type [type $polarity] -w $w -nf $nf -shared $shared \
-        -at [list $x 0] -gate [expr {$flip ? "bottom" : "top"}] -contacts $contacts]
+        -at [list $x 0] -gate [expr {$flip ? "bottom" : "top"}]]
     lassign [dict get $fet bbox] bx1 by1 bx2 by2
     lassign [lindex [dict get $fet diffusion] 0] dx1 dy1
     set dx2 [lindex [lindex [dict get $fet diffusion] end] 2]

@@ -63,8 +63,17 @@ proc selda::fet {name args} {
         error "selda::fet: -w $w is under the $minimum um minimum of $type (difftap.2)"
     }
     set columns [expr {$shared eq "none" ? 2 * $nf : $nf + 1}]
+    # Default: one contact column each, and two on an inner source column, which
+    # carries two fingers' current (a drain keeps one: its contacts add capacitance)
     if {$contacts eq ""} {
-        set contacts [lrepeat $columns 1]
+        if {$shared eq "none"} {
+            set contacts [lrepeat $columns 1]
+        } else {
+            set inner_source [expr {$shared eq "drain" ? 0 : 1}]
+            for {set column 0} {$column <= $nf} {incr column} {
+                lappend contacts [expr {$column > 0 && $column < $nf && $column % 2 == $inner_source ? 2 : 1}]
+            }
+        }
     }
     if {[llength $contacts] != $columns || [llength [lsearch -all -not -regexp $contacts {^[012]$}]]
             || ($shared eq "none" && "0" in $contacts)} {
@@ -212,7 +221,7 @@ proc selda::fet {name args} {
     }
 
     return [dict create name $name type $type model [fet_model $type $w $sc] \
-        w $w l $l nf $nf shared $shared sc $sc gate $gate \
+        w $w l $l nf $nf shared $shared sc $sc gate $gate contacts $contacts \
         terminals $terminals columns $column_list fingers $fingers \
         diffusion [lmap island $islands {rect_um $island}] bbox [rect_um $bbox]]
 }

@@ -10,7 +10,7 @@ package require tcltest 2.5
 # --------------------------------------------------------------------------
 
 namespace eval selda::unit {
-    namespace export blank refused accepted drawn counts extent cases
+    namespace export blank refused accepted drawn counts default_contacts extent cases
 }
 
 # 1 if the edit cell holds no paint, label or subcell
@@ -62,6 +62,15 @@ proc selda::unit::counts {shared} {
         set fet [drawn fet_count_${shared}_$nf {selda::fet M -type nfet_01v8 -w 0.36 -nf $nf -shared $shared}]
         set terminals [dict get $fet terminals]
         lappend result [llength [dict get $terminals S]] [llength [dict get $terminals D]]
+    }
+    return $result
+}
+
+# Default contact columns of an nfet for nf 1 to 4
+proc selda::unit::default_contacts {shared} {
+    set result {}
+    foreach nf {1 2 3 4} {
+        lappend result [dict get [drawn fet_contacts_${shared}_$nf {selda::fet M -type nfet_01v8 -w 0.36 -nf $nf -shared $shared}] contacts]
     }
     return $result
 }
@@ -133,7 +142,7 @@ tcltest::test refused-sees-paint-before-error {paint before an error is reported
 
 tcltest::test fet-keys {the dict's keys} -body {
     lsort [dict keys [drawn fet_keys {selda::fet M -type nfet_01v8 -w 0.36}]]
-} -result [lsort {name type model w l nf shared sc gate terminals columns fingers diffusion bbox}]
+} -result [lsort {name type model w l nf shared sc gate contacts terminals columns fingers diffusion bbox}]
 
 tcltest::test fet-model-nfet-under-0.42-special {W 0.36 is the standard-cell nfet} -body {
     dict get [drawn fet_model_036 {selda::fet M -type nfet_01v8 -w 0.36}] model
@@ -182,6 +191,27 @@ tcltest::test fet-nf1-diffusion-0.68 {one finger, W 0.42, -sc 0} -body {
 # Inner columns: 0.05 + 0.17 + 0.05 between gates
 tcltest::test fet-sc-nf2-diffusion-1.09 {two fingers, shared drain} -body {
     dict get [drawn fet_sc_nf2 {selda::fet M -type nfet_01v8 -w 0.36 -nf 2}] diffusion
+} -match numbers -result {{0 0 1.09 0.36}}
+
+tcltest::test fet-default-contacts-shared-drain {inner sources at columns 2 of nf 3 and 4} -body {
+    default_contacts drain
+} -result {{1 1} {1 1 1} {1 1 2 1} {1 1 2 1 1}}
+
+tcltest::test fet-default-contacts-shared-source {inner sources at odd columns} -body {
+    default_contacts source
+} -result {{1 1} {1 2 1} {1 2 1 1} {1 2 1 2 1}}
+
+tcltest::test fet-default-contacts-split {no shared column, one each} -body {
+    default_contacts none
+} -result {{1 1} {1 1 1 1} {1 1 1 1 1 1} {1 1 1 1 1 1 1 1}}
+
+# The inner source's second contact column widens the diffusion by one cut and space
+tcltest::test fet-sc-nf2-shared-source-diffusion-1.43 {two fingers, shared source, default contacts} -body {
+    dict get [drawn fet_sc_nf2_source {selda::fet M -type nfet_01v8 -w 0.36 -nf 2 -shared source}] diffusion
+} -match numbers -result {{0 0 1.43 0.36}}
+
+tcltest::test fet-sc-nf2-shared-source-one-contact-1.09 {-contacts {1 1 1} is kept} -body {
+    dict get [drawn fet_sc_nf2_source1 {selda::fet M -type nfet_01v8 -w 0.36 -nf 2 -shared source -contacts {1 1 1}}] diffusion
 } -match numbers -result {{0 0 1.09 0.36}}
 
 # licon.14: poly contact 0.19 from diffusion

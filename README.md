@@ -4,7 +4,7 @@ Selda is a D3L (dual-spacer dual-rail delay-insensitive) standard-cell library f
 process (sky130A). Every cell is drawn by Tcl run inside Magic 8.3, abuts sky130_fd_sc_hd in any flip, uses
 the kit's tap cells, and is proved by the kit's DRC, LVS against a hand-written schematic, extraction and
 ngspice. The design and its known faults are described in the plan and its design review; the record of
-the review is doc/design_review.rst and the tests that cover it are listed in docs/review.md.
+the review, with the test or run that covers each fault and its state, is doc/design_review.rst.
 
 ## 1. Use
 
@@ -13,7 +13,7 @@ Two commands build and check the library from a clone.
 | command | what it does |
 |---|---|
 | `make` | draws every cell and test layout (mag, GDS, LEF, Magic's SPICE), writes the netlists that sign-off simulates, and characterises the library and the kit's hd neighbours at both corners |
-| `make test` | runs `make`, the Tcl unit tests, the pytest suite of char/, and the sign-off runs in order: primitives, hdref, d3l |
+| `make test` | runs `make`, the Tcl unit tests, the pytest suites, the printed studies (`make study`) and the sign-off runs in order: primitives, hdref, d3l |
 
 Two more commands follow a change of layout or circuit: `make lef` copies the rebuilt LEF into lef/, and
 `make lib` copies the rebuilt Liberty into lib/ and regenerates the specify blocks of the Verilog models and
@@ -65,22 +65,34 @@ check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside
 |---|---|---|---|---|---|
 | d3l22_1 | Y = A B | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
 
-d3l22_1 is a NAND2 and an inverter. Its pull-down is split into a B-then-A and an A-then-B half that mirror
-about the NAND output. The split is meant to let the inner nodes draw the same charge whichever input of a
-token arrives first, which the AND bench of step 3 will measure, and it costs one site over and2_1. Its figures from `signoff run signoff/d3l.toml` are an area of 7.507 um2
-and 3.38 fF of extracted wiring.
+d3l22_1 is a NAND2 and an inverter. Its pull-down is split into two halves that share the NAND output yb:
+VGND-B-A-yb through x1 and VGND-A-B-yb through x2, so that one inner node charges whichever input of a token
+arrives first. The gates run B A B A along the diffusion: B's two gates are joined by a poly bridge over
+the pull-up, A's by li1 over B's second gate, and yb, boxed in by A's strap, reaches the pull-up and the
+inverter's gate on met1. Each input then drives one stack finger next to yb and one next to VGND, and one
+pull-up. The cell keeps 6 sites, one more than and2_1.
+
+`make study` runs bench/study/d3l22_order.sp through `python3 -m digest order`: each data value between
+an all-zero and an all-one spacer, once with A 50 ps before B and once with B first, and the supply charge
+of each window. On 2026-12-19 the largest difference between the two orders was 0.091 fC at tt and
+0.070 fC at ss; the layout drawn before, with B next to VGND in both halves, gave 1.228 fC and 0.770 fC,
+when both inputs fall. The study is printed, not gated.
 
 The table below compares d3l22_1 with and2_1 at an input transition of 122 ps and a load of 8.9 fF. The
-figures come from the committed Liberty, which `make char` made on 2026-12-19 and CI rebuilds in every
+figures come from the committed Liberty, which `make lib` made on 2026-12-19 and CI rebuilds in every
 run. Delay and energy are from A, and leakage is the mean over the input states.
 
 | figure | d3l22_1 tt | and2_1 tt | d3l22_1 ss | and2_1 ss |
 |---|---|---|---|---|
-| delay, Y rising (ps) | 145 | 187 | 236 | 279 |
-| delay, Y falling (ps) | 199 | 202 | 294 | 298 |
-| internal energy, rise plus fall (fJ) | 17.3 | 19.6 | 14.2 | 16.0 |
+| delay, Y rising (ps) | 150 | 187 | 246 | 279 |
+| delay, Y falling (ps) | 222 | 202 | 330 | 298 |
+| internal energy, rise plus fall (fJ) | 20.1 | 19.6 | 16.2 | 16.0 |
 | leakage (pW) | 4.17 | 4.14 | 7.26 | 7.45 |
-| input capacitance A / B (fF) | 2.06 / 2.46 | | 1.94 / 2.33 | |
+| input capacitance A / B (fF) | 2.33 / 2.37 | 1.63 / 1.61 | 2.20 / 2.25 | 1.58 / 1.56 |
+
+The split costs the fall: a falling output waits for the finger next to VGND, so A's fall delay rose from
+199 to 222 ps at tt (B's was 230 and is now 220), and A's energy from 17.3 to 20.1 fJ, while B's fell from
+20.7 to 20.0 fJ. A's and B's input capacitances are now 1.9% apart at tt and 2.0% at ss (they were 19%).
 
 ## 4. Step 1: the primitives
 
@@ -88,7 +100,7 @@ The test layouts under primitives/ are drawn only with selda's commands and prov
 `signoff run signoff/primitives.toml` at tt, ss and ff. Each FET layout carries its own body tap. The tap and
 ring layouts tie the body of one FET, and each via stack sits between two resistor arms, so that LVS proves
 that the stack joins its two layers. Inner source columns of the shared-diffusion FETs carry two fingers' current
-and are drawn with two contact columns.
+and get two contact columns from selda::fet by default; the layouts are drawn with the defaults.
 
 | layouts | count |
 |---|---|
@@ -142,15 +154,17 @@ The layout of the repository follows the plan.
 | cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
 | char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
 | lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
-| bench/ | SPICE benches of the proof |
+| bench/ | SPICE benches of the proof; bench/study/ holds printed studies |
+| digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs |
-| tests/ | tcltest suites and the pytest suite of char/; tests/cases/ holds inputs the project wrote |
-| docs/, doc/ | the review tables |
+| tests/ | tcltest suites and the pytest suites of char/ and digest/; tests/cases/ holds inputs the project wrote |
+| doc/ | the design review table |
 
 ## 7. CI
 
-`.ci/run` checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
+`.ci/run` takes PDK_ROOT from the environment and stops with a message that names it when it is unset or
+holds no sky130A. It checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
 signoff/pending and fails on a failed sign-off. A run on a fresh clone with an empty HOME took 161 s for
 `make test` on this 8-core machine on 2026-12-19, against CI's limit of 60 minutes. Characterisation is
 most of it.

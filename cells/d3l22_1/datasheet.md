@@ -13,8 +13,8 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 2.06 | 1.94 |
-| B | input | 2.46 | 2.34 |
+| A | input | 2.33 | 2.2 |
+| B | input | 2.37 | 2.25 |
 | Y | output | - | - |
 
 The supplies are VPWR and VGND, with the wells on VPB and VNB.
@@ -34,14 +34,14 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 
 | arc | output edge | corner | d3l22_1 delay (ps) | d3l22_1 transition (ps) | and2_1 delay (ps) | and2_1 transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | rise | tt_025C_1v80 | 145 | 112 | 187 | 114 |
-| A to Y | rise | ss_100C_1v60 | 236 | 156 | 279 | 161 |
-| A to Y | fall | tt_025C_1v80 | 199 | 61.2 | 202 | 60.5 |
-| A to Y | fall | ss_100C_1v60 | 294 | 94.8 | 298 | 93.4 |
-| B to Y | rise | tt_025C_1v80 | 148 | 112 | 187 | 114 |
-| B to Y | rise | ss_100C_1v60 | 243 | 156 | 286 | 161 |
-| B to Y | fall | tt_025C_1v80 | 230 | 62.8 | 220 | 61.4 |
-| B to Y | fall | ss_100C_1v60 | 338 | 96.6 | 327 | 94.6 |
+| A to Y | rise | tt_025C_1v80 | 150 | 113 | 187 | 114 |
+| A to Y | rise | ss_100C_1v60 | 246 | 156 | 279 | 161 |
+| A to Y | fall | tt_025C_1v80 | 222 | 63.7 | 202 | 60.5 |
+| A to Y | fall | ss_100C_1v60 | 330 | 98.2 | 298 | 93.4 |
+| B to Y | rise | tt_025C_1v80 | 149 | 113 | 187 | 114 |
+| B to Y | rise | ss_100C_1v60 | 244 | 156 | 286 | 161 |
+| B to Y | fall | tt_025C_1v80 | 220 | 63.7 | 220 | 61.4 |
+| B to Y | fall | ss_100C_1v60 | 326 | 98 | 327 | 94.6 |
 
 ## 5. Energy
 
@@ -49,10 +49,10 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | d3l22_1 (fJ) | and2_1 (fJ) |
 |---|---|---|---|
-| A to Y | tt_025C_1v80 | 17.3 | 19.6 |
-| A to Y | ss_100C_1v60 | 14.2 | 16 |
-| B to Y | tt_025C_1v80 | 20.7 | 21.5 |
-| B to Y | ss_100C_1v60 | 16.5 | 17.4 |
+| A to Y | tt_025C_1v80 | 20.1 | 19.6 |
+| A to Y | ss_100C_1v60 | 16.2 | 16 |
+| B to Y | tt_025C_1v80 | 20 | 21.5 |
+| B to Y | ss_100C_1v60 | 16.1 | 17.4 |
 
 ## 6. Leakage
 
