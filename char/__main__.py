@@ -8,12 +8,12 @@ import sys
 import tomllib
 
 from . import cell as cells
-from . import characterise, datasheet, liberty, measure, specify, spice
+from . import characterise, datasheet, expr, liberty, measure, specify, spice, state
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ERRORS = (characterise.CharError, cells.CellError, liberty.LibertyError, measure.MeasureError,
-          spice.SpiceError, specify.SpecifyError, datasheet.DatasheetError, OSError,
-          tomllib.TOMLDecodeError)
+          spice.SpiceError, specify.SpecifyError, datasheet.DatasheetError, state.StateError, expr.ExprError,
+          OSError, tomllib.TOMLDecodeError)
 
 
 def load_toml(path):

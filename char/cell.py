@@ -8,7 +8,7 @@ import subprocess
 import tempfile
 import tomllib
 
-from . import expr, liberty
+from . import expr, liberty, state
 
 SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -94,21 +94,21 @@ def verilog_ports(text, module, defines=()):
     return ports
 
 
-def truth_table(module, sources, defines, inputs, outputs, supplies, folder):
-    """Outputs of the Verilog model for every input vector, by simulation."""
+def simulate(module, sources, defines, inputs, outputs, supplies, folder, steps):
+    """Outputs of the Verilog model after each labelled step of a run of input vectors."""
     lines = ["`timescale 1ns / 1ps", "module selda_truth;"]
     lines += [f"    reg {name};" for name in inputs]
     lines += [f"    wire {name};" for name in outputs]
     bindings = [f".{name}({name})" for name in inputs + outputs]
     bindings += [f".{name}(1'b{1 if SUPPLY_LEVELS[name] == 'vdd' else 0})" for name in supplies]
     lines.append(f"    {module} dut ({', '.join(bindings)});")
-    lines.append("    integer vector;")
     lines.append("    initial begin")
-    lines.append(f"        for (vector = 0; vector < {2 ** len(inputs)}; vector = vector + 1) begin")
-    lines.append(f"            {{{', '.join(inputs)}}} = vector;")
-    lines.append("            #10;")
-    lines.append(f'            $display("truth %b %b", {{{", ".join(inputs)}}}, {{{", ".join(outputs)}}});')
-    lines.append("        end")
+    for vector, label in steps:
+        levels = "".join(str(vector[name]) for name in inputs)
+        lines.append(f"        {{{', '.join(inputs)}}} = {len(inputs)}'b{levels};")
+        lines.append("        #10;")
+        if label:
+            lines.append(f'        $display("step {label} %b", {{{", ".join(outputs)}}});')
     lines.append("        $finish;")
     lines.append("    end")
     lines.append("endmodule")
@@ -124,19 +124,65 @@ def truth_table(module, sources, defines, inputs, outputs, supplies, folder):
         raise CellError("iverilog is not on PATH") from None
     if built.returncode != 0:
         raise CellError(f"{module}: iverilog failed: {built.stderr.strip()[:400]}")
-    ran = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    try:
+        ran = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CellError("vvp is not on PATH") from None
     if ran.returncode != 0:
         raise CellError(f"{module}: vvp failed: {ran.stderr.strip()[:400]}")
-    table = {}
+    found = {}
     for line in ran.stdout.splitlines():
-        match = re.match(r"truth ([01]+) (\S+)$", line)
+        match = re.match(r"step (\S+) (\S+)$", line)
         if match:
             if not re.match(r"[01]+$", match.group(2)):
-                raise CellError(f"{module}: output {match.group(2)} for inputs {match.group(1)}")
-            table[match.group(1)] = match.group(2)
-    if len(table) != 2 ** len(inputs):
-        raise CellError(f"{module}: {len(table)} vectors simulated, {2 ** len(inputs)} expected")
-    return table
+                raise CellError(f"{module}: output {match.group(2)} at step {match.group(1)}")
+            found[match.group(1)] = match.group(2)
+    wanted = [label for _, label in steps if label]
+    if sorted(found) != sorted(wanted):
+        raise CellError(f"{module}: {len(found)} steps simulated, {len(wanted)} expected")
+    return found
+
+
+def truth_table(module, sources, defines, inputs, outputs, supplies, folder):
+    """Outputs of the Verilog model for every input vector, by simulation."""
+    steps = [(values, "v" + "".join(str(values[name]) for name in inputs)) for values in states(inputs)]
+    found = simulate(module, sources, defines, inputs, outputs, supplies, folder, steps)
+    return {label[1:]: found[label] for _, label in steps}
+
+
+def check_states(module, sources, defines, inputs, outputs, supplies, folder, table, functions):
+    """Next state of the Verilog model from each held node state and each input vector.
+
+    Each held state is set by a walk of single moves to a vector next to the
+    one applied, because several inputs that move at once race in the model."""
+    starts = state.starts(table, inputs)
+    held_states = state.held_states(table, inputs)
+    steps, expected = [], {}
+    for number, held in enumerate(sorted({nodes for _, nodes in held_states})):
+        for values in states(inputs):
+            vector = tuple(values[name] for name in inputs)
+            near = [(sum(a != b for a, b in zip(vector, other)), other)
+                    for other, nodes in held_states if nodes == held]
+            distance, beside = min(near)
+            if distance > 1:
+                raise CellError(f"{module}: {state.vector_text(table['nodes'], held)} is held at no vector next to "
+                                f"{expr.minterm(inputs, values)}, so its next state there is a race")
+            walk = state.walk(table, inputs, starts, (beside, held))
+            label = f"s{number}v" + "".join(map(str, vector))
+            steps += [(dict(zip(inputs, step)), None) for step in walk[:-1]]
+            steps += [(dict(zip(inputs, walk[-1])), label + "h"), (values, label)]
+            expected[label + "h"] = (dict(zip(inputs, walk[-1])), held, held)
+            expected[label] = (values, held, state.settle(table, values, held))
+    found = simulate(module, sources, defines, inputs, outputs, supplies, folder, steps)
+    for label, (values, held, following) in expected.items():
+        levels = dict(values, **dict(zip(table["nodes"], following)))
+        for output, bit in zip(outputs, found[label]):
+            want = expr.value(functions[output], levels)
+            if want != int(bit):
+                what = "after the walk to" if label.endswith("h") else "from"
+                raise CellError(f"{module}: {what} {state.vector_text(table['nodes'], held)} at "
+                                f"{expr.minterm(inputs, values)}, {output} = {functions[output]} gives {want}, "
+                                f"the Verilog {bit}")
 
 
 # --------------------------------------------------------------------------
@@ -191,9 +237,6 @@ def load(cell, root, setup, corner):
         except tomllib.TOMLDecodeError as error:
             raise CellError(f"{path}: {error}") from None
     known = {"function", "verilog", "defines", "lef", "netlist", "footprint", "neighbour", "summary", "grid", "statetable"}
-    # The planner drives combinational arcs only; a cell with state must not pass as one
-    if "statetable" in description:
-        raise CellError(f"{path}: char does not yet plan the arcs of a cell with state")
     unknown = set(description) - known
     if unknown:
         raise CellError(f"{path}: unknown keys {sorted(unknown)}")
@@ -220,15 +263,37 @@ def load(cell, root, setup, corner):
     functions = description["function"]
     if set(functions) != set(outputs):
         raise CellError(f"{path}: [function] names {sorted(functions)}, the Verilog's outputs are {outputs}")
+    statetable = None
+    if "statetable" in description:
+        try:
+            statetable = state.read(description["statetable"], inputs)
+            state.check_reach(statetable, inputs)
+        except state.StateError as error:
+            raise CellError(f"{path}: {error}") from None
+    names = inputs + (statetable["nodes"] if statetable else [])
+    for output, text in functions.items():
+        if not isinstance(text, str):
+            raise CellError(f"{path}: {output} must be a Liberty function in a string")
+        try:
+            unknown_names = expr.names(expr.parse(text)) - set(names)
+        except expr.ExprError as error:
+            raise CellError(f"{path}: {output}: {error}") from None
+        if unknown_names:
+            raise CellError(f"{path}: {output} = {text} names {sorted(unknown_names)}, "
+                            f"neither an input nor a statetable node")
+    supply_ports = [port for port in directions if port in SUPPLY_LEVELS]
     with tempfile.TemporaryDirectory() as folder:
-        table = truth_table(cell, sources, description.get("defines", []), inputs, outputs,
-                            [port for port in directions if port in SUPPLY_LEVELS], folder)
-    for bits, result in table.items():
-        values = dict(zip(inputs, (int(bit) for bit in bits)))
-        for output, bit in zip(outputs, result):
-            if expr.value(functions[output], values) != int(bit):
-                raise CellError(f"{cell}: {output} = {functions[output]} gives "
-                                f"{1 - int(bit)} at {expr.minterm(inputs, values)}, the Verilog {bit}")
+        if statetable:
+            check_states(cell, sources, description.get("defines", []), inputs, outputs, supply_ports, folder,
+                         statetable, functions)
+        else:
+            table = truth_table(cell, sources, description.get("defines", []), inputs, outputs, supply_ports, folder)
+            for bits, result in table.items():
+                values = dict(zip(inputs, (int(bit) for bit in bits)))
+                for output, bit in zip(outputs, result):
+                    if expr.value(functions[output], values) != int(bit):
+                        raise CellError(f"{cell}: {output} = {functions[output]} gives "
+                                        f"{1 - int(bit)} at {expr.minterm(inputs, values)}, the Verilog {bit}")
 
     lef = expand(description.get("lef", "lef/{cell}.lef"), cell, root)
     grid = dict(setup["grid"])
@@ -250,6 +315,7 @@ def load(cell, root, setup, corner):
         "inputs": inputs,
         "outputs": outputs,
         "function": functions,
+        "statetable": statetable,
         "area": lef_area(lef, cell),
         "footprint": description.get("footprint", cell.rsplit("_", 1)[0]),
         "neighbour": description.get("neighbour", ""),
@@ -262,5 +328,8 @@ def states(pins):
         yield dict(zip(pins, bits))
 
 
-def outputs_at(cell, values):
+def outputs_at(cell, values, nodes=()):
+    """Output levels at input levels values, and for a cell with state, node levels nodes."""
+    if cell.get("statetable"):
+        values = dict(values, **dict(zip(cell["statetable"]["nodes"], nodes)))
     return {output: expr.value(cell["function"][output], values) for output in cell["outputs"]}

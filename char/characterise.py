@@ -6,7 +6,7 @@ import re
 import time
 
 from . import cell as cells
-from . import expr, measure, spice
+from . import expr, measure, spice, state
 
 
 class CharError(RuntimeError):
@@ -18,8 +18,20 @@ class CharError(RuntimeError):
 # --------------------------------------------------------------------------
 
 def plan(cell):
-    """Groups of points: an input toggling with the other inputs held."""
+    """Groups of points: an input that rises and then falls, each edge from its own held state."""
     slews, loads = cell["grid"]["slews"], cell["grid"]["loads"]
+    groups = state_groups(cell) if cell.get("statetable") else combinational_groups(cell)
+    points = []
+    for number, group in enumerate(groups):
+        load_range = range(len(loads)) if group["sensitized"] else range(1)
+        for slew in range(len(slews)):
+            for load in load_range:
+                points.append({"group": number, "slew": slew, "load": load, "events": len(group["vectors"]) - 1})
+    return groups, points
+
+
+def combinational_groups(cell):
+    """An input toggling with the other inputs held."""
     groups = []
     for pin in cell["inputs"]:
         others = [other for other in cell["inputs"] if other != pin]
@@ -27,15 +39,98 @@ def plan(cell):
             low = cells.outputs_at(cell, dict(side, **{pin: 0}))
             high = cells.outputs_at(cell, dict(side, **{pin: 1}))
             sensitized = [output for output in cell["outputs"] if low[output] != high[output]]
-            groups.append({"pin": pin, "side": side, "low": low, "high": high,
-                           "sensitized": sensitized})
-    points = []
-    for number, group in enumerate(groups):
-        load_range = range(len(loads)) if group["sensitized"] else range(1)
-        for slew in range(len(slews)):
-            for load in load_range:
-                points.append({"group": number, "slew": slew, "load": load})
-    return groups, points
+            groups.append({"pin": pin, "side": side, "low": low, "high": high, "sensitized": sensitized,
+                           "vectors": [dict(side, **{pin: 0}), dict(side, **{pin: 1}), dict(side, **{pin: 0})],
+                           "expected": [low, high, low], "events": {"rise": 1, "fall": 2},
+                           "measured": {"rise": sensitized, "fall": sensitized}})
+    return groups
+
+
+# --------------------------------------------------------------------------
+#  Plan of a cell with state
+# --------------------------------------------------------------------------
+# Each edge starts from a held state that a walk of single input moves
+# sets up, from a vector that sets the nodes whatever they held. The walk
+# works on any netlist, where an initial condition would need node names.
+
+def situations(cell, pin):
+    """Each held state with pin at 0 (rise) or at 1 (fall), and what the edge of pin does there."""
+    table, inputs = cell["statetable"], cell["inputs"]
+    index = inputs.index(pin)
+    found = {"rise": [], "fall": []}
+    for vector, held in state.held_states(table, inputs):
+        moved = vector[:index] + (1 - vector[index],) + vector[index + 1:]
+        after = state.settle(table, dict(zip(inputs, moved)), held)
+        before_levels = cells.outputs_at(cell, dict(zip(inputs, vector)), held)
+        after_levels = cells.outputs_at(cell, dict(zip(inputs, moved)), after)
+        found["rise" if vector[index] == 0 else "fall"].append({
+            "start": (vector, held), "end": (moved, after),
+            "side": {name: level for name, level in zip(inputs, vector) if name != pin},
+            "before": before_levels, "after": after_levels,
+            "switched": [output for output in cell["outputs"] if before_levels[output] != after_levels[output]]})
+    return found
+
+
+def pairs(found):
+    """Rises paired with falls: switching with switching, quiet with quiet, the shorter list repeated."""
+    out = []
+    for busy in (True, False):
+        rises = [item for item in found["rise"] if bool(item["switched"]) == busy]
+        falls = [item for item in found["fall"] if bool(item["switched"]) == busy]
+        if not rises and not falls:
+            continue
+        rises = rises or found["rise"]
+        falls = falls or found["fall"]
+        for index in range(max(len(rises), len(falls))):
+            out.append((rises[index % len(rises)], falls[index % len(falls)]))
+    return out
+
+
+def state_groups(cell):
+    table, inputs = cell["statetable"], cell["inputs"]
+    try:
+        sources = state.check_reach(table, inputs)
+        groups = []
+        for pin in inputs:
+            for rise, fall in pairs(situations(cell, pin)):
+                lead = state.walk(table, inputs, sources, rise["start"])
+                between = state.walk(table, inputs, [rise["end"]], fall["start"])
+                walk = lead + [rise["end"][0]] + between[1:] + [fall["end"][0]]
+                vectors = [dict(zip(inputs, vector)) for vector in walk]
+                held = next(nodes for vector, nodes in sources if vector == lead[0])
+                expected = []
+                for values in vectors:
+                    held = state.settle(table, values, held)
+                    expected.append(cells.outputs_at(cell, values, held))
+                sensitized = [output for output in cell["outputs"] if output in rise["switched"] + fall["switched"]]
+                groups.append({"pin": pin, "sensitized": sensitized, "vectors": vectors, "expected": expected,
+                               "events": {"rise": len(lead), "fall": len(lead) + len(between)},
+                               "measured": {"rise": rise["switched"], "fall": fall["switched"]},
+                               "situations": {"rise": rise, "fall": fall}})
+    except state.StateError as error:
+        raise CharError(f"{cell['name']}: {error}") from None
+    return groups
+
+
+def holds(cell):
+    """Each held state for leakage: its walk, its output levels and its condition, which names the outputs."""
+    table, inputs = cell["statetable"], cell["inputs"]
+    try:
+        sources = state.check_reach(table, inputs)
+        out = []
+        for vector, held in state.held_states(table, inputs):
+            values = dict(zip(inputs, vector))
+            levels = cells.outputs_at(cell, values, held)
+            walk = state.walk(table, inputs, sources, (vector, held))
+            out.append({"vectors": [dict(zip(inputs, step)) for step in walk], "outputs": levels,
+                        "when": expr.minterm(inputs + cell["outputs"], dict(values, **levels))})
+    except state.StateError as error:
+        raise CharError(f"{cell['name']}: {error}") from None
+    whens = [item["when"] for item in out]
+    if len(set(whens)) != len(whens):
+        raise CharError(f"{cell['name']}: two held states show the same outputs, so no condition on pins "
+                        "tells them apart")
+    return out
 
 
 def window(cell, corner, setup, point):
@@ -57,7 +152,8 @@ def batches(cell, corner, setup, points):
     """Points with like steps and windows, a batch for each transient."""
     copies = setup["run"]["copies"]
     order = sorted(range(len(points)), key=lambda index: (step(cell, setup, points[index]),
-                                                          window(cell, corner, setup, points[index]), index))
+                                                          window(cell, corner, setup, points[index]),
+                                                          points[index].get("events", 2), index))
     out = []
     for start in range(0, len(order), copies):
         members = order[start:start + copies]
@@ -77,6 +173,19 @@ def ramp_time(cell, setup, slew):
 
 def pwl(points):
     return "[ " + " ".join(f"{value:.6e}" for pair in points for value in pair) + " ]"
+
+
+def waves(cell, vectors, first, span, ramp, vdd):
+    """Each input's pwl for a run of vectors: the first at time 0, then one every span from first."""
+    out = {}
+    for pin in cell["inputs"]:
+        wave = [(0, vdd * vectors[0][pin])]
+        for number in range(1, len(vectors)):
+            if vectors[number][pin] != vectors[number - 1][pin]:
+                at = first + (number - 1) * span
+                wave += [(at, vdd * vectors[number - 1][pin]), (at + ramp, vdd * vectors[number][pin])]
+        out[pin] = wave
+    return out
 
 
 def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
@@ -119,7 +228,7 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
 
     # leakage: every input state, a copy each. gmin is lowered for the
     # operating points because 1e-12 S on each node would add about 10 pW.
-    if leakage:
+    if leakage and not cell.get("statetable"):
         lines.append(f"option gmin={setup['run']['leakage_gmin']:.1e}")
         all_states = list(cells.states(cell["inputs"]))
         for start in range(0, len(all_states), copies):
@@ -131,24 +240,42 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
             lines += ["op", f"write leak_{start // copies}.raw", "destroy all"]
         lines.append(f"option gmin={setup['run']['gmin']:.1e}")
 
+    # leakage of a cell with state: an operating point could settle in either
+    # held state, so each is walked to and then held until its inner nodes
+    # reach their DC levels. Gear steps are used because trapezoidal steps of
+    # tens of us ring on the stiff inner nodes and swamp picowatts.
+    if leakage and cell.get("statetable"):
+        hold = setup["hold"]
+        lines += [f"option gmin={setup['run']['leakage_gmin']:.1e}", "option method=gear"]
+        states = holds(cell)
+        slot, ramp = hold["slot_ps"] * 1e-12, hold["ramp_ps"] * 1e-12
+        first = setup["run"]["first_edge_ps"] * 1e-12
+        for start in range(0, len(states), copies):
+            chunk = states[start:start + copies]
+            for copy in range(copies):
+                item = chunk[copy] if copy < len(chunk) else chunk[0]
+                for pin, wave in waves(cell, item["vectors"], first, slot, ramp, vdd).items():
+                    lines.append(f"alter @vin_{pin}_{copy}[pwl] = {pwl(wave)}")
+            stop = first + max(len(item["vectors"]) for item in chunk) * slot + hold["time_us"] * 1e-6
+            lines += [f"tran 1e-12 {stop:.6e} 0 {hold['time_us'] * 1e-6 / hold['steps']:.3e}",
+                      f"write hold_{start // copies}.raw", "destroy all"]
+        lines += ["option method=trap", f"option gmin={setup['run']['gmin']:.1e}"]
+
     # switching: one transient a batch
     first = setup["run"]["first_edge_ps"] * 1e-12
     for batch in work:
         span = batch["window"]
+        longest = 0
         for copy in range(copies):
             point = points[batch["points"][copy] if copy < len(batch["points"]) else batch["points"][0]]
             group = groups[point["group"]]
             ramp = ramp_time(cell, setup, point["slew"])
-            for pin in cell["inputs"]:
-                if pin == group["pin"]:
-                    wave = [(0, 0), (first, 0), (first + ramp, vdd), (first + span, vdd),
-                            (first + span + ramp, 0)]
-                else:
-                    wave = [(0, vdd * group["side"][pin])]
+            longest = max(longest, len(group["vectors"]) - 1)
+            for pin, wave in waves(cell, group["vectors"], first, span, ramp, vdd).items():
                 lines.append(f"alter @vin_{pin}_{copy}[pwl] = {pwl(wave)}")
             for output in cell["outputs"]:
                 lines.append(f"alter cl_{output}_{copy} = {cell['grid']['loads'][point['load']] * 1e-12:.6e}")
-        stop = first + 2 * span
+        stop = first + longest * span
         largest = step_ps * 1e-12 if step_ps else batch["step"]
         lines += [f"tran 1e-12 {stop:.6e} 0 {largest:.3e}", "rusage time",
                   f"write batch_{batch['name']}.raw", "destroy all"]
@@ -175,9 +302,10 @@ def measure_batch(cell, corner, setup, groups, points, batch, vectors, path):
         source = spice.vector(vectors, f"v(in_{pin}_{copy})", path)
         supply = spice.vector(vectors, f"i(vsup_{copy})", path)
         driver = spice.vector(vectors, f"i(vin_{pin}_{copy})", path)
-        checks = [(first, group["low"]), (first + span, group["high"]), (first + 2 * span, group["low"])]
-        settled = all(measure.settled(time_axis, spice.vector(vectors, f"v(out_{output}_{copy})", path),
-                                      at, vdd * expected[output], vdd, tolerance)
+        outputs = {output: spice.vector(vectors, f"v(out_{output}_{copy})", path) for output in cell["outputs"]}
+        checks = [(first + number * span, expected) for number, expected in enumerate(group["expected"])]
+        held_check(cell, group, checks, time_axis, outputs, vdd, tolerance)
+        settled = all(measure.settled(time_axis, outputs[output], at, vdd * expected[output], vdd, tolerance)
                       for at, expected in checks for output in cell["outputs"])
         if not settled:
             unsettled.append(index)
@@ -185,23 +313,39 @@ def measure_batch(cell, corner, setup, groups, points, batch, vectors, path):
         load = cell["grid"]["loads"][point["load"]] * 1e-12
         static = [-measure.level(time_axis, supply, at) for at, _ in checks]
         result = {"edges": {}}
-        for edge, (start, before, after) in {
-                "rise": (first, static[0], static[1]),
-                "fall": (first + span, static[1], static[2])}.items():
+        for edge, number in group["events"].items():
+            start = first + (number - 1) * span
             stop = start + span
-            energy = measure.supply_energy(time_axis, supply, vdd, start, stop, 0.5 * (before + after))
+            energy = measure.supply_energy(time_axis, supply, vdd, start, stop,
+                                           0.5 * (static[number - 1] + static[number]))
             charge = -measure.charge(time_axis, driver, start, stop)
             entry = {"energy": energy, "charge": charge, "outputs": {}}
-            for output in group["sensitized"]:
-                wave = spice.vector(vectors, f"v(out_{output}_{copy})", path)
-                rising = (group["high"][output] == 1) == (edge == "rise")
-                delay, slew = measure.edge(time_axis, source, wave, vdd, edge == "rise", rising,
+            for output in group["measured"][edge]:
+                rising = group["expected"][number][output] == 1
+                delay, slew = measure.edge(time_axis, source, outputs[output], vdd, edge == "rise", rising,
                                            start, stop, low, high)
                 entry["outputs"][output] = {"rising": rising, "delay": delay, "slew": slew,
-                                            "internal": energy - 0.5 * load * vdd * vdd}
+                                            "internal": energy - 0.5 * load * vdd * vdd,
+                                            "from": measure.level(time_axis, outputs[output], start)}
             result["edges"][edge] = entry
         results[index] = result
     return results, unsettled
+
+
+def held_check(cell, group, checks, time_axis, outputs, vdd, tolerance):
+    """An output at the other rail where the walk holds it did not reach its held state.
+
+    This fails at once: a longer window does not mend a walk that sets the
+    wrong state, or a netlist that loses it."""
+    for number, (at, expected) in enumerate(checks):
+        for output, wave in outputs.items():
+            if number and group["expected"][number - 1][output] != expected[output]:
+                continue
+            other = vdd * (1 - expected[output])
+            if measure.settled(time_axis, wave, at, other, vdd, tolerance):
+                walk = ", ".join(expr.minterm(cell["inputs"], values) for values in group["vectors"][:number + 1])
+                raise CharError(f"{cell['name']}: {output} is at {measure.level(time_axis, wave, at):.3g} V after "
+                                f"the walk {walk}; the held state needs {expected[output]}")
 
 
 def leakage_power(cell, corner, vectors_list, copies):
@@ -215,6 +359,24 @@ def leakage_power(cell, corner, vectors_list, copies):
     return out
 
 
+def held_leakage(cell, corner, setup, states, vectors_list, copies):
+    """Supply power at the end of each hold, where every output must still show its held state."""
+    vdd = float(corner["vdd"])
+    tolerance = setup["run"]["settle"]
+    out = []
+    for start, vectors in enumerate(vectors_list):
+        chunk = states[start * copies:(start + 1) * copies]
+        for copy, item in enumerate(chunk):
+            for output, level in item["outputs"].items():
+                volts = float(spice.vector(vectors, f"v(out_{output}_{copy})", "hold")[-1])
+                if abs(volts - vdd * level) > tolerance * vdd:
+                    raise CharError(f"{cell['name']}: {output} is at {volts:.3g} V at the end of the hold of "
+                                    f"{item['when']}; the held state was lost or never set")
+            current = -float(spice.vector(vectors, f"i(vsup_{copy})", "hold")[-1])
+            out.append((item["when"], vdd * current * 1e9))
+    return out
+
+
 # --------------------------------------------------------------------------
 #  Tables
 # --------------------------------------------------------------------------
@@ -224,6 +386,9 @@ def assemble(cell, corner, setup, groups, points, results, leakage):
     vdd = float(corner["vdd"])
     by_point = {}
     for index, point in enumerate(points):
+        if index not in results:
+            raise CharError(f"{cell['name']}: no result for {groups[point['group']]['pin']} at slew {point['slew']}, "
+                            f"load {point['load']}")
         by_point[(point["group"], point["slew"], point["load"])] = results[index]
     named_slew = min(range(len(slews)), key=lambda i: abs(slews[i] - setup["named"]["slew"]))
 
@@ -241,6 +406,9 @@ def assemble(cell, corner, setup, groups, points, results, leakage):
             entry["fall_power"] = [sum(by_point[(number, slew, 0)]["edges"]["fall"]["energy"]
                                        for number in quiet) / len(quiet) * 1e12 for slew in range(len(slews))]
         inputs.append(entry)
+
+    if cell.get("statetable"):
+        return dict(state_tables(cell, groups, by_point, leakage), inputs=inputs)
 
     outputs = []
     for output in cell["outputs"]:
@@ -261,6 +429,72 @@ def assemble(cell, corner, setup, groups, points, results, leakage):
     return {"name": cell["name"], "area": cell["area"], "footprint": cell["footprint"],
             "supplies": cell["supplies"], "slews": slews, "loads": loads,
             "leakage": leakage, "leakage_mean": mean, "inputs": inputs, "outputs": outputs}
+
+
+def state_tables(cell, groups, by_point, leakage):
+    """Arcs and leakage of a cell with state: an arc for each output edge, with the side states as its condition."""
+    wanted = [item["when"] for item in holds(cell)]
+    found = dict(leakage)
+    missing = [when for when in wanted if when not in found]
+    if missing or len(leakage) != len(wanted):
+        raise CharError(f"{cell['name']}: leakage lacks held states {', '.join(missing) or '(repeated states)'}")
+    leakage = [(when, found[when]) for when in wanted]
+
+    outputs = []
+    for output in cell["outputs"]:
+        arcs = []
+        for pin in cell["inputs"]:
+            edges = {}
+            for number, group in enumerate(groups):
+                if group["pin"] != pin:
+                    continue
+                for edge in ("rise", "fall"):
+                    if output in group["measured"][edge]:
+                        rising = group["situations"][edge]["after"][output] == 1
+                        sense = "positive_unate" if rising == (edge == "rise") else "negative_unate"
+                        edges.setdefault(("rise" if rising else "fall", sense), []).append((number, edge))
+            others = [other for other in cell["inputs"] if other != pin]
+            for direction in ("rise", "fall"):
+                for sense in ("positive_unate", "negative_unate"):
+                    members = edges.get((direction, sense))
+                    if members:
+                        arcs.append(state_arc(cell, groups, by_point, pin, output, direction, sense, members, others))
+        outputs.append({"name": output, "function": cell["function"][output], "arcs": arcs})
+
+    table = cell["statetable"]
+    return {"name": cell["name"], "area": cell["area"], "footprint": cell["footprint"],
+            "supplies": cell["supplies"], "slews": cell["grid"]["slews"], "loads": cell["grid"]["loads"],
+            "leakage": leakage, "leakage_mean": sum(power for _, power in leakage) / len(leakage),
+            "statetable": {"inputs": table["inputs"], "nodes": table["nodes"], "rows": table["rows"]},
+            "outputs": outputs}
+
+
+def state_arc(cell, groups, by_point, pin, output, direction, sense, members, others):
+    """The tables of one output edge, each entry from the slowest of the held states that make it."""
+    slews, loads = cell["grid"]["slews"], cell["grid"]["loads"]
+    arc = {"pin": pin, "sense": sense}
+    if others:
+        conditions = []
+        for number, edge in members:
+            condition = expr.minterm(others, groups[number]["situations"][edge]["side"])
+            if condition not in conditions:
+                conditions.append(condition)
+        arc["when"] = " | ".join(conditions)
+    delay, slew, power = [], [], []
+    for i in range(len(slews)):
+        delay_row, slew_row, power_row = [], [], []
+        for j in range(len(loads)):
+            worst = slowest([by_point[(number, i, j)]["edges"][edge]["outputs"][output] for number, edge in members])
+            delay_row.append(worst["delay"] * 1e9)
+            slew_row.append(worst["slew"] * 1e9)
+            power_row.append(worst["internal"] * 1e12)
+        delay.append(delay_row)
+        slew.append(slew_row)
+        power.append(power_row)
+    arc[f"cell_{direction}"] = delay
+    arc[f"{direction}_transition"] = slew
+    arc[f"{direction}_power"] = power
+    return arc
 
 
 def slowest(candidates):
@@ -336,7 +570,12 @@ def run(cell_name, corner, setup, root, folder, step_ps=None, pins=None):
         # ngspice's analysis time is cumulative over the process
         totals = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
         analysis.append({"transients": len(totals), "seconds": max(totals, default=0.0)})
-        if leakage is None:
+        if leakage is None and cell.get("statetable"):
+            states = holds(cell)
+            leakage = held_leakage(cell, corner, setup, states,
+                                   [spice.read_raw(os.path.join(folder, f"hold_{index}.raw"))
+                                    for index in range(-(-len(states) // copies))], copies)
+        elif leakage is None:
             count = -(-2 ** len(cell["inputs"]) // copies)
             leakage = leakage_power(cell, corner, [spice.read_raw(os.path.join(folder, f"leak_{index}.raw"))
                                                    for index in range(count)], copies)

@@ -2,6 +2,7 @@
 #  datasheet.py : a cell's datasheet from the committed Liberty
 # ==========================================================================
 import os
+import re
 import tomllib
 
 from . import cell as cells
@@ -61,15 +62,28 @@ def write(cell, root, setup):
     lines += ["## 1. Function", ""]
     functions = ", ".join(f"{pin.args[0]} = {pin.attributes.get('function', pin.attributes.get('internal_node', '?'))}"
                           for pin in outputs)
-    lines.append(f"{cell} computes {functions} (Liberty syntax). {description.get('summary', '')}".rstrip())
-    if neighbour:
+    statetable = own_first.find("statetable")
+    if statetable:
+        lines += state_function(cell, statetable, functions, description.get("summary", ""))
+    else:
+        lines.append(f"{cell} computes {functions} (Liberty syntax). {description.get('summary', '')}".rstrip())
+    if neighbour and statetable:
+        own_inputs = [pin.args[0] for pin in inputs]
+        fed = [pin.args[0] for pin in kit_first.find("pin")
+               if pin.get("direction") == "input" and pin.args[0] not in own_inputs]
+        lines += ["", f"Its figures stand beside those of the kit's {short(neighbour)}, which stands in for a "
+                      f"C-element with its output {' and '.join(kit_outputs)} fed back to {' and '.join(fed)}. "
+                      "It was characterised by the same code from its own layout, extracted the same way. Its "
+                      f"timing rows are its arcs from {' and '.join(own_inputs)}, each the slowest of its side states."]
+    elif neighbour:
         lines += ["", f"Its figures stand beside those of the kit's {short(neighbour)}, which computes the same "
                       "function and was characterised by the same code from its own layout, extracted the same way."]
     lines.append("")
 
     # pins
     lines += ["## 2. Pins", "", "Input capacitance is the charge drawn over the swing, the larger of rise and fall "
-                                "taken over the states of the other inputs.", ""]
+                                "taken over the states of the other inputs"
+                                + (" and the held states." if statetable else "."), ""]
     header = "| pin | direction | " + " | ".join(f"capacitance {name} (fF)" for name in names) + " |"
     lines += [header, "|" + "---|" * (2 + len(names))]
     for pin in inputs:
@@ -93,6 +107,10 @@ def write(cell, root, setup):
     lines += ["## 4. Timing", "",
               f"Delay and output transition (20 to 80%) are read from the tables at an input transition of "
               f"{slew * 1e3:.0f} ps and a load of {load_pf * 1e3:.2f} fF.", ""]
+    if statetable:
+        lines += ["Each arc holds one output edge, measured from the held state that its condition allows. "
+                  "That state is set by a walk of single input moves before the edge, never by an initial "
+                  "condition.", ""]
     columns = [cell] + ([short(neighbour)] if neighbour else [])
     lines.append("| arc | output edge | corner | " +
                  " | ".join(f"{name} delay (ps) | {name} transition (ps)" for name in columns) + " |")
@@ -104,10 +122,12 @@ def write(cell, root, setup):
                 own, kit = data[name]
                 cells_row = [figure(timing_value(own, output, pin, when, f"cell_{edge}", slew, load_pf), 1e3),
                              figure(timing_value(own, output, pin, when, f"{edge}_transition", slew, load_pf), 1e3)]
+                if cells_row[0] == "-" and statetable:
+                    continue
                 if kit is not None:
-                    kit_output = output_map.get(output, "")
-                    cells_row += [figure(timing_value(kit, kit_output, pin, when, f"cell_{edge}", slew, load_pf), 1e3),
-                                  figure(timing_value(kit, kit_output, pin, when, f"{edge}_transition", slew, load_pf), 1e3)]
+                    kit_arc = (output_map.get(output, ""), pin, "" if statetable else when)
+                    cells_row += [figure(timing_value(kit, *kit_arc, f"cell_{edge}", slew, load_pf), 1e3),
+                                  figure(timing_value(kit, *kit_arc, f"{edge}_transition", slew, load_pf), 1e3)]
                 lines.append(f"| {label} | {edge} | {name} | " + " | ".join(cells_row) + " |")
     lines.append("")
 
@@ -117,19 +137,28 @@ def write(cell, root, setup):
               "less the load's C V^2, at the same grid point.", "",
               "| arc | corner | " + " | ".join(f"{name} (fJ)" for name in columns) + " |",
               "|" + "---|" * (2 + len(columns))]
-    for output, pin, when, _, _ in tables.arcs(own_first):
-        for name in names:
-            own, kit = data[name]
-            row_values = [figure(tables.power(own, output, pin, when, slew, load_pf), 1e3)]
-            if kit is not None:
-                row_values.append(figure(tables.power(kit, output_map.get(output, ""), pin, when, slew, load_pf), 1e3))
-            lines.append(f"| {pin} to {output} | {name} | " + " | ".join(row_values) + " |")
+    if statetable:
+        for output, pin in dict.fromkeys((output, pin) for output, pin, _, _, _ in tables.arcs(own_first)):
+            for name in names:
+                own, kit = data[name]
+                row_values = [figure(tables.edge_power(own, output, pin, slew, load_pf), 1e3)]
+                if kit is not None:
+                    row_values.append(figure(tables.power(kit, output_map.get(output, ""), pin, "", slew, load_pf), 1e3))
+                lines.append(f"| {pin} to {output} | {name} | " + " | ".join(row_values) + " |")
+    else:
+        for output, pin, when, _, _ in tables.arcs(own_first):
+            for name in names:
+                own, kit = data[name]
+                row_values = [figure(tables.power(own, output, pin, when, slew, load_pf), 1e3)]
+                if kit is not None:
+                    row_values.append(figure(tables.power(kit, output_map.get(output, ""), pin, when, slew, load_pf), 1e3))
+                lines.append(f"| {pin} to {output} | {name} | " + " | ".join(row_values) + " |")
     lines.append("")
 
     # leakage
     lines += ["## 6. Leakage", "",
               "Leakage is the power drawn from VPWR and VPB with the inputs static, the mean over every input state "
-              "and its range.", "",
+              + ("and held output, " if statetable else "") + "and its range.", "",
               "| corner | " + " | ".join(f"{name} mean (pW) | {name} range (pW)" for name in columns) + " |",
               "|" + "---|" * (1 + 2 * len(columns))]
     for name in names:
@@ -142,6 +171,15 @@ def write(cell, root, setup):
             row_values += [figure(mean, 1e3), f"{figure(min(values), 1e3)} to {figure(max(values), 1e3)}"]
         lines.append(f"| {name} | " + " | ".join(row_values) + " |")
     lines.append("")
+    if statetable:
+        lines += [f"The leakage of {cell} in each input state and held output is listed below. Each held state is "
+                  "reached by a walk of input moves and held until its inner nodes reach their DC levels.", "",
+                  "| state | " + " | ".join(f"{name} (pW)" for name in names) + " |",
+                  "|" + "---|" * (1 + len(names))]
+        by_corner = {name: dict(tables.leakage(data[name][0])[1]) for name in names}
+        for when, _ in tables.leakage(own_first)[1]:
+            lines.append(f"| {when} | " + " | ".join(figure(by_corner[name].get(when), 1e3) for name in names) + " |")
+        lines.append("")
 
     # source
     lines += ["## 7. Source of the figures", "",
@@ -155,6 +193,22 @@ def write(cell, root, setup):
                   "between each pair, so its figures at a point off that grid are interpolated. Its ss tables are "
                   "not judged against the kit's own (signoff/pending gives the reason).", ""]
     return "\n".join(lines)
+
+
+def state_function(cell, statetable, functions, summary):
+    group = statetable[0]
+    inputs, nodes = group.args[0].split(), group.args[1].split()
+    rows = [row.split(":") for row in re.sub(r"\\\s*\n", " ", group.get("table")).split(",")]
+    lines = [f"{cell} is a cell with state. Its node {' '.join(nodes)} follows the statetable below, and "
+             f"{functions} (Liberty syntax). {summary}".rstrip(), "",
+             "In the statetable, - stands for either level and N for no change.", "",
+             "| " + " | ".join(inputs + nodes + [f"next {node}" for node in nodes]) + " |",
+             "|" + "---|" * (len(inputs) + 2 * len(nodes))]
+    for row in rows:
+        if len(row) != 3:
+            raise DatasheetError(f"{cell}: statetable row {':'.join(row)!r} is not 'inputs : nodes : next nodes'")
+        lines.append("| " + " | ".join(word for field in row for word in field.split()) + " |")
+    return lines
 
 
 def timing_value(cell, output, pin, when, kind, slew, load):

@@ -18,28 +18,43 @@ def verilog_condition(when):
 
 
 def block(cell_name, typical, others, slew, load):
-    """The specify block; each delay is typical's at (slew, load) and lies in every corner's table."""
+    """The specify block; each delay is typical's at (slew, load).
+
+    Every arc must be in every corner's library. A delay is held to its
+    path's tables over all corners, as sign-off holds it, and not to each
+    corner's own range, which a slow corner's table can start above."""
     cell = liberty.read_cell(typical, cell_name)
     corners = [liberty.read_cell(path, cell_name) for path in others]
     lines = [f"    {MARKER} from {typical.split('/')[-1]} at slew {slew} ns, load {load} pF",
              "    specify"]
+    paths = {}
     for output, pin, when, _, timing in tables.arcs(cell):
-        rise = tables.at(timing, "cell_rise", slew, load)
-        fall = tables.at(timing, "cell_fall", slew, load)
-        if rise is None or fall is None:
-            raise SpecifyError(f"{cell_name}: arc {pin} to {output} lacks cell_rise or cell_fall")
+        delays = {kind: value for kind in ("cell_rise", "cell_fall")
+                  if (value := tables.at(timing, kind, slew, load)) is not None}
+        if not delays:
+            raise SpecifyError(f"{cell_name}: arc {pin} to {output} has neither cell_rise nor cell_fall")
         for other in corners:
-            for other_output, other_pin, other_when, _, other_timing in tables.arcs(other):
-                if (other_output, other_pin, other_when) != (output, pin, when):
-                    continue
-                for kind, value in (("cell_rise", rise), ("cell_fall", fall)):
-                    low, high = tables.span(other_timing, kind)
-                    if not low <= value <= high:
-                        raise SpecifyError(f"{cell_name}: {pin} to {output} {kind} {value:.4f} ns "
-                                           f"lies outside {low:.4f} to {high:.4f} in another corner")
+            matching = [other_timing for other_output, other_pin, other_when, _, other_timing in tables.arcs(other)
+                        if (other_output, other_pin, other_when) == (output, pin, when)]
+            if len(matching) != 1 or any(not other_timing.find(kind) for other_timing in matching for kind in delays):
+                raise SpecifyError(f"{cell_name}: arc {pin} to {output}" + (f" when {when}" if when else "")
+                                   + " is not in another corner with the same tables")
+        paths.setdefault((output, pin), []).append((when, delays))
+
+    for (output, pin), arcs in paths.items():
         path = f"({pin} => {output})"
-        condition = f"if ({verilog_condition(when)}) " if when else ""
-        lines.append(f"        {condition}{path} = ({rise:.4f}, {fall:.4f});")
+        kinds = [kind for _, delays in arcs for kind in delays]
+        # A cell with state has an arc for each output edge; one plain path holds both
+        if len(arcs) == 2 and sorted(kinds) == ["cell_fall", "cell_rise"]:
+            found = {kind: value for _, delays in arcs for kind, value in delays.items()}
+            lines.append(f"        {path} = ({found['cell_rise']:.4f}, {found['cell_fall']:.4f});")
+            continue
+        for when, delays in arcs:
+            condition = f"if ({verilog_condition(when)}) " if when else ""
+            if len(delays) == 2:
+                lines.append(f"        {condition}{path} = ({delays['cell_rise']:.4f}, {delays['cell_fall']:.4f});")
+            else:
+                lines.append(f"        {condition}{path} = {next(iter(delays.values())):.4f};")
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 

@@ -55,6 +55,16 @@ def power(cell, output, pin, when, slew, load):
     return None
 
 
+def edge_power(cell, output, pin, slew, load):
+    """Rise plus fall internal energy where each output edge has its own arc, as in a cell with state."""
+    groups = [group for group in cell.one("pin", output).find("internal_power") if group.get("related_pin") == pin]
+    rises = [group for group in groups if group.find("rise_power")]
+    falls = [group for group in groups if group.find("fall_power")]
+    if len(rises) != 1 or len(falls) != 1:
+        return None
+    return at(rises[0], "rise_power", slew, load) + at(falls[0], "fall_power", slew, load)
+
+
 def leakage(cell):
     states = [(group.attributes.get("when", ""), float(group.get("value"))) for group in cell.find("leakage_power")]
     return float(cell.get("cell_leakage_power")), states

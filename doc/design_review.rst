@@ -191,7 +191,10 @@ covered; "not yet" names the part that brings the test.
      - medium
      - th22_1 with state characterisation; xnor2_1 with binate arcs and side states; repairs apart.
      - each cell's arcs and liberty checks at both corners.
-     - not yet: lands with th22_1 and xnor2_1; char/ refuses a cell with state until then
+     - partly: th22_1 is characterised with its held state set by input walks, a statetable, conditional
+       arcs and leakage in each held state, and passes liberty, arcs and logic at both corners (``signoff run
+       signoff/d3l.toml``, 2026-12-19); tests/test_char_state.py. xnor2_1's binate arcs and d3l34's side
+       states land with those cells
    * - S4
      - A repair would have renamed this file, the review record the request names.
      - low

@@ -40,8 +40,8 @@ proc selda::fet {name args} {
     }
     require_number fet -w $w
     require_number fet -l $l
-    if {![string is integer -strict $nf] || $nf < 1 || $nf > 4} {
-        error "selda::fet: -nf '$nf' is not 1, 2, 3 or 4"
+    if {![string is integer -strict $nf] || $nf < 1 || $nf > 6} {
+        error "selda::fet: -nf '$nf' is not a whole number from 1 to 6"
     }
     if {[i $l] != [i [rule poly_width]]} {
         error "selda::fet: -l $l is not 0.15 (the library draws L = 0.15 um only)"

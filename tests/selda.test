@@ -253,9 +253,13 @@ tcltest::test fet-nf-4-accepted {the upper limit} -body {
     accepted fet_nf4 {selda::fet M -type nfet_01v8 -w 0.36 -nf 4}
 } -result painted
 
-tcltest::test fet-nf-5-refused {just past 4} -body {
-    refused fet_nf5 {selda::fet M -type nfet_01v8 -w 0.36 -nf 5}
-} -match glob -result {selda::fet: *-nf '5'*}
+tcltest::test fet-nf-7-refused {just past 6} -body {
+    refused fet_nf7 {selda::fet M -type nfet_01v8 -w 0.36 -nf 7}
+} -match glob -result {selda::fet: *-nf '7'*}
+
+tcltest::test fet-nf-6-accepted {the largest} -body {
+    accepted fet_nf6 {selda::fet M -type nfet_01v8 -w 0.36 -nf 6 -shared drain}
+} -result painted
 
 # difftap.2: 0.36 in a standard cell, 0.42 otherwise
 tcltest::test fet-sc-w-0.355-refused {just under 0.36} -body {

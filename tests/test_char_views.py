@@ -158,7 +158,7 @@ def test_committed_specify_blocks_follow_the_committed_liberty():
         assert command.main(["specify", cell, "--lib"] + libraries) == 0, cell
 
 
-def test_specify_delay_outside_another_corner_fails(tmp_path):
+def test_specify_takes_a_delay_that_only_the_slow_corner_exceeds(tmp_path):
     fast = state_cell()
     slow = state_cell()
     for arc in slow["outputs"][0]["arcs"]:
@@ -166,9 +166,38 @@ def test_specify_delay_outside_another_corner_fails(tmp_path):
             arc[kind] = [[value * 10 for value in row] for row in arc[kind]]
     (tmp_path / "fast.lib").write_text(liberty.library("fast", CORNER, GRID, [fast], "tests"))
     (tmp_path / "slow.lib").write_text(liberty.library("slow", CORNER, GRID, [slow], "tests"))
-    specify.block("case_th22", str(tmp_path / "slow.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
-    with pytest.raises(specify.SpecifyError, match="outside"):
-        specify.block("case_th22", str(tmp_path / "fast.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
+    text = specify.block("case_th22", str(tmp_path / "fast.lib"), [str(tmp_path / "slow.lib")], 0.01, 0.001)
+    assert "if (B) (A => Y) = (0.1000, 0.1000);" in text
+
+
+def test_specify_arc_missing_in_another_corner_fails(tmp_path):
+    whole = state_cell()
+    short = state_cell()
+    short["outputs"][0]["arcs"] = short["outputs"][0]["arcs"][:1]
+    (tmp_path / "whole.lib").write_text(liberty.library("whole", CORNER, GRID, [whole], "tests"))
+    (tmp_path / "short.lib").write_text(liberty.library("short", CORNER, GRID, [short], "tests"))
+    with pytest.raises(specify.SpecifyError, match="B to Y when A is not in another corner"):
+        specify.block("case_th22", str(tmp_path / "whole.lib"), [str(tmp_path / "short.lib")], 0.01, 0.001)
+
+
+def edge_cell():
+    """state_cell with an arc for each output edge, as char writes a cell with state."""
+    cell = state_cell()
+    arcs = []
+    for arc in cell["outputs"][0]["arcs"]:
+        arcs.append({key: value for key, value in arc.items() if "fall" not in key})
+        arcs.append(dict({key: value for key, value in arc.items() if "rise" not in key}, when="!" + arc["when"]))
+    cell["outputs"][0]["arcs"] = arcs
+    return cell
+
+
+def test_specify_of_edge_arcs_is_one_plain_path(tmp_path):
+    cell = edge_cell()
+    cell["outputs"][0]["arcs"][1]["cell_fall"] = [[0.5, 0.6], [0.7, 0.8]]
+    (tmp_path / "edge.lib").write_text(liberty.library("edge", CORNER, GRID, [cell], "tests"))
+    text = specify.block("case_th22", str(tmp_path / "edge.lib"), [], 0.01, 0.001)
+    assert "        (A => Y) = (0.1000, 0.5000);\n        (B => Y) = (0.1000, 0.1000);\n" in text
+    assert "if (" not in text
 
 
 # Datasheet
@@ -189,8 +218,48 @@ def test_datasheet_leakage_range_in_both_orders(tmp_path, order):
     assert "| tt_025C_1v80 | 15 | 10 to 20 |" in text
 
 
-def test_cell_with_state_is_refused(case_root):
+def kit_cell():
+    table = [[0.3, 0.4], [0.5, 0.6]]
+    arcs = [{"pin": pin, "sense": "positive_unate", "cell_rise": table, "rise_transition": table,
+             "cell_fall": table, "fall_transition": table, "rise_power": table, "fall_power": table}
+            for pin in ("A", "B", "C")]
+    return {"name": "sky130_fd_sc_hd__maj3_1", "area": 10.0, "footprint": "maj3", "supplies": ["VGND", "VPWR"],
+            "slews": GRID["slews"], "loads": GRID["loads"], "leakage": [("!A", 0.01), ("A", 0.03)],
+            "leakage_mean": 0.02,
+            "inputs": [{"name": pin, "capacitance": 0.003, "rise_capacitance": 0.003, "fall_capacitance": 0.003}
+                       for pin in ("A", "B", "C")],
+            "outputs": [{"name": "X", "function": "(A&B) | (A&C) | (B&C)", "arcs": arcs}]}
+
+
+def test_datasheet_of_a_cell_with_state_beside_its_kit_cell(tmp_path):
+    root = tmp_path / "root"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "signoff", "d3l.limits.toml"), root / "signoff")
+    (root / "cells" / "case_th22").mkdir(parents=True)
+    (root / "cells" / "case_th22" / "char.toml").write_text(
+        'neighbour = "sky130_fd_sc_hd__maj3_1"\n[function]\nY = "IQ"\n')
+    (root / "lib" / "hdref").mkdir(parents=True)
+    for name in ("tt_025C_1v80", "ss_100C_1v60"):
+        cell = dict(edge_cell(), leakage=[("!A&B&!Y", 0.01), ("!A&B&Y", 0.02)])
+        del cell["outputs"][0]["internal_node"]
+        cell["outputs"][0]["function"] = "IQ"
+        (root / "lib" / f"selda_d3l__{name}.lib").write_text(
+            liberty.library(f"selda_d3l__{name}", dict(CORNER, name=name), GRID, [cell], "tests"))
+        (root / "lib" / "hdref" / f"hdref__{name}.lib").write_text(
+            liberty.library(f"hdref__{name}", dict(CORNER, name=name), GRID, [kit_cell()], "tests"))
+    text = datasheet.write("case_th22", str(root), setup())
+    assert "stands in for a C-element with its output X fed back to C" in text
+    assert "\\" not in text
+    assert "| H | H | - | H |" in text and "| L | H | - | N |" in text
+    assert "| A to Y when B | rise | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text
+    assert "| A to Y when !B | fall | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text
+    assert "| A to Y when B | fall |" not in text
+    assert "| A to Y | tt_025C_1v80 | 776 | 1.18e+03 |" in text
+    assert "| !A&B&Y | 20 | 20 |" in text
+
+
+def test_half_written_statetable_is_refused(case_root):
     description = case_root / "cells" / "case_and2" / "char.toml"
-    description.write_text(description.read_text() + '\n[statetable]\nnodes = ["IQ"]\n')
-    with pytest.raises(cells.CellError, match="with state"):
+    description.write_text(description.read_text() + '\n[statetable]\nnodes = "IQ"\n')
+    with pytest.raises(cells.CellError, match="statetable has no inputs"):
         cells.load("case_and2", str(case_root), setup(), CORNER)

@@ -1,0 +1,210 @@
+# ==========================================================================
+#  test_hold_th22.py : held shares of hold_th22.sp against a transient
+# ==========================================================================
+import os
+import re
+import tomllib
+
+import numpy
+import pytest
+
+from char import spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "bench", "hold_th22.sp")
+SCHEMATIC = os.path.join(ROOT, "cells", "th22_1", "th22_1.cdl")
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "th22_1.spice")
+LIMITS = os.path.join(ROOT, "signoff", "d3l.limits.toml")
+
+CORNER = "tt_025C_1v80"
+HOLD_TIME = 1e-6
+EDGE = 10e-9
+RAMP = 100e-12
+TOLERANCE = 0.01
+
+# Copies as the bench names them: holding vector (A, B) and held level
+COPIES = {
+    "01_high": ((0, 1), 1),
+    "01_low":  ((0, 1), 0),
+    "10_high": ((1, 0), 1),
+    "10_low":  ((1, 0), 0),
+}
+SHARES = [f"hold_{name}" for name in COPIES]
+WORST = "static_hold_worst_frac"
+
+
+# --------------------------------------------------------------------------
+#  Inputs
+# --------------------------------------------------------------------------
+
+def netlist():
+    if not os.path.exists(EXTRACTED):
+        pytest.fail(f"{EXTRACTED}: no extracted th22_1; run make extract")
+    if os.path.exists(SCHEMATIC) and os.path.getmtime(EXTRACTED) < os.path.getmtime(SCHEMATIC):
+        pytest.fail(f"{EXTRACTED}: older than the schematic; run make extract")
+    return EXTRACTED
+
+
+def corner():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits.get("corner", []):
+        if entry["name"] == CORNER:
+            return entry
+    pytest.fail(f"{LIMITS}: no corner {CORNER}")
+
+
+def header(cell):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.exists(models):
+        pytest.fail(f"{models}: no such model library")
+    point = corner()
+    return [f".lib \"{models}\" {point['process']}",
+            f".include \"{cell}\"",
+            f".temp {point['temp']}",
+            f".param vdd={point['vdd']}"]
+
+
+def figures(log):
+    """Every 'name = number' line of a log; a line without a number fails."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (.*)$", log, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pytest.fail(f"'{name} = {value}' is not a number")
+    return found
+
+
+# --------------------------------------------------------------------------
+#  Decks
+# --------------------------------------------------------------------------
+
+def bench_deck(cell, folder):
+    """The bench with the kit and cell placed after its title line."""
+    with open(BENCH) as handle:
+        title, _, body = handle.read().partition("\n")
+    if body.count("\n.endc") != 1:
+        pytest.fail(f"{BENCH}: not exactly one .endc")
+
+    # The runner takes a log without the closing 'done' as cut short, and
+    # only quit prints it, so quit is added as the last control line.
+    body = body.replace("\n.endc", "\nquit\n.endc")
+    path = os.path.join(folder, "hold_op.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([title] + header(cell) + [body]))
+    return path
+
+
+def drive(level_start, level_end, vdd):
+    start = level_start * vdd
+    end = level_end * vdd
+    return f"pwl(0 {start} {EDGE:g} {start} {EDGE + RAMP:g} {end})"
+
+
+def transient_deck(cell, folder):
+    """Each copy starts in its held state (11 or 00), then takes its vector."""
+    vdd = float(corner()["vdd"])
+    lines = ["hold_tran: th22_1 held for 1 us after 11 or 00"] + header(cell)
+    lines.append("Vsupply vdd 0 {vdd}")
+    for name, ((a, b), level) in COPIES.items():
+        lines += [f"Va_{name} a_{name} 0 {drive(level, a, vdd)}",
+                  f"Vb_{name} b_{name} 0 {drive(level, b, vdd)}",
+                  f"X{name} a_{name} b_{name} 0 0 vdd vdd y{name} th22_1"]
+    outputs = " ".join(f"v(y{name})" for name in COPIES)
+    lines += [".control",
+              "set num_threads=1",
+              f"tran 1n {HOLD_TIME:g}",
+              f"write hold_tran.raw v(vdd) {outputs}",
+              "quit",
+              ".endc",
+              ".end"]
+    path = os.path.join(folder, "hold_tran.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def share(level, output, vdd):
+    return output / vdd if level else (vdd - output) / vdd
+
+
+# --------------------------------------------------------------------------
+#  Runs, once for the module
+# --------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cell():
+    return netlist()
+
+
+@pytest.fixture(scope="module")
+def held(cell, tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("hold_op"))
+    log = spice.run(bench_deck(cell, folder), folder)
+    found = figures(log)
+    missing = [name for name in SHARES + [WORST] if name not in found]
+    assert not missing, f"{cell}: the bench printed no {', '.join(missing)}"
+    return found
+
+
+@pytest.fixture(scope="module")
+def settled(cell, tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("hold_tran"))
+    spice.run(transient_deck(cell, folder), folder)
+    path = os.path.join(folder, "hold_tran.raw")
+    vectors = spice.read_raw(path)
+    time = spice.vector(vectors, "time", path)
+    assert abs(time[-1] - HOLD_TIME) < 1e-12, f"{path}: ends at {time[-1]:g} s"
+    vdd = spice.vector(vectors, "v(vdd)", path)[-1]
+    found = {}
+    for name, (_, level) in COPIES.items():
+        output = spice.vector(vectors, f"v(y{name})", path)
+        found[name] = {"start": share(level, numpy.interp(EDGE, time, output), vdd),
+                       "end": share(level, output[-1], vdd)}
+    return found
+
+
+# --------------------------------------------------------------------------
+#  Operating point against the transient
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", list(COPIES))
+def test_transient_starts_in_held_state(settled, cell, name):
+    assert settled[name]["start"] > 0.99, f"{cell}: copy {name} is not in its state before the edge"
+
+
+@pytest.mark.parametrize("name", list(COPIES))
+def test_operating_point_matches_transient(held, settled, cell, name):
+    op = held[f"hold_{name}"]
+    tran = settled[name]["end"]
+    assert abs(tran - op) <= TOLERANCE * abs(op), \
+        f"{cell}: copy {name} holds {tran:.6f} after {HOLD_TIME:g} s, the operating point {op:.6f}"
+
+
+def test_worst_matches_transient(held, settled, cell):
+    tran = min(entry["end"] for entry in settled.values())
+    assert held[WORST] == min(held[name] for name in SHARES)
+    assert abs(tran - held[WORST]) <= TOLERANCE * abs(held[WORST]), \
+        f"{cell}: least share {tran:.6f} after {HOLD_TIME:g} s, the operating point {held[WORST]:.6f}"
+
+
+# --------------------------------------------------------------------------
+#  Without feedback
+# --------------------------------------------------------------------------
+
+def test_no_feedback_fails_the_row(tmp_path):
+    # feedback pair cut, as in the fault th22_no_feedback
+    with open(SCHEMATIC) as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if not re.match(r"XM[NP]3\s", line)]
+    assert len(lines) - len(kept) == 2, f"{SCHEMATIC}: XMN3 and XMP3 not found"
+    cut = tmp_path / "th22_1_no_feedback.cdl"
+    cut.write_text("\n".join(kept) + "\n")
+    log = spice.run(bench_deck(str(cut), str(tmp_path)), str(tmp_path))
+    worst = figures(log).get(WORST)
+    assert worst is not None, "the bench printed no figure without feedback"
+    assert worst < 0.5

@@ -58,12 +58,13 @@ signoff/pending, with its reason; CI prints that list and fails on `SIGNOFF FAIL
 
 ## 3. Cells
 
-The library so far holds one cell of the first release; the other ten stand in signoff/pending, check by
+The library so far holds two cells of the first release; the other nine stand in signoff/pending, check by
 check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside its nearest hd cell.
 
 | cell | function | sites | area (um2) | nearest hd cell | its area (um2) |
 |---|---|---|---|---|---|
 | d3l22_1 | Y = A B | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
+| th22_1 | C-element: Y = A B + Y (A + B) | 7 | 8.758 | sky130_fd_sc_hd__maj3_1, Y fed back to C | 10.010 |
 
 d3l22_1 is a NAND2 and an inverter. Its pull-down is split into two halves that share the NAND output yb:
 VGND-B-A-yb through x1 and VGND-A-B-yb through x2, so that one inner node charges whichever input of a token
@@ -93,6 +94,35 @@ run. Delay and energy are from A, and leakage is the mean over the input states.
 The split costs the fall: a falling output waits for the finger next to VGND, so A's fall delay rose from
 199 to 222 ps at tt (B's was 230 and is now 220), and A's energy from 17.3 to 20.1 fJ, while B's fell from
 20.7 to 20.0 fJ. A's and B's input capacitances are now 1.9% apart at tt and 2.0% at ss (they were 19%).
+
+th22_1 is a static C-element: Y rises when A and B are both 1, falls when both are 0 and holds otherwise.
+A reset network (A or B, then A and B in series or the feedback device gated by Y) pulls the inner node yb
+down, its dual pulls it up, and an inverter drives Y. The feedback devices make each held state a DC
+operating point rather than charge on a floating node. Both networks follow one order of gates along their
+diffusions, so the five gates run straight through both rows. The inner nodes m and mp are joined by li1
+under the reset stack and over the set stack, B's gates by a poly bridge over the feedback gate, and yb and
+the feedback from Y cross the stacks on met1. The set stack's pfets are 0.6 um wide: at 0.42 um, Y fell in
+469 ps at tt (maj3_1: 436 ps); at 0.6 um it falls in 378 ps, for 0.4 fF more on each input.
+
+The table below compares th22_1 with maj3_1, whose output fed back to C is hd's usual stand-in for a
+C-element, at the same point and from the committed Liberty (`make lib`, 2026-12-19). Delays and energy are
+from A; th22_1's arcs are measured from the held state that each arc's condition allows.
+
+| figure | th22_1 tt | maj3_1 tt | th22_1 ss | maj3_1 ss |
+|---|---|---|---|---|
+| delay, Y rising (ps) | 241 | 221 | 439 | 348 |
+| delay, Y falling (ps) | 378 | 436 | 567 | 722 |
+| internal energy, rise plus fall (fJ) | 34.5 | 27.5 | 27.4 | 22.2 |
+| leakage, mean over states (pW) | 3.65 | 6.12 | 7.98 | 10.3 |
+| input capacitance A / B (fF) | 2.72 / 2.92 | 2.94 / 2.96 | 2.59 / 2.78 | 2.86 / 2.87 |
+
+bench/hold_th22.sp proves the feedback: for each input vector that must hold (01 and 10), each copy of
+th22_1 starts from a .nodeset of one held level and ngspice finds its DC operating point. The least held
+level as a share of its rail (static_hold_worst_frac, bound 0.90) is 1 at tt and at ss on the extracted
+netlist. A 1 us transient from each held state at tt (tests/test_hold_th22.py) lands within 1% of the .op
+value. The fault tests/faults/th22_no_feedback.patch removes the feedback devices from the recipe and the CDL
+together; LVS still passes and the figure falls to -1.7e-5 at ss and 2.9e-6 at tt, so
+signoff's faults check finds it (`signoff run signoff/d3l.toml`, 2026-12-19).
 
 ## 4. Step 1: the primitives
 
@@ -127,6 +157,12 @@ every grid point. Eight copies of the cell share one transient, each with its ow
 supply, so that a batch of points with like windows costs one transient. A point whose outputs have not
 settled to 0.5% of vdd by the next edge is run again with its window doubled, at most twice.
 
+A cell with state carries a statetable in its char.toml (th22_1: inputs A B, node IQ, Y = IQ), which char
+holds to the Verilog model's UDP from every held state and input vector. Each arc is measured from the held
+state that its condition allows, and that state is reached by a walk of single input moves from 00 or 11
+before the measured edge, never by an initial condition on an inner node. Leakage is taken in every input
+state and held output after such a walk, with the state held until its inner nodes settle.
+
 The grid, thresholds and run limits are in char/library.toml. The index grid is the kit's for hd cells of
 drive 1 (7 slews by 7 loads), slews are taken between 20% and 80% and delays at 50%, and the input is a
 straight ramp. The largest transient step is 10 ps, and at most a quarter of the input ramp, so that the
@@ -158,7 +194,7 @@ The layout of the repository follows the plan.
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs |
-| tests/ | tcltest suites and the pytest suites of char/ and digest/; tests/cases/ holds inputs the project wrote |
+| tests/ | tcltest suites and the pytest suites of char/, digest/ and the benches; tests/cases/ holds inputs the project wrote; tests/faults/ holds the planted faults |
 | doc/ | the design review table |
 
 ## 7. CI
