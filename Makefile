@@ -12,7 +12,7 @@ CHAR       := $(PYTHON) -m char
 JOBS       ?= $(shell nproc)
 
 # Library cells built so far (architecture, section 5), and the step-1 test layouts
-CELLS      := d3l22_1 th22_1
+CELLS      := d3l22_1 th22_1 xnor2_1
 PRIMITIVES := $(sort $(basename $(notdir $(filter-out primitives/common.tcl,$(wildcard primitives/*.tcl)))))
 
 # The kit's hd neighbours, characterised beside them, and the corners of both
@@ -69,8 +69,9 @@ build/extract-hdref.stamp: signoff/hdref.toml
 
 char: extract
 	$(MAKE) -j$(JOBS) char-libs
+	$(MAKE) datasheets
 
-char-libs: $(LIBS) $(HDREF_LIBS) datasheets
+char-libs: $(LIBS) $(HDREF_LIBS)
 
 .SECONDEXPANSION:
 .PRECIOUS: build/char/%.lib build/char/hdref/%.lib
@@ -101,7 +102,9 @@ build/datasheet/%.md: $(wildcard lib/*.lib lib/hdref/*.lib) cells/%/char.toml le
 
 # Copy the rebuilt Liberty over the committed one, after a characterisation
 # change; the specify blocks and the datasheets follow it
-lib: char
+# (a new cell's datasheet can only follow once lib/ holds it)
+lib: extract
+	$(MAKE) -j$(JOBS) char-libs
 	cp $(LIBS) lib/
 	cp $(HDREF_LIBS) lib/hdref/
 	$(foreach cell,$(CELLS),$(CHAR) specify $(cell) --write --lib $(foreach corner,$(CORNERS),lib/selda_d3l__$(corner).lib) &&) true

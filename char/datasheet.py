@@ -34,8 +34,10 @@ def figure(value, scale=1.0, digits=3):
     return f"{value * scale:.{digits}g}"
 
 
-def short(name):
-    return name.replace("sky130_fd_sc_hd__", "")
+def short(name, cell=""):
+    """A kit cell's name without the library prefix; with it kept as 'hd' where the cell has the same name."""
+    name = name.replace("sky130_fd_sc_hd__", "")
+    return f"hd {name}" if name == cell else name
 
 
 def write(cell, root, setup):
@@ -71,12 +73,12 @@ def write(cell, root, setup):
         own_inputs = [pin.args[0] for pin in inputs]
         fed = [pin.args[0] for pin in kit_first.find("pin")
                if pin.get("direction") == "input" and pin.args[0] not in own_inputs]
-        lines += ["", f"Its figures stand beside those of the kit's {short(neighbour)}, which stands in for a "
+        lines += ["", f"Its figures stand beside those of the kit's {short(neighbour, cell)}, which stands in for a "
                       f"C-element with its output {' and '.join(kit_outputs)} fed back to {' and '.join(fed)}. "
                       "It was characterised by the same code from its own layout, extracted the same way. Its "
                       f"timing rows are its arcs from {' and '.join(own_inputs)}, each the slowest of its side states."]
     elif neighbour:
-        lines += ["", f"Its figures stand beside those of the kit's {short(neighbour)}, which computes the same "
+        lines += ["", f"Its figures stand beside those of the kit's {short(neighbour, cell)}, which computes the same "
                       "function and was characterised by the same code from its own layout, extracted the same way."]
     lines.append("")
 
@@ -100,7 +102,7 @@ def write(cell, root, setup):
         if group is None:
             continue
         area = float(group.get("area"))
-        lines.append(f"| {short(name)} | {round(area / ROW_UM / SITE_UM)} | {area:.3f} |")
+        lines.append(f"| {short(name, cell) if name == neighbour else name} | {round(area / ROW_UM / SITE_UM)} | {area:.3f} |")
     lines.append("")
 
     # timing
@@ -111,7 +113,7 @@ def write(cell, root, setup):
         lines += ["Each arc holds one output edge, measured from the held state that its condition allows. "
                   "That state is set by a walk of single input moves before the edge, never by an initial "
                   "condition.", ""]
-    columns = [cell] + ([short(neighbour)] if neighbour else [])
+    columns = [cell] + ([short(neighbour, cell)] if neighbour else [])
     lines.append("| arc | output edge | corner | " +
                  " | ".join(f"{name} delay (ps) | {name} transition (ps)" for name in columns) + " |")
     lines.append("|" + "---|" * (3 + 2 * len(columns)))
@@ -152,7 +154,8 @@ def write(cell, root, setup):
                 row_values = [figure(tables.power(own, output, pin, when, slew, load_pf), 1e3)]
                 if kit is not None:
                     row_values.append(figure(tables.power(kit, output_map.get(output, ""), pin, when, slew, load_pf), 1e3))
-                lines.append(f"| {pin} to {output} | {name} | " + " | ".join(row_values) + " |")
+                label = f"{pin} to {output}" + (f" when {when}" if when else "")
+                lines.append(f"| {label} | {name} | " + " | ".join(row_values) + " |")
     lines.append("")
 
     # leakage
@@ -189,7 +192,7 @@ def write(cell, root, setup):
               "netlists that `signoff extract` writes, with the kit's models from libs.tech/combined, and every CI "
               "run rebuilds them and holds the committed files to the rebuilt ones within 1%.", ""]
     if neighbour:
-        lines += [f"The tables of {short(neighbour)} use the kit's own index grid of each corner, with a slew "
+        lines += [f"The tables of {short(neighbour, cell)} use the kit's own index grid of each corner, with a slew "
                   "between each pair, so its figures at a point off that grid are interpolated. Its ss tables are "
                   "not judged against the kit's own (signoff/pending gives the reason).", ""]
     return "\n".join(lines)

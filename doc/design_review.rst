@@ -94,7 +94,9 @@ covered; "not yet" names the part that brings the test.
      - medium
      - Benches and rows split by step.
      - step-2 spec rows pass with step 2 alone.
-     - not yet: lands with the step-2 benches
+     - partly: release_central, hold_central and static_hold_th22 pass at both corners with the step-2 cells
+       drawn so far (``signoff run signoff/d3l.toml``, 2026-12-19); d3l34_1 and d3l34w22_1 join
+       bench/vectors_central.sp when they are drawn
    * - R11
      - An error in the null-only deck would leave CI green.
      - medium
@@ -193,8 +195,9 @@ covered; "not yet" names the part that brings the test.
      - each cell's arcs and liberty checks at both corners.
      - partly: th22_1 is characterised with its held state set by input walks, a statetable, conditional
        arcs and leakage in each held state, and passes liberty, arcs and logic at both corners (``signoff run
-       signoff/d3l.toml``, 2026-12-19); tests/test_char_state.py. xnor2_1's binate arcs and d3l34's side
-       states land with those cells
+       signoff/d3l.toml``, 2026-12-19); tests/test_char_state.py. xnor2_1's binate arcs, each under its own
+       condition, pass the same checks (tests/test_char_pick.py). The slowest of several side states is
+       tested on synthetic results; d3l34_1 and d3l34w22_1, which need it on silicon, are not drawn yet
    * - S4
      - A repair would have renamed this file, the review record the request names.
      - low

@@ -93,3 +93,26 @@ def test_batch_takes_the_longest_window_and_the_finest_step(slews):
     assert len(work) == 1
     assert work[0]["window"] >= max(windows) and work[0]["window"] < max(windows) + 50e-12
     assert work[0]["step"] == min(steps) == pytest.approx(0.25 * 0.01e-9 / 0.6)
+
+
+def xnor():
+    return {"name": "case_xnor2", "area": 10.0, "footprint": "case_xnor2", "supplies": [],
+            "inputs": ["A", "B"], "outputs": ["Y"], "function": {"Y": "!(A^B)"}, "grid": GRID}
+
+
+@pytest.mark.parametrize("delays", [(80e-12, 60e-12), (60e-12, 80e-12)])
+def test_binate_arcs_keep_their_own_side_state(delays):
+    groups, points, results = synthetic(xnor(), (("B", 0),), delays)
+    tables = characterise.assemble(xnor(), CORNER, SETUP, groups, points, results, [("", 1.0)])
+    arcs = {arc["when"]: arc for arc in tables["outputs"][0]["arcs"] if arc["pin"] == "A"}
+    for when, delay in (("!B", delays[0]), ("B", delays[1])):
+        assert all(value == pytest.approx(delay * 1e9) for row in arcs[when]["cell_rise"] for value in row)
+
+
+def test_missing_side_state_run_fails_the_cell():
+    groups, points, results = synthetic(xnor(), (("B", 0),), (80e-12, 60e-12))
+    missing = next(index for index, point in enumerate(points)
+                   if groups[point["group"]]["pin"] == "A" and groups[point["group"]]["side"] == {"B": 1})
+    del results[missing]
+    with pytest.raises(characterise.CharError, match="no result for A"):
+        characterise.assemble(xnor(), CORNER, SETUP, groups, points, results, [("", 1.0)])

@@ -1,0 +1,333 @@
+# ==========================================================================
+#  test_vectors_central.py : vectors_central.sp against its own transient
+# ==========================================================================
+import os
+import re
+import tomllib
+
+import numpy
+import pytest
+
+from char import spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "bench", "vectors_central.sp")
+LIMITS = os.path.join(ROOT, "signoff", "d3l.limits.toml")
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
+
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+OPERATING_CORNER = "tt_025C_1v80"
+
+# Outputs as the bench names them
+CELLS = {"d3l22_1": "y_d3l22", "th22_1": "y_th22", "xnor2_1": "y_xnor2"}
+
+# Walk timing, as in the bench
+STEP = 5e-9
+STEPS = 9
+BEFORE_EDGE = 100e-12
+
+# Checks
+FLAT_FROM = 2e-9
+FLAT = 1e-3
+RAIL = 0.01
+TOLERANCE = 0.01
+
+SQUARE = {((0, 0), (0, 1)), ((0, 1), (0, 0)), ((0, 0), (1, 0)), ((1, 0), (0, 0)),
+          ((0, 1), (1, 1)), ((1, 1), (0, 1)), ((1, 0), (1, 1)), ((1, 1), (1, 0))}
+
+
+# --------------------------------------------------------------------------
+#  Inputs
+# --------------------------------------------------------------------------
+
+def netlists():
+    """Extracted netlists of the bench's cells; a missing or stale one fails."""
+    paths = []
+    for cell in CELLS:
+        path = os.path.join(EXTRACTED, f"{cell}.spice")
+        if not os.path.exists(path):
+            pytest.fail(f"{path}: no extracted {cell}; run signoff extract signoff/d3l.toml {cell}")
+        for source in (os.path.join(ROOT, "cells", cell, f"{cell}.cdl"),
+                       os.path.join(ROOT, "build", "gds", f"{cell}.gds")):
+            if os.path.exists(source) and os.path.getmtime(path) < os.path.getmtime(source):
+                pytest.fail(f"{path}: older than {source}; extract {cell} again")
+        paths.append(path)
+    return paths
+
+
+def corner(name):
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits.get("corner", []):
+        if entry["name"] == name:
+            return entry
+    pytest.fail(f"{LIMITS}: no corner {name}")
+
+
+def header(name, cells):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.exists(models):
+        pytest.fail(f"{models}: no such model library")
+    point = corner(name)
+    return ([f".lib \"{models}\" {point['process']}"]
+            + [f".include \"{cell}\"" for cell in cells]
+            + [f".temp {point['temp']}", f".param vdd={point['vdd']}"])
+
+
+def figures(log):
+    """Every 'name = number' line of a log, echoed or measured; a line without a number fails."""
+    found = {}
+    for name, value in re.findall(r"^(\w+)\s+=\s+(.*?)\s*$", log, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pytest.fail(f"'{name} = {value}' is not a number")
+    return found
+
+
+def levels():
+    """The bench's measured levels: name, share vector and time."""
+    with open(BENCH) as handle:
+        found = re.findall(r"^meas tran (\w+)\s+find (\w+)\s+at=([\d.]+)n\s*$", handle.read(), re.M)
+    if not found:
+        pytest.fail(f"{BENCH}: no measured levels")
+    return [(name, share, float(time) * 1e-9) for name, share, time in found]
+
+
+def step_of(time):
+    step = round((time + BEFORE_EDGE) / STEP) - 1
+    assert abs((step + 1) * STEP - BEFORE_EDGE - time) < 1e-15, \
+        f"a level is read at {time:g} s, not {BEFORE_EDGE:g} s before an edge"
+    return step
+
+
+# --------------------------------------------------------------------------
+#  Decks
+# --------------------------------------------------------------------------
+
+def bench_deck(name, cells, folder):
+    """The bench with the kit and cells after its title line, and its transient written out."""
+    with open(BENCH) as handle:
+        title, _, body = handle.read().partition("\n")
+    if body.count("\n.endc") != 1:
+        pytest.fail(f"{BENCH}: not exactly one .endc")
+    if len(re.findall(r"^tran ", body, re.M)) != 1:
+        pytest.fail(f"{BENCH}: not exactly one tran")
+
+    # The runner takes a log without the closing 'done' as cut short, and
+    # only quit prints it, so quit is added as the last control line.
+    outputs = " ".join(f"v({net})" for net in CELLS.values())
+    body = re.sub(r"^(tran .*)$", rf"\1\nwrite vectors.raw v(a) v(b) v(vdd) {outputs}", body, flags=re.M)
+    body = body.replace("\n.endc", "\nquit\n.endc")
+    path = os.path.join(folder, "vectors.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([title] + header(name, cells) + [body]))
+    return path
+
+
+def operating_deck(cells, folder):
+    """d3l22_1 at each vector where A B = 0, th22_1 in each held state."""
+    lines = ["vectors_op: d3l22_1 and th22_1 at their settled vectors"] + header(OPERATING_CORNER, cells)
+    lines.append("Vsupply vdd 0 {vdd}")
+    rails = {0: "0", 1: "vdd"}
+    for a, b in ((0, 0), (0, 1), (1, 0)):
+        lines.append(f"Xd3l22_{a}{b} {rails[a]} {rails[b]} 0 0 vdd vdd y_d3l22_{a}{b} d3l22_1")
+    nodesets = []
+    for a, b in ((0, 1), (1, 0)):
+        for held, level in (("low", "0"), ("high", "{vdd}")):
+            lines.append(f"Xth22_{a}{b}_{held} {rails[a]} {rails[b]} 0 0 vdd vdd y_th22_{a}{b}_{held} th22_1")
+            nodesets.append(f"v(y_th22_{a}{b}_{held})={level}")
+    lines += [".nodeset " + " ".join(nodesets),
+              ".control",
+              "set num_threads=1",
+              "op",
+              "write vectors_op.raw all",
+              "quit",
+              ".endc",
+              ".end"]
+    path = os.path.join(folder, "vectors_op.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+# --------------------------------------------------------------------------
+#  Runs, once for each corner
+# --------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cells():
+    return netlists()
+
+
+@pytest.fixture(scope="module", params=CORNERS)
+def run(request, cells, tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp(f"vectors_{request.param}"))
+    log = spice.run(bench_deck(request.param, cells, folder), folder)
+    path = os.path.join(folder, "vectors.raw")
+    vectors = spice.read_raw(path)
+    time = spice.vector(vectors, "time", path)
+    assert abs(time[-1] - STEPS * STEP) < 1e-15, f"{path}: ends at {time[-1]:g} s"
+    waves = {name: spice.vector(vectors, f"v({name})", path) for name in ["a", "b", "vdd"] + list(CELLS.values())}
+    return {"corner": request.param, "figures": figures(log), "time": time, "waves": waves,
+            "vdd": waves["vdd"][-1]}
+
+
+@pytest.fixture(scope="module")
+def operating(cells, tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("vectors_op"))
+    spice.run(operating_deck(cells, folder), folder)
+    path = os.path.join(folder, "vectors_op.raw")
+    vectors = spice.read_raw(path)
+    vdd = spice.vector(vectors, "v(vdd)", path)[0]
+    found = {}
+    for a, b in ((0, 0), (0, 1), (1, 0)):
+        found[f"d3l22_{a}{b}"] = spice.vector(vectors, f"v(y_d3l22_{a}{b})", path)[0] / vdd
+    for a, b in ((0, 1), (1, 0)):
+        low = spice.vector(vectors, f"v(y_th22_{a}{b}_low)", path)[0]
+        high = spice.vector(vectors, f"v(y_th22_{a}{b}_high)", path)[0]
+        found[f"th22_{a}{b}_low"] = (vdd - low) / vdd
+        found[f"th22_{a}{b}_high"] = high / vdd
+    return found
+
+
+def at(run, net, time):
+    return numpy.interp(time, run["time"], run["waves"][net]) / run["vdd"]
+
+
+def walk(run):
+    """The input vector of each step, read where the bench reads its levels."""
+    vectors = []
+    for step in range(STEPS):
+        time = (step + 1) * STEP - BEFORE_EDGE
+        vector = []
+        for net in ("a", "b"):
+            share = at(run, net, time)
+            assert min(share, abs(1 - share)) < RAIL, f"{net} at {share:.4f} of vdd in step {step}"
+            vector.append(round(share))
+        vectors.append(tuple(vector))
+    return vectors
+
+
+# --------------------------------------------------------------------------
+#  The walk
+# --------------------------------------------------------------------------
+
+def test_walk_takes_every_edge_once(run):
+    vectors = walk(run)
+    edges = list(zip(vectors, vectors[1:]))
+    assert vectors[0] == (0, 0)
+    assert sorted(edges) == sorted(SQUARE), f"{run['corner']}: walk {vectors}"
+
+
+def test_outputs_follow_their_functions(run):
+    held = 0
+    for step, (a, b) in enumerate(walk(run)):
+        if a == b:
+            held = a
+        expected = {"d3l22_1": a & b, "th22_1": held, "xnor2_1": int(a == b)}
+        time = (step + 1) * STEP - BEFORE_EDGE
+        for cell, net in CELLS.items():
+            share = at(run, net, time)
+            assert abs(share - expected[cell]) < RAIL, \
+                f"{run['corner']}: {cell} at {share:.4f} of vdd in step {step} ({a}{b})"
+
+
+def test_levels_are_flat_before_each_edge(run):
+    time = run["time"]
+    for step in range(STEPS):
+        window = (time >= step * STEP + FLAT_FROM) & (time <= (step + 1) * STEP - BEFORE_EDGE)
+        for cell, net in CELLS.items():
+            wave = run["waves"][net][window] / run["vdd"]
+            assert wave.max() - wave.min() < FLAT, \
+                f"{run['corner']}: {cell} moves {wave.max() - wave.min():.2e} of vdd late in step {step}"
+
+
+def test_levels_are_named_by_their_steps(run):
+    vectors = walk(run)
+    named = {"release": set(), "hold": set()}
+    for name, share, time in levels():
+        step = step_of(time)
+        vector = "".join(map(str, vectors[step]))
+        kind, _, entry = name.partition("_")
+        named[kind].add(step)
+        if kind == "release":
+            assert share == "share_d3l22"
+            origin = "start" if step == 0 else "from_" + "".join(map(str, vectors[step - 1]))
+            assert entry == f"{vector}_{origin}", f"{name} reads step {step}, {vector} {origin}"
+        else:
+            held = "high" if vectors[step - 1] == (1, 1) else "low"
+            assert share == f"{held}_th22"
+            assert entry == f"{vector}_{held}", f"{name} reads step {step}, {vector} held {held}"
+    assert named["release"] == {step for step, (a, b) in enumerate(vectors) if not a & b}
+    assert named["hold"] == {step for step, (a, b) in enumerate(vectors) if a != b}
+
+
+def test_figures_read_the_transient(run):
+    for name, share, time in levels():
+        if share == "share_d3l22":
+            expected = at(run, "y_d3l22", time)
+        elif share == "high_th22":
+            expected = at(run, "y_th22", time)
+        else:
+            expected = 1 - at(run, "y_th22", time)
+        assert name in run["figures"], f"{run['corner']}: the bench printed no {name}"
+        assert abs(run["figures"][name] - expected) < 1e-6, \
+            f"{run['corner']}: {name} = {run['figures'][name]:g}, the transient {expected:g}"
+
+
+def test_figures_digest_the_levels(run):
+    found = run["figures"]
+    names = [name for name, _, _ in levels()]
+    for figure in ("release_worst_frac", "hold_worst_frac"):
+        assert figure in found, f"{run['corner']}: the bench printed no {figure}"
+    release = max(found[name] for name in names if name.startswith("release_"))
+    hold = min(found[name] for name in names if name.startswith("hold_"))
+    assert found["release_worst_frac"] == pytest.approx(release, rel=1e-4, abs=1e-12)
+    assert found["hold_worst_frac"] == pytest.approx(hold, rel=1e-4)
+
+
+# --------------------------------------------------------------------------
+#  Operating points against the transient
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("run", [OPERATING_CORNER], indirect=True)
+def test_release_matches_operating_point(run, operating):
+    worst = 0
+    for name, share, time in levels():
+        if not name.startswith("release_"):
+            continue
+        point = operating["d3l22_" + name.split("_")[1]]
+        worst = max(worst, point)
+        assert abs(run["figures"][name] - point) <= TOLERANCE, \
+            f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
+    assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE
+
+
+@pytest.mark.parametrize("run", [OPERATING_CORNER], indirect=True)
+def test_hold_matches_operating_point(run, operating):
+    for name, share, time in levels():
+        if not name.startswith("hold_"):
+            continue
+        point = operating["th22_" + name.partition("_")[2]]
+        assert abs(run["figures"][name] - point) <= TOLERANCE, \
+            f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
+
+
+# --------------------------------------------------------------------------
+#  Missing inputs
+# --------------------------------------------------------------------------
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/nokit")
+    with pytest.raises(pytest.fail.Exception, match="no such model library"):
+        header(OPERATING_CORNER, [])
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(globals(), "EXTRACTED", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="no extracted d3l22_1"):
+        netlists()

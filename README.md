@@ -58,13 +58,14 @@ signoff/pending, with its reason; CI prints that list and fails on `SIGNOFF FAIL
 
 ## 3. Cells
 
-The library so far holds two cells of the first release; the other nine stand in signoff/pending, check by
+The library so far holds three cells of the first release; the other eight stand in signoff/pending, check by
 check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside its nearest hd cell.
 
 | cell | function | sites | area (um2) | nearest hd cell | its area (um2) |
 |---|---|---|---|---|---|
 | d3l22_1 | Y = A B | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
 | th22_1 | C-element: Y = A B + Y (A + B) | 7 | 8.758 | sky130_fd_sc_hd__maj3_1, Y fed back to C | 10.010 |
+| xnor2_1 | Y = !(A ^ B) | 7 | 8.758 | sky130_fd_sc_hd__xnor2_1 | 8.758 |
 
 d3l22_1 is a NAND2 and an inverter. Its pull-down is split into two halves that share the NAND output yb:
 VGND-B-A-yb through x1 and VGND-A-B-yb through x2, so that one inner node charges whichever input of a token
@@ -123,6 +124,36 @@ netlist. A 1 us transient from each held state at tt (tests/test_hold_th22.py) l
 value. The fault tests/faults/th22_no_feedback.patch removes the feedback devices from the recipe and the CDL
 together; LVS still passes and the figure falls to -1.7e-5 at ss and 2.9e-6 at tt, so
 signoff's faults check finds it (`signoff run signoff/d3l.toml`, 2026-12-19).
+
+xnor2_1 is the completion gate: a NAND2 of A and B drives n1, and an OAI21 gives Y = !((A + B) n1). A is
+next to VGND in the NAND's stack and B next to VPWR in the OAI's series pull-up, so each input drives one
+outer and one inner device. A's gates are joined by a poly bridge over the pull-ups and B's by a strip
+across the middle of the cell, with a poly stub down and up the gap between the two halves that carries as
+much capacitance as A's bridge; without the stub B's pin capacitance was 8.6% under A's. n1 and the second
+Y column are joined on met1. The table compares it with the kit's xnor2_1, characterised the same way, at
+the same point (`make lib`, 2026-12-19). Each input has a positive- and a negative-unate arc, each under its
+condition; the rows give A's.
+
+| figure | xnor2_1 tt | hd xnor2_1 tt | xnor2_1 ss | hd xnor2_1 ss |
+|---|---|---|---|---|
+| delay, Y rising when !B (ps) | 361 | 267 | 523 | 372 |
+| delay, Y falling when !B (ps) | 145 | 119 | 243 | 180 |
+| delay, Y rising when B (ps) | 223 | 175 | 333 | 256 |
+| delay, Y falling when B (ps) | 253 | 189 | 389 | 267 |
+| internal energy when !B / when B (fJ) | 8.75 / 22.7 | 14.9 / 26.2 | 6.74 / 18.4 | 12.2 / 21.4 |
+| leakage, mean over states (pW) | 3.37 | 3.65 | 8.19 | 11.4 |
+| input capacitance A / B (fF) | 3.59 / 3.58 | 4.49 / 4.61 | 3.50 / 3.48 | 4.39 / 4.54 |
+
+Its devices are 0.42 and 0.6 um (n, NAND 0.6) and 0.6 um (p) against the kit's 0.65 and 1.0 um, so at tt it is 22 to 46% slower, for
+a fifth less input capacitance and 9 to 41% less energy. The pull-up cannot grow in this row: A's bridge
+already sits at the top of the cell.
+
+bench/vectors_central.sp drives d3l22_1, th22_1 and xnor2_1 together through the walk 00 01 11 10 00 10 11
+01 00, which enters every input vector from each of its neighbours, and th22_1's holding vectors from both
+held states, with 5 ns steps. At tt and ss on the extracted netlists, d3l22_1's output once its inputs are
+below threshold is at most 3.6e-7 of vdd (release_worst_frac, bound 0.10) and th22_1's held output is at
+its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the transient within 1% of vdd
+(tests/test_vectors_central.py).
 
 ## 4. Step 1: the primitives
 
@@ -190,7 +221,7 @@ The layout of the repository follows the plan.
 | cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
 | char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
 | lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
-| bench/ | SPICE benches of the proof; bench/study/ holds printed studies |
+| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central); bench/study/ holds printed studies |
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs |
