@@ -232,7 +232,7 @@ The layout of the repository follows the plan.
 
 `.ci/run` takes PDK_ROOT from the environment and stops with a message that names it when it is unset or
 holds no sky130A. It checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
-signoff/pending and fails on a failed sign-off. A run on a fresh clone with an empty HOME took 183 s for
+signoff/pending and fails on a failed sign-off. A run on a fresh clone with an empty HOME took 282 s for
 `make test` on this 8-core machine on 2026-12-19, against CI's limit of 60 minutes. Characterisation is
 most of it.
 
