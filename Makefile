@@ -26,7 +26,7 @@ HDREF_LIBS := $(foreach corner,$(CORNERS),build/lib/hdref/hdref__$(corner).lib)
 SHEETS     := $(foreach cell,$(CELLS),build/datasheet/$(cell).md)
 
 .PHONY: all views gds extract char char-libs datasheets block signoff test unit pytest lef lib \
-        bench-char study clean
+        bench-char study and-study clean
 
 all: views extract char
 
@@ -122,6 +122,13 @@ bench-char: extract
 # d3l22_1's supply charge in each window, A first against B first (README section 5)
 study: extract
 	$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --corner $(corner) &&) true
+
+# The dual-rail AND with each d3l34w22 candidate, drawn xnor2_1 and the split-stack
+# stand-in (README section 3); about a minute a table on 8 cores, so not in `test`
+and-study: extract
+	$(PYTHON) -m digest and-study -j $(JOBS)
+	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice \
+		bench/study/xnor2_study.cdl bench/study/th33_study.cdl --run build/study/and_study/split_xnor2
 
 # --------------------------------------------------------------------------
 #  Not built yet: the routed block

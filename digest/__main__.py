@@ -2,6 +2,7 @@
 #  __main__.py : command line of digest
 # ==========================================================================
 import argparse
+import glob
 import os
 import sys
 import tomllib
@@ -9,10 +10,11 @@ import tomllib
 from char import characterise, spice
 from char.__main__ import corner_of
 
-from . import order
+from . import charge, order, strips
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-ERRORS = (order.DigestError, spice.SpiceError, characterise.CharError, OSError, tomllib.TOMLDecodeError)
+ERRORS = (order.DigestError, strips.StripError, spice.SpiceError, characterise.CharError, OSError,
+          tomllib.TOMLDecodeError)
 
 
 def command_order(arguments):
@@ -20,6 +22,42 @@ def command_order(arguments):
     folder = arguments.run or os.path.join(ROOT, "build", "study", "d3l22_order", arguments.corner)
     values = order.run(arguments.deck, arguments.netlist, corner, folder)
     print(order.report(values, f"{arguments.netlist} at {arguments.corner}"))
+
+
+STUDY_CELLS = ["build/extracted/d3l22_1.spice", "build/extracted/xnor2_1.spice", "bench/study/th33_study.cdl"]
+
+
+def command_and(arguments):
+    if arguments.raw:
+        result = charge.digest_raw(arguments.raw)
+    else:
+        corner = corner_of(arguments.config, arguments.corner)
+        folder = arguments.run or os.path.join(ROOT, "build", "study", "and", arguments.corner)
+        result = charge.run(arguments.deck, arguments.cells, corner, folder)
+    print(charge.report(result))
+
+
+def command_and_study(arguments):
+    corner = corner_of(arguments.config, arguments.corner)
+    folder = arguments.run or os.path.join(ROOT, "build", "study", "and_study", arguments.corner)
+    candidates = sorted(arguments.candidates)
+    if not candidates:
+        raise charge.DigestError("no candidate netlists")
+    results = charge.study(arguments.deck, arguments.cells, candidates, corner, folder, arguments.jobs)
+    print(charge.study_table(results, f"{arguments.corner}, cells {' '.join(arguments.cells)}"))
+    failed = [name for name, result in results.items() if isinstance(result, Exception)]
+    if failed:
+        raise charge.DigestError(f"{len(failed)} candidates failed: {', '.join(failed)}")
+
+
+def command_strips(arguments):
+    for path in arguments.files:
+        with open(path) as handle:
+            text = handle.read()
+        if arguments.lines:
+            print("\n".join(strips.lines(text)))
+        else:
+            print(f"{path}: {strips.check(text)} devices as their strips draw them")
 
 
 def main(argv=None):
@@ -33,6 +71,32 @@ def main(argv=None):
     study.add_argument("--config", default="signoff/d3l.toml")
     study.add_argument("--run", help="run folder (default build/study/d3l22_order/CORNER)")
     study.set_defaults(handler=command_order)
+
+    single = commands.add_parser("and", help="charge per token of the dual-rail AND, dual and null spacers")
+    single.add_argument("--deck", default="bench/study/and_study.sp")
+    single.add_argument("--cells", nargs="+", default=STUDY_CELLS + ["bench/study/d3l34w22_staggered.cdl"],
+                        help="netlists included after the title")
+    single.add_argument("--corner", default="tt_025C_1v80")
+    single.add_argument("--config", default="signoff/d3l.toml")
+    single.add_argument("--run", help="run folder (default build/study/and/CORNER)")
+    single.add_argument("--raw", help="digest this raw file of the deck and run nothing")
+    single.set_defaults(handler=command_and)
+
+    rivals = commands.add_parser("and-study", help="the AND deck with each d3l34w22 candidate")
+    rivals.add_argument("--deck", default="bench/study/and_study.sp")
+    rivals.add_argument("--cells", nargs="+", default=STUDY_CELLS, help="netlists of the other cells")
+    rivals.add_argument("--candidates", nargs="+",
+                        default=glob.glob(os.path.join("bench", "study", "d3l34w22_*.cdl")))
+    rivals.add_argument("--corner", default="tt_025C_1v80")
+    rivals.add_argument("--config", default="signoff/d3l.toml")
+    rivals.add_argument("--run", help="run folder (default build/study/and_study/CORNER)")
+    rivals.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    rivals.set_defaults(handler=command_and_study)
+
+    geometry = commands.add_parser("strips", help="device geometry of a schematic against its strip comments")
+    geometry.add_argument("files", nargs="+")
+    geometry.add_argument("--lines", action="store_true", help="print the device lines the strips give")
+    geometry.set_defaults(handler=command_strips)
 
     arguments = parser.parse_args(argv)
     try:

@@ -177,7 +177,9 @@ covered; "not yet" names the part that brings the test.
      - Choose it by the AND deck's spread_fc at both parities, with a schematic C-element standing in for
        th33_1.
      - bench/study/and_study.sp, its table in the closing note of the d3l34w22 issue.
-     - not yet: lands with d3l34w22_1
+     - partly: bench/study/and_study.sp with eight schematic candidates at tt and ss (``make and-study``,
+       2026-12-19): d3l34w22_staggered 1.02 / 0.87 fC with a split-stack xnor2; with the drawn xnor2_1 no
+       candidate meets 3.0 fC (README section 3). d3l34w22_1 is not drawn, so the extracted row is open
    * - S2
      - Orders and widths alone were tried in planning (six orders, 4.4 to 7.0 fC); each drawn trial costs a
        DRC- and LVS-clean layout.
@@ -185,7 +187,8 @@ covered; "not yet" names the part that brings the test.
      - Search other circuits too (a network split per product term), on schematics first; draw only the
        winner and confirm on extraction.
      - the same study, schematic and extracted rows.
-     - not yet: lands with d3l34w22_1
+     - partly: eight circuits tried beside orders and widths (about 130 variants screened), schematic
+       rows only
    * - S3
      - One issue for xnor2_1, th22_1, two benches, a fault and three repairs, with char/ proven only on a
        positive-unate cell: th22_1 needs state set-up and a statetable, xnor2_1 binate arcs, d3l34 and

@@ -155,6 +155,36 @@ below threshold is at most 3.6e-7 of vdd (release_worst_frac, bound 0.10) and th
 its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the transient within 1% of vdd
 (tests/test_vectors_central.py).
 
+The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and a three-input
+C-element) is the study that chooses d3l34w22_1's circuit, before it is drawn. `make and-study` runs
+bench/study/and_study.sp through `python3 -m digest and-study` with each candidate schematic under
+bench/study/, the extracted d3l22_1 and xnor2_1, and a schematic C-element (th33_study). Each token is the
+supply charge from its data edge to the next data edge; the deck runs the dual-spacer sequence (a parity
+shift between two de Bruijn passes) and the all-zero-spacer sequence in one transient. The table gives
+spread_fc, the largest difference in charge between data values at each spacer parity (p0 / p1), at tt on
+2026-12-19, with the drawn xnor2_1 and with xnor2_study, an xnor2 whose series stacks are split in two
+halves as d3l22_1's are.
+
+| d3l34w22 candidate | drawn xnor2_1 (fC) | split-stack xnor2 (fC) |
+|---|---|---|
+| stacks (one series stack a product term) | 1.98 / 8.35 | 2.02 / 2.00 |
+| split (A B stack split as in d3l22_1) | 1.50 / 5.05 | 2.54 / 1.42 |
+| minimum (split, minimum widths, C and D next to yb) | 2.35 / 8.30 | 1.41 / 1.88 |
+| terms | 1.30 / 4.61 | 3.02 / 1.88 |
+| termsvp | 4.35 / 6.03 | 1.52 / 0.92 |
+| halfpairs | 3.01 / 8.04 | 0.44 / 1.54 |
+| cdsupply | 4.38 / 6.12 | |
+| staggered | 2.52 / 5.69 | 1.02 / 0.87 |
+
+With the drawn xnor2_1 no candidate meets the specification's 3.0 fC. In a run of the same deck with
+d3l34w22 left out (2026-12-19, not a make target), the rest of the AND spread 4.28 fC (p0) and 6.92 fC
+(p1), because xnor2_1's NAND stack charges its inner node for one input order only (2.7 fC on a falling
+token); with split stacks in the xnor2 it spread 1.30 and 1.01 fC. d3l34w22_staggered (the A B stack split in two halves, (A | B) next to yb over (C | D), and the
+pull-up's weighted inputs between C and D) brings the AND to 1.02 / 0.87 fC at tt and 1.17 / 0.67 fC at ss (`--corner ss_100C_1v60`).
+So d3l34w22_1 will be drawn from bench/study/d3l34w22_staggered.cdl, and xnor2_1 needs split stacks
+before the AND can pass. The charge digest is tested on synthetic traces with the parity shift, against
+a 100 pF reservoir (0.2% at one token) and against a hand sum of C V (6%) (tests/test_digest_charge.py).
+
 ## 4. Step 1: the primitives
 
 The test layouts under primitives/ are drawn only with selda's commands and proved by
@@ -221,7 +251,7 @@ The layout of the repository follows the plan.
 | cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
 | char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
 | lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
-| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central); bench/study/ holds printed studies |
+| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central); bench/study/ holds printed studies and their candidate schematics |
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs |
