@@ -480,20 +480,8 @@ def state_arc(cell, groups, by_point, pin, output, direction, sense, members, ot
             if condition not in conditions:
                 conditions.append(condition)
         arc["when"] = " | ".join(conditions)
-    delay, slew, power = [], [], []
-    for i in range(len(slews)):
-        delay_row, slew_row, power_row = [], [], []
-        for j in range(len(loads)):
-            worst = slowest([by_point[(number, i, j)]["edges"][edge]["outputs"][output] for number, edge in members])
-            delay_row.append(worst["delay"] * 1e9)
-            slew_row.append(worst["slew"] * 1e9)
-            power_row.append(worst["internal"] * 1e12)
-        delay.append(delay_row)
-        slew.append(slew_row)
-        power.append(power_row)
-    arc[f"cell_{direction}"] = delay
-    arc[f"{direction}_transition"] = slew
-    arc[f"{direction}_power"] = power
+    arc.update(edge_tables(slews, loads, direction, lambda i, j: slowest(
+        [by_point[(number, i, j)]["edges"][edge]["outputs"][output] for number, edge in members])))
     return arc
 
 
@@ -514,29 +502,30 @@ def arc_tables(cell, groups, by_point, pin, output, sense, members, conditional)
         arc["when"] = " | ".join(expr.minterm(others, groups[number]["side"]) for number in members) \
             if others else ""
     for direction in ("rise", "fall"):
-        delay, slew, power = [], [], []
-        for i in range(len(slews)):
-            delay_row, slew_row, power_row = [], [], []
-            for j in range(len(loads)):
-                candidates = []
-                for number in members:
-                    for edge in ("rise", "fall"):
-                        found = by_point[(number, i, j)]["edges"][edge]["outputs"].get(output)
-                        if found and found["rising"] == (direction == "rise"):
-                            candidates.append(found)
-                worst = slowest(candidates)
-                if worst is None:
-                    raise CharError(f"{cell['name']}: no {direction} of {output} from {pin}")
-                delay_row.append(worst["delay"] * 1e9)
-                slew_row.append(worst["slew"] * 1e9)
-                power_row.append(worst["internal"] * 1e12)
-            delay.append(delay_row)
-            slew.append(slew_row)
-            power.append(power_row)
-        arc[f"cell_{direction}"] = delay
-        arc[f"{direction}_transition"] = slew
-        arc[f"{direction}_power"] = power
+        def worst(i, j, direction=direction):
+            candidates = []
+            for number in members:
+                for edge in ("rise", "fall"):
+                    found = by_point[(number, i, j)]["edges"][edge]["outputs"].get(output)
+                    if found and found["rising"] == (direction == "rise"):
+                        candidates.append(found)
+            picked = slowest(candidates)
+            if picked is None:
+                raise CharError(f"{cell['name']}: no {direction} of {output} from {pin}")
+            return picked
+        arc.update(edge_tables(slews, loads, direction, worst))
     return arc
+
+
+def edge_tables(slews, loads, direction, worst):
+    """Delay, transition and internal energy tables of one output edge; worst(i, j) picks each entry."""
+    delay, slew, power = [], [], []
+    for i in range(len(slews)):
+        picked = [worst(i, j) for j in range(len(loads))]
+        delay.append([entry["delay"] * 1e9 for entry in picked])
+        slew.append([entry["slew"] * 1e9 for entry in picked])
+        power.append([entry["internal"] * 1e12 for entry in picked])
+    return {f"cell_{direction}": delay, f"{direction}_transition": slew, f"{direction}_power": power}
 
 
 # --------------------------------------------------------------------------

@@ -176,7 +176,8 @@ def write(cell, root, setup):
     lines.append("")
     if statetable:
         lines += [f"The leakage of {cell} in each input state and held output is listed below. Each held state is "
-                  "reached by a walk of input moves and held until its inner nodes reach their DC levels.", "",
+                  f"reached by a walk of input moves and held for {setup['hold']['time_us'] / 1000:g} ms before "
+                  "it is measured.", "",
                   "| state | " + " | ".join(f"{name} (pW)" for name in names) + " |",
                   "|" + "---|" * (1 + len(names))]
         by_corner = {name: dict(tables.leakage(data[name][0])[1]) for name in names}

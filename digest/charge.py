@@ -8,7 +8,7 @@ import numpy
 
 from char import spice
 
-from .order import DigestError
+from .deck import DigestError, assemble
 
 DATA = ("00", "01", "10", "11")
 PARITIES = (0, 1)
@@ -239,25 +239,6 @@ def report(result):
 # --------------------------------------------------------------------------
 #  Running the deck
 # --------------------------------------------------------------------------
-
-def assemble(deck_text, corner, netlists):
-    """The deck with the corner's models, temperature, vdd and the cells after its title."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise DigestError("PDK_ROOT is not set")
-    models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    for path in [models] + list(netlists):
-        if not os.path.isfile(path):
-            raise DigestError(f"{path}: no such file")
-    title, _, body = deck_text.partition("\n")
-    if not body.strip():
-        raise DigestError("the deck has a title and nothing else")
-    header = [f".lib \"{models}\" {corner['process']}",
-              f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}"]
-    header += [f".include \"{os.path.abspath(path)}\"" for path in netlists]
-    return "\n".join([title] + header) + "\n" + body
-
 
 def raw_name(deck_text):
     """The raw file that the deck's write command names."""

@@ -6,6 +6,8 @@ import re
 
 from char import spice
 
+from .deck import DigestError, assemble
+
 DATA = ("00", "01", "10", "11")
 ORDERS = ("af", "bf")
 WINDOWS = (1, 2, 3, 4)
@@ -14,31 +16,8 @@ WINDOW_NAMES = {1: "all-zero spacer to D", 2: "D to all-one spacer",
 LINE = re.compile(r"^\s*(q_d[01]{2}_(?:af|bf)_w[1-4]_fc)\s*=\s*(\S+)", re.M | re.I)
 
 
-class DigestError(RuntimeError):
-    pass
-
-
 def name(data, order, window):
     return f"q_d{data}_{order}_w{window}_fc"
-
-
-def assemble(deck_text, corner, netlist):
-    """The deck with the corner's models, temperature, vdd and the netlist after its title."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise DigestError("PDK_ROOT is not set")
-    models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    for path in (models, netlist):
-        if not os.path.isfile(path):
-            raise DigestError(f"{path}: no such file")
-    title, _, body = deck_text.partition("\n")
-    if not body.strip():
-        raise DigestError("the deck has a title and nothing else")
-    header = [f".lib \"{models}\" {corner['process']}",
-              f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}",
-              f".include \"{os.path.abspath(netlist)}\""]
-    return "\n".join([title] + header) + "\n" + body
 
 
 def charges(log, source="log"):
@@ -97,7 +76,7 @@ def report(values, label):
 def run(deck, netlist, corner, folder):
     """Run the deck on a netlist at one corner; the charges, by (data, order, window)."""
     with open(deck) as handle:
-        text = assemble(handle.read(), corner, netlist)
+        text = assemble(handle.read(), corner, [netlist])
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, os.path.basename(deck))
     with open(path, "w") as handle:

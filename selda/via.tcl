@@ -98,3 +98,9 @@ proc selda::via {from to args} {
     dict set result bbox [rect_um [union [dict values $pads]]]
     return $result
 }
+
+# A bare mcon centred on a point, where the li1 and met1 around it are drawn apart
+proc selda::mcon_at {x y} {
+    set half [expr {[rule mcon] / 2}]
+    return [rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}

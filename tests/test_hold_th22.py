@@ -3,18 +3,18 @@
 # ==========================================================================
 import os
 import re
-import tomllib
 
 import numpy
 import pytest
 
 from char import spice
 
+from benchdecks import corner, figures, header
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "hold_th22.sp")
 SCHEMATIC = os.path.join(ROOT, "cells", "th22_1", "th22_1.cdl")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "th22_1.spice")
-LIMITS = os.path.join(ROOT, "signoff", "d3l.limits.toml")
 
 CORNER = "tt_025C_1v80"
 HOLD_TIME = 1e-6
@@ -45,40 +45,6 @@ def netlist():
     return EXTRACTED
 
 
-def corner():
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for entry in limits.get("corner", []):
-        if entry["name"] == CORNER:
-            return entry
-    pytest.fail(f"{LIMITS}: no corner {CORNER}")
-
-
-def header(cell):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        pytest.fail("PDK_ROOT is not set")
-    models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.exists(models):
-        pytest.fail(f"{models}: no such model library")
-    point = corner()
-    return [f".lib \"{models}\" {point['process']}",
-            f".include \"{cell}\"",
-            f".temp {point['temp']}",
-            f".param vdd={point['vdd']}"]
-
-
-def figures(log):
-    """Every 'name = number' line of a log; a line without a number fails."""
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (.*)$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pytest.fail(f"'{name} = {value}' is not a number")
-    return found
-
-
 # --------------------------------------------------------------------------
 #  Decks
 # --------------------------------------------------------------------------
@@ -95,7 +61,7 @@ def bench_deck(cell, folder):
     body = body.replace("\n.endc", "\nquit\n.endc")
     path = os.path.join(folder, "hold_op.sp")
     with open(path, "w") as handle:
-        handle.write("\n".join([title] + header(cell) + [body]))
+        handle.write("\n".join([title] + header(CORNER, [cell]) + [body]))
     return path
 
 
@@ -107,8 +73,8 @@ def drive(level_start, level_end, vdd):
 
 def transient_deck(cell, folder):
     """Each copy starts in its held state (11 or 00), then takes its vector."""
-    vdd = float(corner()["vdd"])
-    lines = ["hold_tran: th22_1 held for 1 us after 11 or 00"] + header(cell)
+    vdd = float(corner(CORNER)["vdd"])
+    lines = ["hold_tran: th22_1 held for 1 us after 11 or 00"] + header(CORNER, [cell])
     lines.append("Vsupply vdd 0 {vdd}")
     for name, ((a, b), level) in COPIES.items():
         lines += [f"Va_{name} a_{name} 0 {drive(level, a, vdd)}",

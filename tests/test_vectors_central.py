@@ -3,16 +3,16 @@
 # ==========================================================================
 import os
 import re
-import tomllib
 
 import numpy
 import pytest
 
 from char import spice
 
+from benchdecks import figures, header
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "vectors_central.sp")
-LIMITS = os.path.join(ROOT, "signoff", "d3l.limits.toml")
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
@@ -53,39 +53,6 @@ def netlists():
                 pytest.fail(f"{path}: older than {source}; extract {cell} again")
         paths.append(path)
     return paths
-
-
-def corner(name):
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for entry in limits.get("corner", []):
-        if entry["name"] == name:
-            return entry
-    pytest.fail(f"{LIMITS}: no corner {name}")
-
-
-def header(name, cells):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        pytest.fail("PDK_ROOT is not set")
-    models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.exists(models):
-        pytest.fail(f"{models}: no such model library")
-    point = corner(name)
-    return ([f".lib \"{models}\" {point['process']}"]
-            + [f".include \"{cell}\"" for cell in cells]
-            + [f".temp {point['temp']}", f".param vdd={point['vdd']}"])
-
-
-def figures(log):
-    """Every 'name = number' line of a log, echoed or measured; a line without a number fails."""
-    found = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(.*?)\s*$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pytest.fail(f"'{name} = {value}' is not a number")
-    return found
 
 
 def levels():
@@ -321,8 +288,8 @@ def test_hold_matches_operating_point(run, operating):
 #  Missing inputs
 # --------------------------------------------------------------------------
 
-def test_missing_kit_fails(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/nokit")
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(pytest.fail.Exception, match="no such model library"):
         header(OPERATING_CORNER, [])
 

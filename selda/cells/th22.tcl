@@ -118,7 +118,7 @@ proc th22 {args} {
     # pad would grow along y into the m strap and the column below
     set m1_dir [selda::rule m1_mcon_enc_dir]
     set n_cut_y [expr {$yb_y1 + $licon / 2}]
-    selda::rect mcon [expr {$via_x - $cut / 2}] [expr {$n_cut_y - $cut / 2}] [expr {$via_x + $cut / 2}] [expr {$n_cut_y + $cut / 2}]
+    selda::mcon_at $via_x $n_cut_y
     lassign [dict get [lindex $p_cols 3] li] x1 y1 x2 y2
     set p_cut_y [expr {($y1 + $y2) / 2}]
     selda::rect li1 [expr {$via_x - $cut / 2}] [expr {$p_cut_y - $cut / 2}] $x2 [expr {$p_cut_y + $cut / 2}]
@@ -148,11 +148,11 @@ proc th22 {args} {
     set top_y2 $rail_gap
     set top_y1 [expr {$top_y2 - $m1_w}]
     set cut_y [expr {($top_y1 + $top_y2) / 2}]
-    selda::rect mcon $qx1 [expr {$cut_y - $cut / 2}] [expr {$qx1 + $cut}] [expr {$cut_y + $cut / 2}]
+    selda::mcon_at [expr {$qx1 + $cut / 2}] $cut_y
     lassign [dict get $pads Y] yx1 yy1 yx2 yy2
     set feedback_x [expr {($yx1 + $yx2) / 2}]
     set feedback_y [expr {($yy1 + $yy2) / 2}]
-    selda::rect mcon [expr {$feedback_x - $cut / 2}] [expr {$feedback_y - $cut / 2}] [expr {$feedback_x + $cut / 2}] [expr {$feedback_y + $cut / 2}]
+    selda::mcon_at $feedback_x $feedback_y
     set fy1 [expr {$feedback_y - $cut / 2 - $m1_dir}]
     set drop_x1 [expr {$feedback_x - $m1_w / 2}]
     selda::rect met1 [expr {$qx1 - [selda::rule m1_mcon_enc_dir]}] $top_y1 [expr {$drop_x1 + $m1_w}] $top_y2

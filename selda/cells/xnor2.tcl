@@ -109,11 +109,7 @@ proc xnor2 {args} {
     selda::rect li1 [lindex [dict get [lindex $oai_n_cols 0] li] 0] $link_y1 \
         [lindex [dict get [lindex $oai_n_cols 2] li] 2] $link_y2
 
-    # met1 cuts, bare: the li1 under each is drawn already
-    set mcon {{x y} {
-        set half [expr {[selda::rule mcon] / 2}]
-        selda::rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }}
+    # met1 rows: clear of the rails, over li1 drawn apart, so cuts go in bare
     set low_y [expr {[selda::rule rail_width] / 2 + [selda::rule m1_space] + $m1_dir + $cut / 2}]
     set top_y2 [expr {$height - [selda::rule rail_width] / 2 - [selda::rule m1_space]}]
     set top_y1 [expr {$top_y2 - $m1_w}]
@@ -127,9 +123,9 @@ proc xnor2 {args} {
     lassign [dict get $pads N] gx1 gy1 gx2 gy2
     set gx [expr {($gx1 + $gx2) / 2}]
     set gy [expr {($gy1 + $gy2) / 2}]
-    apply $mcon $nx $low_y
-    apply $mcon $px $py
-    apply $mcon $gx $gy
+    selda::mcon_at $nx $low_y
+    selda::mcon_at $px $py
+    selda::mcon_at $gx $gy
     selda::rect met1 [expr {$nx - $m1_w / 2}] [expr {$low_y - $cut / 2 - $m1_dir}] [expr {$nx + $m1_w / 2}] $top_y2
     selda::rect met1 [expr {$px - $m1_w / 2}] [expr {$py - $cut / 2 - $m1_dir}] [expr {$px + $m1_w / 2}] $top_y2
     selda::rect met1 [expr {$gx - $m1_w / 2}] [expr {$gy - $cut / 2 - $m1_dir}] [expr {$gx + $m1_w / 2}] $top_y2
@@ -142,8 +138,8 @@ proc xnor2 {args} {
     set yy [expr {([lindex $y_p 1] + [lindex $y_p 3]) / 2}]
     selda::rect li1 [expr {$yx - $cut / 2}] [expr {$yy - $cut / 2}] [lindex $y_p 2] [expr {$yy + $cut / 2}]
     set ox [expr {([lindex $y_n 0] + [lindex $y_n 2]) / 2}]
-    apply $mcon $yx $yy
-    apply $mcon $ox $low_y
+    selda::mcon_at $yx $yy
+    selda::mcon_at $ox $low_y
     selda::rect met1 [expr {$yx - $m1_w / 2}] [expr {$low_y - $cut / 2 - $m1_enc}] [expr {$yx + $m1_w / 2}] [expr {$yy + $cut / 2 + $m1_dir}]
     selda::rect met1 [expr {$yx - $m1_w / 2}] [expr {$low_y - $cut / 2 - $m1_enc}] [expr {$ox + $cut / 2 + $m1_dir}] [expr {$low_y + $cut / 2 + $m1_enc}]
 

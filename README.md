@@ -150,9 +150,9 @@ already sits at the top of the cell.
 
 bench/vectors_central.sp drives d3l22_1, th22_1 and xnor2_1 together through the walk 00 01 11 10 00 10 11
 01 00, which enters every input vector from each of its neighbours, and th22_1's holding vectors from both
-held states, with 5 ns steps. At tt and ss on the extracted netlists, d3l22_1's output once its inputs are
-below threshold is at most 3.6e-7 of vdd (release_worst_frac, bound 0.10) and th22_1's held output is at
-its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the transient within 1% of vdd
+held states, with 5 ns steps. In `signoff run signoff/d3l.toml` on 2026-12-19, at tt and ss on the extracted
+netlists, d3l22_1's output once its inputs are below threshold was at most 3.6e-7 of vdd
+(release_worst_frac, bound 0.10) and th22_1's held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the transient within 1% of vdd
 (tests/test_vectors_central.py).
 
 The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and a three-input
@@ -222,7 +222,8 @@ A cell with state carries a statetable in its char.toml (th22_1: inputs A B, nod
 holds to the Verilog model's UDP from every held state and input vector. Each arc is measured from the held
 state that its condition allows, and that state is reached by a walk of single input moves from 00 or 11
 before the measured edge, never by an initial condition on an inner node. Leakage is taken in every input
-state and held output after such a walk, with the state held until its inner nodes settle.
+state and held output after such a walk, with the state held for 2 ms (char/library.toml) before it is
+measured; at 00 and 11 the held figure matches an operating point within 0.5% (tests/test_char_state.py).
 
 The grid, thresholds and run limits are in char/library.toml. The index grid is the kit's for hd cells of
 drive 1 (7 slews by 7 loads), slews are taken between 20% and 80% and delays at 50%, and the input is a

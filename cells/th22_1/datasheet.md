@@ -74,7 +74,7 @@ Leakage is the power drawn from VPWR and VPB with the inputs static, the mean ov
 | tt_025C_1v80 | 3.65 | 2.72 to 5.32 | 6.12 | 2.74 to 12.4 |
 | ss_100C_1v60 | 7.98 | 5.64 to 10.1 | 10.3 | 7.2 to 12.9 |
 
-The leakage of th22_1 in each input state and held output is listed below. Each held state is reached by a walk of input moves and held until its inner nodes reach their DC levels.
+The leakage of th22_1 in each input state and held output is listed below. Each held state is reached by a walk of input moves and held for 2 ms before it is measured.
 
 | state | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) |
 |---|---|---|
