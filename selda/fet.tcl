@@ -25,7 +25,7 @@ proc selda::fet_model {type w sc} {
 }
 
 proc selda::fet {name args} {
-    set option [options fet {type "" w "" l 0.15 nf 1 shared drain at {0 0} sc auto gate top contacts ""} $args]
+    set option [options fet {type "" w "" l 0.15 nf 1 shared drain at {0 0} sc auto gate top contacts "" extra ""} $args]
     dict with option {}
 
     # Arguments (nothing is painted until all are good)
@@ -40,8 +40,8 @@ proc selda::fet {name args} {
     }
     require_number fet -w $w
     require_number fet -l $l
-    if {![string is integer -strict $nf] || $nf < 1 || $nf > 6} {
-        error "selda::fet: -nf '$nf' is not a whole number from 1 to 6"
+    if {![string is integer -strict $nf] || $nf < 1 || $nf > 12} {
+        error "selda::fet: -nf '$nf' is not a whole number from 1 to 12"
     }
     if {[i $l] != [i [rule poly_width]]} {
         error "selda::fet: -l $l is not 0.15 (the library draws L = 0.15 um only)"
@@ -78,6 +78,17 @@ proc selda::fet {name args} {
     if {[llength $contacts] != $columns || [llength [lsearch -all -not -regexp $contacts {^[012]$}]]
             || ($shared eq "none" && "0" in $contacts)} {
         error "selda::fet: -contacts '$contacts' must give 0, 1 or 2 contact columns for each of the $columns diffusion columns"
+    }
+
+    # Extra length of each column of a shared stack, to let two neighbouring
+    # gates both carry a contact, or to line a stack up with the other row
+    if {$extra eq ""} {
+        set extra [lrepeat $columns 0]
+    } elseif {[llength $extra] != $columns || $shared eq "none"} {
+        error "selda::fet: -extra '$extra' must give one length for each of the $columns columns of a shared stack"
+    }
+    foreach length $extra {
+        require_number fet -extra $length 0
     }
 
     # Dimensions (internal units)
@@ -127,17 +138,21 @@ proc selda::fet {name args} {
         for {set column 0} {$column <= $nf} {incr column} {
             set count [lindex $contacts $column]
             set region [expr {$count * ($cut + $space) - $space}]
+            set more [i [lindex $extra $column]]
             # An uncontacted end stops poly.7 past the gate, for a neighbour that brings the contact;
             # an uncontacted inner column keeps the contacted pitch, to line up with the other row
             if {$count == 0} {
                 lappend column_x ""
-                set x [expr {$x + (($column == 0 || $column == $nf) ? $past : 2 * $gap + $cut)}]
+                set x [expr {$x + $more + (($column == 0 || $column == $nf) ? $past : 2 * $gap + $cut)}]
             } elseif {$column == 0} {
-                lappend column_x [expr {$x + $enclosure}]
-                set x [expr {$x + $enclosure + $region + $gap}]
-            } else {
+                lappend column_x [expr {$x + $enclosure + $more}]
+                set x [expr {$x + $enclosure + $more + $region + $gap}]
+            } elseif {$column == $nf} {
                 lappend column_x [expr {$x + $gap}]
-                set x [expr {$x + $gap + $region + ($column == $nf ? $enclosure : $gap)}]
+                set x [expr {$x + $gap + $region + $enclosure + $more}]
+            } else {
+                lappend column_x [expr {$x + $gap + $more / 2}]
+                set x [expr {$x + $gap + $more + $region + $gap}]
             }
             lappend column_w $region
             if {$column < $nf} {
@@ -221,7 +236,7 @@ proc selda::fet {name args} {
     }
 
     return [dict create name $name type $type model [fet_model $type $w $sc] \
-        w $w l $l nf $nf shared $shared sc $sc gate $gate contacts $contacts \
+        w $w l $l nf $nf shared $shared sc $sc gate $gate contacts $contacts extra $extra \
         terminals $terminals columns $column_list fingers $fingers \
         diffusion [lmap island $islands {rect_um $island}] bbox [rect_um $bbox]]
 }

@@ -142,7 +142,7 @@ tcltest::test refused-sees-paint-before-error {paint before an error is reported
 
 tcltest::test fet-keys {the dict's keys} -body {
     lsort [dict keys [drawn fet_keys {selda::fet M -type nfet_01v8 -w 0.36}]]
-} -result [lsort {name type model w l nf shared sc gate contacts terminals columns fingers diffusion bbox}]
+} -result [lsort {name type model w l nf shared sc gate contacts extra terminals columns fingers diffusion bbox}]
 
 tcltest::test fet-model-nfet-under-0.42-special {W 0.36 is the standard-cell nfet} -body {
     dict get [drawn fet_model_036 {selda::fet M -type nfet_01v8 -w 0.36}] model
@@ -214,6 +214,31 @@ tcltest::test fet-sc-nf2-shared-source-one-contact-1.09 {-contacts {1 1 1} is ke
     dict get [drawn fet_sc_nf2_source1 {selda::fet M -type nfet_01v8 -w 0.36 -nf 2 -shared source -contacts {1 1 1}}] diffusion
 } -match numbers -result {{0 0 1.09 0.36}}
 
+# -extra lengthens a column by exactly its value, the contact kept centred
+tcltest::test fet-extra-inner-column-0.08 {nf 3, 0.08 more on column 1} -body {
+    set fet [drawn fet_extra {selda::fet M -type nfet_01v8 -w 0.36 -nf 3 -shared source -contacts {1 1 1 1} -extra {0 0.08 0 0}}]
+    set column [dict get [lindex [dict get $fet columns] 1] li]
+    set fingers [lmap finger [dict get $fet fingers] {lindex [dict get $finger rect] 0}]
+    list [dict get $fet diffusion] [expr {([lindex $column 0] + [lindex $column 2]) / 2 - ([lindex $fingers 0] + [lindex $fingers 1] + 0.15) / 2}]
+} -match numbers -result {{{0 0 1.59 0.36}} 0}
+
+tcltest::test fet-extra-end-column-outside {0.1 more on column 0 keeps the contact by the gate} -body {
+    set fet [drawn fet_extra_end {selda::fet M -type nfet_01v8 -w 0.36 -nf 1 -extra {0.1 0}}]
+    list [dict get $fet diffusion] [lindex [dict get [lindex [dict get $fet columns] 0] li] 0]
+} -match numbers -result {{{0 0 0.77 0.36}} 0.14}
+
+tcltest::test fet-extra-count-refused {one length a column} -body {
+    refused fet_extra_count {selda::fet M -type nfet_01v8 -w 0.36 -nf 2 -extra {0 0.1}}
+} -match glob -result {selda::fet: -extra '0 0.1' must give one length for each of the 3 columns*}
+
+tcltest::test fet-extra-negative-refused {no negative length} -body {
+    refused fet_extra_negative {selda::fet M -type nfet_01v8 -w 0.36 -nf 1 -extra {0 -0.01}}
+} -match glob -result {selda::fet: -extra -0.01 is under 0}
+
+tcltest::test fet-extra-split-refused {a split stack has no shared column to lengthen} -body {
+    refused fet_extra_split {selda::fet M -type nfet_01v8 -w 0.36 -nf 1 -shared none -extra {0 0}}
+} -match glob -result {selda::fet: -extra*shared stack}
+
 # licon.14: poly contact 0.19 from diffusion
 tcltest::test fet-gate-contact-0.19-above-diffusion {-gate top} -body {
     set fet [drawn fet_pc {selda::fet M -type nfet_01v8 -w 0.36}]
@@ -253,12 +278,12 @@ tcltest::test fet-nf-4-accepted {the upper limit} -body {
     accepted fet_nf4 {selda::fet M -type nfet_01v8 -w 0.36 -nf 4}
 } -result painted
 
-tcltest::test fet-nf-7-refused {just past 6} -body {
-    refused fet_nf7 {selda::fet M -type nfet_01v8 -w 0.36 -nf 7}
-} -match glob -result {selda::fet: *-nf '7'*}
+tcltest::test fet-nf-13-refused {just past 12} -body {
+    refused fet_nf13 {selda::fet M -type nfet_01v8 -w 0.36 -nf 13}
+} -match glob -result {selda::fet: *-nf '13'*}
 
-tcltest::test fet-nf-6-accepted {the largest} -body {
-    accepted fet_nf6 {selda::fet M -type nfet_01v8 -w 0.36 -nf 6 -shared drain}
+tcltest::test fet-nf-12-accepted {the largest} -body {
+    accepted fet_nf12 {selda::fet M -type nfet_01v8 -w 0.36 -nf 12 -shared drain}
 } -result painted
 
 # difftap.2: 0.36 in a standard cell, 0.42 otherwise
