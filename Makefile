@@ -12,7 +12,7 @@ CHAR       := $(PYTHON) -m char
 JOBS       ?= $(shell nproc)
 
 # Library cells built so far (architecture, section 5), and the step-1 test layouts
-CELLS      := d3l22_1 th22_1 xnor2_1 d3l34w22_1
+CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1
 PRIMITIVES := $(sort $(basename $(notdir $(filter-out primitives/common.tcl,$(wildcard primitives/*.tcl)))))
 
 # The kit's hd neighbours, characterised beside them, and the corners of both
@@ -124,11 +124,19 @@ study: extract
 	$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --corner $(corner) &&) true
 
 # The dual-rail AND with each d3l34w22 candidate, drawn xnor2_1 and the split-stack
-# stand-in (README section 3); about a minute a table on 8 cores, so not in `test`
+# stand-in, then the drawn d3l34w22_1 beside its schematic at both corners (README
+# section 3); about a minute a table on 8 cores, so not in `test`
 and-study: extract
 	$(PYTHON) -m digest and-study -j $(JOBS)
 	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice \
 		bench/study/xnor2_study.cdl bench/study/th33_study.cdl --run build/study/and_study/split_xnor2
+	$(foreach corner,$(CORNERS),$(PYTHON) -m digest and-study -j $(JOBS) --corner $(corner) \
+		--cells build/extracted/d3l22_1.spice bench/study/xnor2_study.cdl bench/study/th33_study.cdl \
+		build/extracted/d3l34w22_1.spice --candidates bench/study/drawn_d3l34w22_1.cdl \
+		bench/study/d3l34w22_staggered.cdl --run build/study/and_study/drawn_$(corner) &&) true
+	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice build/extracted/xnor2_1.spice \
+		bench/study/th33_study.cdl build/extracted/d3l34w22_1.spice \
+		--candidates bench/study/drawn_d3l34w22_1.cdl --run build/study/and_study/drawn_xnor2_1
 
 # --------------------------------------------------------------------------
 #  Not built yet: the routed block

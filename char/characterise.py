@@ -275,7 +275,7 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
                 lines.append(f"alter @vin_{pin}_{copy}[pwl] = {pwl(wave)}")
             for output in cell["outputs"]:
                 lines.append(f"alter cl_{output}_{copy} = {cell['grid']['loads'][point['load']] * 1e-12:.6e}")
-        stop = first + longest * span
+        stop = first + longest * span + setup["run"]["energy_tail_ps"] * 1e-12
         largest = step_ps * 1e-12 if step_ps else batch["step"]
         lines += [f"tran 1e-12 {stop:.6e} 0 {largest:.3e}", "rusage time",
                   f"write batch_{batch['name']}.raw", "destroy all"]
@@ -311,13 +311,17 @@ def measure_batch(cell, corner, setup, groups, points, batch, vectors, path):
             unsettled.append(index)
             continue
         load = cell["grid"]["loads"][point["load"]] * 1e-12
-        static = [-measure.level(time_axis, supply, at) for at, _ in checks]
         result = {"edges": {}}
         for edge, number in group["events"].items():
             start = first + (number - 1) * span
             stop = start + span
-            energy = measure.supply_energy(time_axis, supply, vdd, start, stop,
-                                           0.5 * (static[number - 1] + static[number]))
+            # The last edge's energy runs on to the end of the transient: inner
+            # nodes charged through a conducting stack keep drawing a tail of
+            # current after the output has settled. Leakage over the window
+            # is left in; at picowatts it is far below a femtojoule.
+            if number == len(group["vectors"]) - 1:
+                stop = time_axis[-1]
+            energy = measure.supply_energy(time_axis, supply, vdd, start, stop)
             charge = -measure.charge(time_axis, driver, start, stop)
             entry = {"energy": energy, "charge": charge, "outputs": {}}
             for output in group["measured"][edge]:
@@ -501,30 +505,52 @@ def arc_tables(cell, groups, by_point, pin, output, sense, members, conditional)
     if conditional:
         arc["when"] = " | ".join(expr.minterm(others, groups[number]["side"]) for number in members) \
             if others else ""
+    def edges_of(number, i, j):
+        """The output's rise and fall in one side state's run, by output edge."""
+        found = {}
+        for edge in ("rise", "fall"):
+            entry = by_point[(number, i, j)]["edges"][edge]["outputs"].get(output)
+            if entry:
+                found["rise" if entry["rising"] else "fall"] = entry
+        return found
+
+    def costliest(i, j):
+        """Both edges of the side state whose rise and fall draw the most together."""
+        best = None
+        for number in members:
+            found = edges_of(number, i, j)
+            if len(found) == 2:
+                total = found["rise"]["internal"] + found["fall"]["internal"]
+                if best is None or total > best[0]:
+                    best = (total, found)
+        if best is None:
+            raise CharError(f"{cell['name']}: no side state of {pin} makes both edges of {output}")
+        return best[1]
+
     for direction in ("rise", "fall"):
         def worst(i, j, direction=direction):
-            candidates = []
-            for number in members:
-                for edge in ("rise", "fall"):
-                    found = by_point[(number, i, j)]["edges"][edge]["outputs"].get(output)
-                    if found and found["rising"] == (direction == "rise"):
-                        candidates.append(found)
-            picked = slowest(candidates)
+            picked = slowest([found[direction] for number in members
+                              for found in [edges_of(number, i, j)] if direction in found])
             if picked is None:
                 raise CharError(f"{cell['name']}: no {direction} of {output} from {pin}")
             return picked
-        arc.update(edge_tables(slews, loads, direction, worst))
+        # One side state gives both energies: an inner node charged on the rise
+        # is emptied on the fall, so a rise and a fall of two states need not add up
+        arc.update(edge_tables(slews, loads, direction, worst,
+                               lambda i, j, direction=direction: costliest(i, j)[direction]))
     return arc
 
 
-def edge_tables(slews, loads, direction, worst):
-    """Delay, transition and internal energy tables of one output edge; worst(i, j) picks each entry."""
+def edge_tables(slews, loads, direction, worst, energy=None):
+    """Delay, transition and internal energy tables of one output edge; worst(i, j) picks each
+    timing entry, and energy(i, j), where given, each energy entry."""
     delay, slew, power = [], [], []
     for i in range(len(slews)):
         picked = [worst(i, j) for j in range(len(loads))]
+        spent = [energy(i, j) for j in range(len(loads))] if energy else picked
         delay.append([entry["delay"] * 1e9 for entry in picked])
         slew.append([entry["slew"] * 1e9 for entry in picked])
-        power.append([entry["internal"] * 1e12 for entry in picked])
+        power.append([entry["internal"] * 1e12 for entry in spent])
     return {f"cell_{direction}": delay, f"{direction}_transition": slew, f"{direction}_power": power}
 
 

@@ -96,7 +96,7 @@ def write(cell, root, setup):
     lines += ["", "The supplies are VPWR and VGND, with the wells on VPB and VNB.", ""]
 
     # area
-    lines += ["## 3. Area", "", "Both cells are one hd row high.", "",
+    lines += ["## 3. Area", "", "Both cells are one hd row high." if neighbour else "The cell is one hd row high.", "",
               "| cell | sites | area (um2) |", "|---|---|---|"]
     for name, group in [(cell, own_first), (neighbour, kit_first)]:
         if group is None:

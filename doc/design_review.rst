@@ -94,9 +94,9 @@ covered; "not yet" names the part that brings the test.
      - medium
      - Benches and rows split by step.
      - step-2 spec rows pass with step 2 alone.
-     - partly: release_central, hold_central and static_hold_th22 pass at both corners with the step-2 cells
-       drawn so far (``signoff run signoff/d3l.toml``, 2026-12-19); d3l34_1 and d3l34w22_1 join
-       bench/vectors_central.sp when they are drawn
+     - shown: release_central, hold_central and static_hold_th22 pass at both corners with the five step-2
+       cells alone, d3l34_1 and d3l34w22_1 walked through every directed edge of the 4-cube
+       (``signoff run signoff/d3l.toml``, 2026-12-20)
    * - R11
      - An error in the null-only deck would leave CI green.
      - medium
@@ -177,9 +177,11 @@ covered; "not yet" names the part that brings the test.
      - Choose it by the AND deck's spread_fc at both parities, with a schematic C-element standing in for
        th33_1.
      - bench/study/and_study.sp, its table in the closing note of the d3l34w22 issue.
-     - partly: bench/study/and_study.sp with eight schematic candidates at tt and ss (``make and-study``,
-       2026-12-19): d3l34w22_staggered 1.02 / 0.87 fC with a split-stack xnor2; with the drawn xnor2_1 no
-       candidate meets 3.0 fC (README section 3). d3l34w22_1 is not drawn, so the extracted row is open
+     - shown: bench/study/and_study.sp with eight schematic candidates (``make and-study``, 2026-12-19):
+       d3l34w22_staggered 1.02 / 0.87 fC at tt with a split-stack xnor2, chosen and drawn; the extracted
+       d3l34w22_1 gives 1.98 / 0.93 fC at tt and 2.15 / 0.91 fC at ss in the same deck (``make and-study``,
+       2026-12-20), against the planning figure of 3.57 fC. With the drawn xnor2_1 no candidate meets
+       3.0 fC; that is and_charge_spread's row in signoff/pending, for step 3
    * - S2
      - Orders and widths alone were tried in planning (six orders, 4.4 to 7.0 fC); each drawn trial costs a
        DRC- and LVS-clean layout.
@@ -187,8 +189,8 @@ covered; "not yet" names the part that brings the test.
      - Search other circuits too (a network split per product term), on schematics first; draw only the
        winner and confirm on extraction.
      - the same study, schematic and extracted rows.
-     - partly: eight circuits tried beside orders and widths (about 130 variants screened), schematic
-       rows only
+     - shown: eight circuits tried beside orders and widths (about 130 variants screened) on schematics,
+       and only the winner drawn and confirmed on extraction (README section 3)
    * - S3
      - One issue for xnor2_1, th22_1, two benches, a fault and three repairs, with char/ proven only on a
        positive-unate cell: th22_1 needs state set-up and a statetable, xnor2_1 binate arcs, d3l34 and
@@ -196,11 +198,13 @@ covered; "not yet" names the part that brings the test.
      - medium
      - th22_1 with state characterisation; xnor2_1 with binate arcs and side states; repairs apart.
      - each cell's arcs and liberty checks at both corners.
-     - partly: th22_1 is characterised with its held state set by input walks, a statetable, conditional
+     - shown: th22_1 is characterised with its held state set by input walks, a statetable, conditional
        arcs and leakage in each held state, and passes liberty, arcs and logic at both corners (``signoff run
        signoff/d3l.toml``, 2026-12-19); tests/test_char_state.py. xnor2_1's binate arcs, each under its own
-       condition, pass the same checks (tests/test_char_pick.py). The slowest of several side states is
-       tested on synthetic results; d3l34_1 and d3l34w22_1, which need it on silicon, are not drawn yet
+       condition, pass the same checks (tests/test_char_pick.py). d3l34_1 and d3l34w22_1 take each arc
+       from the slowest of its side states and each energy from the side state whose rise and fall draw
+       the most together, and pass liberty, arcs and logic at both corners (``signoff run
+       signoff/d3l.toml``, 2026-12-20)
    * - S4
      - A repair would have renamed this file, the review record the request names.
      - low

@@ -37,7 +37,8 @@ def header(name, cells):
 def figures(log):
     """Every 'name = number' line of a log, echoed or measured; a line without a number fails."""
     found = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(.*?)\s*$", log, re.M):
+    # ngspice pads a measure's name to 20 characters, so a longer one meets its '=' without a space.
+    for name, value in re.findall(r"^(\w+)\s*=\s*(.*?)\s*$", log, re.M):
         try:
             found[name] = float(value)
         except ValueError:

@@ -15,8 +15,9 @@ def majority():
             "inputs": ["A", "B", "C"], "outputs": ["Y"], "function": {"Y": "A B | A C | B C"}, "grid": GRID}
 
 
-def synthetic(cell, slower_side, delays, charges=None):
-    """Results in which pin A is slow by side state, and every other arc takes 50 ps."""
+def synthetic(cell, slower_side, delays, charges=None, internals=None):
+    """Results in which pin A is slow by side state, and every other arc takes 50 ps;
+    internals gives a pin and side state's energy of the output's rise and fall."""
     groups, points = characterise.plan(cell)
     results = {}
     for index, point in enumerate(points):
@@ -31,7 +32,9 @@ def synthetic(cell, slower_side, delays, charges=None):
             outputs = {}
             for output in group["sensitized"]:
                 rising = (group["high"][output] == 1) == (edge == "rise")
-                outputs[output] = {"rising": rising, "delay": delay, "slew": 0.4 * delay, "internal": 1e-15}
+                rise, fall = (internals or {}).get((group["pin"], side), (1e-15, 1e-15))
+                outputs[output] = {"rising": rising, "delay": delay, "slew": 0.4 * delay,
+                                   "internal": rise if rising else fall}
             edges[edge] = {"energy": 1e-15, "charge": charge if edge == "rise" else -charge, "outputs": outputs}
         results[index] = {"edges": edges}
     return groups, points, results
@@ -61,6 +64,36 @@ def test_capacitance_takes_the_largest_state(order):
     pin = [pin for pin in tables["inputs"] if pin["name"] == "A"][0]
     assert pin["rise_capacitance"] == pytest.approx(3e-3)
     assert pin["fall_capacitance"] == pytest.approx(3e-3)
+
+
+# The slower state draws 3 + 1 fJ, the other 1 + 4 fJ: a rise and a fall taken
+# from different states would give 3 + 4 fJ, which no state draws
+@pytest.mark.parametrize("slower_first", [True, False])
+def test_energy_takes_both_edges_from_the_costliest_state(slower_first):
+    cell = majority()
+    slow, other = (("B", 0), ("C", 1)), (("B", 1), ("C", 0))
+    internals = {("A", slow): (3e-15, 1e-15), ("A", other): (1e-15, 4e-15)}
+    delays = (80e-12, 60e-12) if slower_first else (60e-12, 80e-12)
+    groups, points, results = synthetic(cell, slow if slower_first else other, delays, internals=internals)
+    tables = characterise.assemble(cell, CORNER, SETUP, groups, points, results, [("", 1.0)])
+    arc = [arc for arc in tables["outputs"][0]["arcs"] if arc["pin"] == "A"][0]
+    assert all(value == pytest.approx(80e-3) for row in arc["cell_rise"] for value in row)
+    assert all(value == pytest.approx(1e-3) for row in arc["rise_power"] for value in row)
+    assert all(value == pytest.approx(4e-3) for row in arc["fall_power"] for value in row)
+
+
+def test_energy_needs_a_state_with_both_edges():
+    cell = majority()
+    groups, points, results = synthetic(cell, (), (50e-12, 50e-12))
+    for index, point in enumerate(points):
+        group = groups[point["group"]]
+        if group["pin"] == "A" and group["sensitized"]:
+            keep_rising = group["side"]["B"] == 0
+            for edge in results[index]["edges"].values():
+                edge["outputs"] = {name: entry for name, entry in edge["outputs"].items()
+                                   if entry["rising"] == keep_rising}
+    with pytest.raises(characterise.CharError, match="makes both edges"):
+        characterise.assemble(cell, CORNER, SETUP, groups, points, results, [("", 1.0)])
 
 
 @pytest.mark.parametrize("first, second, expected", [(70e-12, 90e-12, 90e-12), (90e-12, 70e-12, 90e-12)])

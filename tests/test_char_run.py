@@ -93,3 +93,37 @@ def test_ten_ps_step_within_one_ps_of_one_ps(tmp_path):
                 assert abs(measured["delay"] - reference["delay"]) < 1e-12, (index, edge)
                 compared += 1
     assert compared == 2 * 49
+
+
+# Energy of the last edge: a supply tail that outlasts the output's window
+
+def tail_vectors(span, tail, charges, tau):
+    """A buffer's run: input edges at 50 ps and 50 ps + span, a supply pulse after each, and after
+    the last an exponential tail of time constant tau that runs past the output's window."""
+    first = 50e-12
+    time = numpy.linspace(0, first + 2 * span + tail, 200001)
+    ramp = numpy.clip((time - first) / 10e-12, 0, 1) - numpy.clip((time - first - span) / 10e-12, 0, 1)
+    current = numpy.zeros_like(time)
+    for edge, charge in zip((first, first + span), charges):
+        after = time >= edge
+        current[after] -= charge / tau * numpy.exp(-(time[after] - edge) / tau)
+    return {"time": time, "v(in_a_0)": 1.8 * ramp, "v(out_y_0)": 1.8 * ramp,
+            "i(vsup_0)": current, "i(vin_a_0)": numpy.zeros_like(time)}
+
+
+@pytest.mark.parametrize("tau", [20e-12, 600e-12])
+def test_last_edge_energy_takes_the_tail_past_its_window(tau):
+    cell = {"name": "case_buf", "inputs": ["A"], "outputs": ["Y"], "function": {"Y": "A"},
+            "grid": {"slews": [0.01], "loads": [0.001]}, "statetable": None}
+    groups, points = characterise.plan(cell)
+    span, tail = 1e-9, library()["run"]["energy_tail_ps"] * 1e-12
+    vectors = tail_vectors(span, tail, (5e-15, 8e-15), tau)
+    results, unsettled = characterise.measure_batch(cell, tt(), library(), groups, points,
+                                                    {"points": [0], "window": span}, vectors, "case.raw")
+    assert not unsettled
+    edges = results[0]["edges"]
+    # By hand: the rise keeps what falls inside its window, and the fall takes the rest
+    # of both pulses, whose tails are over long before the transient ends
+    kept = 5e-15 * (1 - numpy.exp(-span / tau))
+    assert edges["rise"]["energy"] == pytest.approx(1.8 * kept, rel=0.01)
+    assert edges["fall"]["energy"] == pytest.approx(1.8 * (13e-15 - kept), rel=0.01)

@@ -216,6 +216,7 @@ def test_datasheet_leakage_range_in_both_orders(tmp_path, order):
             liberty.library(f"selda_d3l__{name}", dict(CORNER, name=name), GRID, [cell], "tests"))
     text = datasheet.write("case_th22", str(root), setup())
     assert "| tt_025C_1v80 | 15 | 10 to 20 |" in text
+    assert "The cell is one hd row high." in text and "Both cells" not in text
 
 
 def kit_cell():
@@ -249,6 +250,7 @@ def test_datasheet_of_a_cell_with_state_beside_its_kit_cell(tmp_path):
             liberty.library(f"hdref__{name}", dict(CORNER, name=name), GRID, [kit_cell()], "tests"))
     text = datasheet.write("case_th22", str(root), setup())
     assert "stands in for a C-element with its output X fed back to C" in text
+    assert "Both cells are one hd row high." in text
     assert "\\" not in text
     assert "| H | H | - | H |" in text and "| L | H | - | N |" in text
     assert "| A to Y when B | rise | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text

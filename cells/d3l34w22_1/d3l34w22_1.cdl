@@ -18,12 +18,12 @@ XMP1 yb A u1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP2 u2 B yb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP3 VPWR A u2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * pull-up: the product terms VPWR-D-A-C-yb and yb-D-B-C-VPWR
-XMP4 v1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP5 w1 A v1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP6 yb C w1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP7 w2 D yb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP8 v2 B w2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP9 VPWR C v2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP4 v1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP5 w1 A v1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP6 yb C w1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP7 w2 D yb VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP8 v2 B w2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP9 VPWR C v2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * output inverter
 XMNI Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
 XMPI Y yb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.96 l=0.15

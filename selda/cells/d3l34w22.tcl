@@ -38,27 +38,34 @@ proc d3l34w22 {args} {
     set n_y 0.5
     set n_w 0.36
     set p_y 1.485
-    set p_w 0.42
+    set p_w 0.64
+    set p_w_halves 0.42
 
-    # Stacks and inverter; the stacks' last column is the inverter's first
-    set stack_p [selda::fet MP -type pfet_01v8_hvt -w $p_w -nf 10 -shared source -sc 1 -gate none \
-        -at [list 0.135 $p_y] -contacts {1 0 0 1 0 0 1 0 1 0 0} \
-        -extra [list 0 0 $wide 0 0 0 $wide $wide 0 0 0]]
+    # Stacks and inverter. The product terms' pull-ups are wider than the AB
+    # halves', whose uncontacted first column overlaps the terms' last; the
+    # stacks' last column is the inverter's first.
+    set terms_p [selda::fet MP -type pfet_01v8_hvt -w $p_w -nf 6 -shared source -sc 1 -gate none \
+        -at [list 0.135 $p_y] -contacts {1 0 0 1 0 0 1} -extra [list 0 0 $wide 0 0 0 0]]
+    set terms_x2 [lindex [dict get [lindex [dict get $terms_p fingers] end] rect] 2]
+    set halves_x [expr {$terms_x2 + 0.50 - [selda::rule poly_width] - [selda::rule diff_past_gate]}]
+    set halves_p [selda::fet MPH -type pfet_01v8_hvt -w $p_w_halves -nf 4 -shared source -sc 1 -gate none \
+        -at [list $halves_x $p_y] -contacts {0 0 1 0 0} -extra [list 0 $wide 0 0 0]]
     set stack_n [selda::fet MN -type nfet_01v8 -w $n_w -nf 8 -shared source -sc 1 -gate none \
         -at [list 0.135 $n_y] -contacts {1 1 0 1 1 0 1 0 0} \
         -extra [list 0 0 [expr {0.84 + $wide}] 0 $wide $wide 0 0 0]]
-    set gates [lmap finger [dict get $stack_p fingers] {dict get $finger rect}]
+    set gates [lmap finger [concat [dict get $terms_p fingers] [dict get $halves_p fingers]] {dict get $finger rect}]
     set last_x2 [lindex $gates end 2]
     set to_gate [expr {[selda::rule licon_diff_enc] + $licon + [selda::rule licon_scgate_space]}]
     set inv_x [expr {$last_x2 + 0.50 - [selda::rule poly_width] - $to_gate}]
     set inv_n [selda::fet MNI -type nfet_01v8 -w 0.60 -nf 1 -sc 1 -gate none -at [list $inv_x 0.275]]
     set inv_p [selda::fet MPI -type pfet_01v8_hvt -w 0.96 -nf 1 -sc 1 -gate none -at [list $inv_x $p_y]]
     lappend gates [dict get [lindex [dict get $inv_n fingers] 0] rect]
-    set p_cols [dict get $stack_p columns]
+    set p_cols [concat [dict get $terms_p columns] [lrange [dict get $halves_p columns] 1 end]]
     set n_cols [dict get $stack_n columns]
     set gx [lmap gate $gates {expr {([lindex $gate 0] + [lindex $gate 2]) / 2}}]
     set n_bottom [expr {$n_y - [selda::rule poly_endcap]}]
     set p_top [expr {$p_y + $p_w + [selda::rule poly_endcap]}]
+    set halves_top [expr {$p_y + $p_w_halves + [selda::rule poly_endcap]}]
     set half [expr {[selda::rule poly_width] / 2}]
 
     # Gates: straight through, pull-up only (2, 3), bridged (0 3 and 4 6 8)
@@ -68,7 +75,7 @@ proc d3l34w22 {args} {
     set pad_y2 [expr {$pc_y2 + $enc_dir}]
     foreach index {0 1 2 3 4 5 6 7 8 9} {
         set x [lindex $gx $index]
-        set top [expr {$index in {0 3 4 6 8} ? $bridge_y2 : $p_top}]
+        set top [expr {$index in {0 3 4 6 8} ? $bridge_y2 : ($index > 5 ? $halves_top : $p_top)}]
         set bottom [expr {$index == 2 ? $pad_y1 : ($index == 3 ? $p_y - [selda::rule poly_endcap] : $n_bottom)}]
         selda::rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top
     }
@@ -201,5 +208,5 @@ proc d3l34w22 {args} {
     lappend pins [selda::template::pin D [dict get $pads D]]
     lappend pins [selda::template::pin Y $output -class output]
     return [dict create sites 12 width $width pins $pins \
-        devices [list $stack_n $stack_p $inv_n $inv_p]]
+        devices [list $stack_n $terms_p $halves_p $inv_n $inv_p]]
 }

@@ -1,5 +1,5 @@
 * ==========================================================================
-*  d3l34w22_drawn.cdl : the drawn d3l34w22_1 as the study's candidate
+*  drawn_d3l34w22_1.cdl : the drawn d3l34w22_1 as the study's candidate
 * ==========================================================================
 * The extracted netlist (build/extracted/d3l34w22_1.spice) is passed with the
 * other cells; this only gives it the candidates' name.

@@ -58,14 +58,18 @@ signoff/pending, with its reason; CI prints that list and fails on `SIGNOFF FAIL
 
 ## 3. Cells
 
-The library so far holds three cells of the first release; the other eight stand in signoff/pending, check by
-check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside its nearest hd cell.
+The library holds the five cells of step 2, the central cells of the first release; the six of step 3 stand in
+signoff/pending, check by check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside its
+nearest hd cell where the kit has one. The table gives the sites and areas of the run of `signoff run
+signoff/d3l.toml` on 2026-12-20.
 
 | cell | function | sites | area (um2) | nearest hd cell | its area (um2) |
 |---|---|---|---|---|---|
 | d3l22_1 | Y = A B | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
 | th22_1 | C-element: Y = A B + Y (A + B) | 7 | 8.758 | sky130_fd_sc_hd__maj3_1, Y fed back to C | 10.010 |
 | xnor2_1 | Y = !(A ^ B) | 7 | 8.758 | sky130_fd_sc_hd__xnor2_1 | 8.758 |
+| d3l34_1 | Y = ABC + ABD + ACD + BCD | 11 | 13.763 | none (maj3_1 is the nearest threshold gate) | 10.010 |
+| d3l34w22_1 | Y = AB + (A + B)(C + D) | 12 | 15.014 | none | - |
 
 d3l22_1 is a NAND2 and an inverter. Its pull-down is split into two halves that share the NAND output yb:
 VGND-B-A-yb through x1 and VGND-A-B-yb through x2, so that one inner node charges whichever input of a token
@@ -81,14 +85,14 @@ of each window. On 2026-12-19 the largest difference between the two orders was 
 when both inputs fall. The study is printed, not gated.
 
 The table below compares d3l22_1 with and2_1 at an input transition of 122 ps and a load of 8.9 fF. The
-figures come from the committed Liberty, which `make lib` made on 2026-12-19 and CI rebuilds in every
+figures come from the committed Liberty, which `make lib` made on 2026-12-20 and CI rebuilds in every
 run. Delay and energy are from A, and leakage is the mean over the input states.
 
 | figure | d3l22_1 tt | and2_1 tt | d3l22_1 ss | and2_1 ss |
 |---|---|---|---|---|
 | delay, Y rising (ps) | 150 | 187 | 246 | 279 |
 | delay, Y falling (ps) | 222 | 202 | 330 | 298 |
-| internal energy, rise plus fall (fJ) | 20.1 | 19.6 | 16.2 | 16.0 |
+| internal energy, rise plus fall (fJ) | 20.1 | 19.5 | 16.3 | 16.0 |
 | leakage (pW) | 4.17 | 4.14 | 7.26 | 7.45 |
 | input capacitance A / B (fF) | 2.33 / 2.37 | 1.63 / 1.61 | 2.20 / 2.25 | 1.58 / 1.56 |
 
@@ -106,14 +110,14 @@ the feedback from Y cross the stacks on met1. The set stack's pfets are 0.6 um w
 469 ps at tt (maj3_1: 436 ps); at 0.6 um it falls in 378 ps, for 0.4 fF more on each input.
 
 The table below compares th22_1 with maj3_1, whose output fed back to C is hd's usual stand-in for a
-C-element, at the same point and from the committed Liberty (`make lib`, 2026-12-19). Delays and energy are
+C-element, at the same point and from the committed Liberty (`make lib`, 2026-12-20). Delays and energy are
 from A; th22_1's arcs are measured from the held state that each arc's condition allows.
 
 | figure | th22_1 tt | maj3_1 tt | th22_1 ss | maj3_1 ss |
 |---|---|---|---|---|
 | delay, Y rising (ps) | 241 | 221 | 439 | 348 |
 | delay, Y falling (ps) | 378 | 436 | 567 | 722 |
-| internal energy, rise plus fall (fJ) | 34.5 | 27.5 | 27.4 | 22.2 |
+| internal energy, rise plus fall (fJ) | 34.5 | 28.1 | 27.2 | 22.7 |
 | leakage, mean over states (pW) | 3.65 | 6.12 | 7.98 | 10.3 |
 | input capacitance A / B (fF) | 2.72 / 2.92 | 2.94 / 2.96 | 2.59 / 2.78 | 2.86 / 2.87 |
 
@@ -131,7 +135,7 @@ outer and one inner device. A's gates are joined by a poly bridge over the pull-
 across the middle of the cell, with a poly stub down and up the gap between the two halves that carries as
 much capacitance as A's bridge; without the stub B's pin capacitance was 8.6% under A's. n1 and the second
 Y column are joined on met1. The table compares it with the kit's xnor2_1, characterised the same way, at
-the same point (`make lib`, 2026-12-19). Each input has a positive- and a negative-unate arc, each under its
+the same point (`make lib`, 2026-12-20). Each input has a positive- and a negative-unate arc, each under its
 condition; the rows give A's.
 
 | figure | xnor2_1 tt | hd xnor2_1 tt | xnor2_1 ss | hd xnor2_1 ss |
@@ -140,23 +144,77 @@ condition; the rows give A's.
 | delay, Y falling when !B (ps) | 145 | 119 | 243 | 180 |
 | delay, Y rising when B (ps) | 223 | 175 | 333 | 256 |
 | delay, Y falling when B (ps) | 253 | 189 | 389 | 267 |
-| internal energy when !B / when B (fJ) | 8.75 / 22.7 | 14.9 / 26.2 | 6.74 / 18.4 | 12.2 / 21.4 |
+| internal energy when !B / when B (fJ) | 8.73 / 23.0 | 15.1 / 26.3 | 7.12 / 18.6 | 12.5 / 21.5 |
 | leakage, mean over states (pW) | 3.37 | 3.65 | 8.19 | 11.4 |
 | input capacitance A / B (fF) | 3.59 / 3.58 | 4.49 / 4.61 | 3.50 / 3.48 | 4.39 / 4.54 |
 
 Its devices are 0.42 and 0.6 um (n, NAND 0.6) and 0.6 um (p) against the kit's 0.65 and 1.0 um, so at tt it is 22 to 46% slower, for
-a fifth less input capacitance and 9 to 41% less energy. The pull-up cannot grow in this row: A's bridge
+a fifth less input capacitance and 13 to 43% less energy. The pull-up cannot grow in this row: A's bridge
 already sits at the top of the cell.
+
+d3l34_1 is a threshold gate, three of four: a static complex gate and an inverter. Its pull-down holds
+A B (C | D) beside C D (A | B), and its pull-up is the dual, (C | D | A B) in series with (A | B | D C). Each
+input drives two nfets of 0.36 um and two pfets of 0.60 um, so that the four see equal gate area. No single
+diffusion path through this pull-down ends on VGND, so both rows are split into two islands. A's and C's
+gates are bridged over the pull-up, B's and D's two gates sit side by side and are joined by a poly bar
+across the contact row, and the inner nodes x3 and m and the output yb of the complex gate run on met1. The
+cell takes 11 sites. The kit has no threshold gate of four inputs, so the table compares it with maj3_1,
+the kit's three-input majority, at 122 ps and 8.9 fF (`make lib`, 2026-12-20). The rows give A's arc,
+the slowest of its side states.
+
+| figure | d3l34_1 tt | maj3_1 tt | d3l34_1 ss | maj3_1 ss |
+|---|---|---|---|---|
+| delay, Y rising (ps) | 310 | 221 | 638 | 348 |
+| delay, Y falling (ps) | 551 | 436 | 830 | 722 |
+| internal energy, rise plus fall (fJ) | 38.8 | 28.1 | 30.5 | 22.7 |
+| leakage, mean over states (pW) | 3.97 | 6.12 | 11.5 | 10.3 |
+| input capacitance A / B / C / D (fF) | 3.16 / 2.73 / 3.22 / 2.92 | 2.94 / 2.96 / - / - | 3.03 / 2.60 / 3.07 / 2.77 | 2.86 / 2.87 / - / - |
+
+Both networks are three devices deep at minimum width, so each edge is slower than maj3_1's by 26% (fall)
+to 40% (rise) at tt. The gate areas are equal; the pin capacitances range from 2.73 to 3.22 fF at tt
+because the wiring of each input differs (A's and C's bridges, and B's and D's bars).
+
+d3l34w22_1 is the Z0 gate of the dual-rail AND: Y = AB + (A + B)(C + D), A and B weighing two. Its circuit is
+the AND study's winner (below), bench/study/d3l34w22_staggered.cdl: the AB pull-down in two halves,
+VGND-B-A-yb through x1 and yb-B-A-VGND through x2, as d3l22_1 splits its stack; (C | D) from VGND to m and
+(A | B) from m to yb; the pull-up in the same AB halves beside the product terms VPWR-D-A-C-yb and
+yb-D-B-C-VPWR, which keep the weighted input between C and D. Ten gate positions run straight through both
+rows except two that serve the pull-up only; D's gates and B's three are bridged over the pull-up, C's are
+joined by li1 across the contact row, and A's three by li1 and a met1 run above the contact row. Four gate
+pitches are 0.50 um instead of 0.42 um so that both neighbours can carry a contact (selda::fet -extra). The
+product-term pfets are 0.64 um and the AB halves' 0.42 um: with every pfet at 0.42 um the output fell in
+766 ps at tt, three pfets in series pulling yb up; at 0.64 um it falls in 563 ps, and the AB halves, which
+conduct only when A and B are both low, keep 0.42 um. The cell takes 12 sites. At 122 ps and 8.9 fF
+(`make lib`, 2026-12-20):
+
+| figure | d3l34w22_1 tt | d3l34w22_1 ss |
+|---|---|---|
+| delay from A, Y rising (ps) | 256 | 478 |
+| delay from A, Y falling (ps) | 563 | 882 |
+| internal energy from A, rise plus fall (fJ) | 38.6 | 31.2 |
+| leakage, mean over states (pW) | 6.80 | 13.0 |
+| input capacitance A / B / C / D (fF) | 5.42 / 4.37 / 2.58 / 2.48 | 5.20 / 4.16 / 2.51 / 2.42 |
+
+A and B each drive six gates against three for C and D. A's pin carries 1.05 fF more than B's, which drives
+as many gates, from its met1 run and its extra pad.
+
+The fault tests/faults/d3l34w22_weight_swap.patch swaps the weighted A with the unweighted C in the recipe
+(pin labels) and the CDL together; LVS still passes and signoff's logic check finds the cell computing
+CB + (C + B)(A + D) (`signoff run signoff/d3l.toml`, 2026-12-20).
 
 bench/vectors_central.sp drives d3l22_1, th22_1 and xnor2_1 together through the walk 00 01 11 10 00 10 11
 01 00, which enters every input vector from each of its neighbours, and th22_1's holding vectors from both
-held states, with 5 ns steps. In `signoff run signoff/d3l.toml` on 2026-12-19, at tt and ss on the extracted
-netlists, d3l22_1's output once its inputs are below threshold was at most 3.6e-7 of vdd
-(release_worst_frac, bound 0.10) and th22_1's held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the transient within 1% of vdd
-(tests/test_vectors_central.py).
+held states, with 5 ns steps. Beside them, d3l34_1 and d3l34w22_1 share four inputs that take each of the 64
+directed edges of the 4-cube once, so that each gate is read at every vector where its output is 0, entered
+from each of its four neighbours (45 levels for d3l34_1, 25 for d3l34w22_1). The deck is written by
+bench/vectors_central.py, and its test fails when the two differ. In `signoff run signoff/d3l.toml` on
+2026-12-20, at tt and ss on the extracted netlists, the highest output of a D3L gate once its inputs are
+below threshold was 3.6e-7 of vdd at tt and 2.8e-7 at ss (release_worst_frac, bound 0.10), and th22_1's
+held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the
+transient within 1% of vdd (tests/test_vectors_central.py).
 
 The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and a three-input
-C-element) is the study that chooses d3l34w22_1's circuit, before it is drawn. `make and-study` runs
+C-element) is the study that chose d3l34w22_1's circuit before it was drawn. `make and-study` runs
 bench/study/and_study.sp through `python3 -m digest and-study` with each candidate schematic under
 bench/study/, the extracted d3l22_1 and xnor2_1, and a schematic C-element (th33_study). Each token is the
 supply charge from its data edge to the next data edge; the deck runs the dual-spacer sequence (a parity
@@ -175,14 +233,19 @@ halves as d3l22_1's are.
 | halfpairs | 3.01 / 8.04 | 0.44 / 1.54 |
 | cdsupply | 4.38 / 6.12 | |
 | staggered | 2.52 / 5.69 | 1.02 / 0.87 |
+| d3l34w22_1, drawn and extracted (2026-12-20) | 1.52 / 5.53 | 1.98 / 0.93 |
 
 With the drawn xnor2_1 no candidate meets the specification's 3.0 fC. In a run of the same deck with
 d3l34w22 left out (2026-12-19, not a make target), the rest of the AND spread 4.28 fC (p0) and 6.92 fC
 (p1), because xnor2_1's NAND stack charges its inner node for one input order only (2.7 fC on a falling
 token); with split stacks in the xnor2 it spread 1.30 and 1.01 fC. d3l34w22_staggered (the A B stack split in two halves, (A | B) next to yb over (C | D), and the
 pull-up's weighted inputs between C and D) brings the AND to 1.02 / 0.87 fC at tt and 1.17 / 0.67 fC at ss (`--corner ss_100C_1v60`).
-So d3l34w22_1 will be drawn from bench/study/d3l34w22_staggered.cdl, and xnor2_1 needs split stacks
-before the AND can pass. The charge digest is tested on synthetic traces with the parity shift, against
+So d3l34w22_1 was drawn from bench/study/d3l34w22_staggered.cdl, and xnor2_1 needs split stacks
+before the AND can pass. The drawn cell, extracted, gives 1.98 / 0.93 fC at tt and 2.15 / 0.91 fC at ss
+with the split-stack xnor2 (`make and-study`, 2026-12-20), under the bound of 3.0 fC and below the 3.57 fC
+of planning's best schematic, though above the schematic's 1.02 / 0.87 fC. Its product-term pfets are
+0.64 um wide, for speed, where the schematic's were 0.42 um; with every pfet at 0.42 um the extracted cell
+gave 1.29 / 0.67 fC at tt (a run of the same deck on 2026-12-20, not kept as a make target). The charge digest is tested on synthetic traces with the parity shift, against
 a 100 pF reservoir (0.2% at one token) and against a hand sum of C V (6%) (tests/test_digest_charge.py).
 
 ## 4. Step 1: the primitives
@@ -217,6 +280,11 @@ leakage in every input state, and then runs each input of each side state throug
 every grid point. Eight copies of the cell share one transient, each with its own input source, load and
 supply, so that a batch of points with like windows costs one transient. A point whose outputs have not
 settled to 0.5% of vdd by the next edge is run again with its window doubled, at most twice.
+Each edge's energy is what the supply delivers from that edge to the next, and the last edge's runs on
+for 3 ns after the others' windows (energy_tail_ps), because inner nodes charged through a conducting
+stack keep drawing current after the output has settled: cut at the output's window, d3l34w22_1's energy
+from C was 26 fJ at the smallest grid point, against 35 to 39 fJ over full cycles in ngspice. An arc's
+rise and fall energy come from one side state, the one whose rise and fall draw the most together.
 
 A cell with state carries a statetable in its char.toml (th22_1: inputs A B, node IQ, Y = IQ), which char
 holds to the Verilog model's UDP from every held state and input vector. Each arc is measured from the held

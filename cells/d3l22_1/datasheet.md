@@ -13,8 +13,8 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 2.33 | 2.2 |
-| B | input | 2.37 | 2.25 |
+| A | input | 2.33 | 2.21 |
+| B | input | 2.38 | 2.25 |
 | Y | output | - | - |
 
 The supplies are VPWR and VGND, with the wells on VPB and VNB.
@@ -49,10 +49,10 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | d3l22_1 (fJ) | and2_1 (fJ) |
 |---|---|---|---|
-| A to Y | tt_025C_1v80 | 20.1 | 19.6 |
-| A to Y | ss_100C_1v60 | 16.2 | 16 |
+| A to Y | tt_025C_1v80 | 20.1 | 19.5 |
+| A to Y | ss_100C_1v60 | 16.3 | 16 |
 | B to Y | tt_025C_1v80 | 20 | 21.5 |
-| B to Y | ss_100C_1v60 | 16.1 | 17.4 |
+| B to Y | ss_100C_1v60 | 16.1 | 17.5 |
 
 ## 6. Leakage
 

@@ -60,10 +60,10 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | th22_1 (fJ) | maj3_1 (fJ) |
 |---|---|---|---|
-| A to Y | tt_025C_1v80 | 34.5 | 27.5 |
-| A to Y | ss_100C_1v60 | 27.4 | 22.2 |
-| B to Y | tt_025C_1v80 | 33.8 | 25.8 |
-| B to Y | ss_100C_1v60 | 26.7 | 21.1 |
+| A to Y | tt_025C_1v80 | 34.5 | 28.1 |
+| A to Y | ss_100C_1v60 | 27.2 | 22.7 |
+| B to Y | tt_025C_1v80 | 33.6 | 26.2 |
+| B to Y | ss_100C_1v60 | 26.7 | 21.4 |
 
 ## 6. Leakage
 

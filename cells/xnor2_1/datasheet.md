@@ -57,14 +57,14 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | xnor2_1 (fJ) | hd xnor2_1 (fJ) |
 |---|---|---|---|
-| A to Y when !B | tt_025C_1v80 | 8.75 | 14.9 |
-| A to Y when !B | ss_100C_1v60 | 6.74 | 12.2 |
-| A to Y when B | tt_025C_1v80 | 22.7 | 26.2 |
-| A to Y when B | ss_100C_1v60 | 18.4 | 21.4 |
-| B to Y when !A | tt_025C_1v80 | 11.4 | 12.5 |
-| B to Y when !A | ss_100C_1v60 | 8.96 | 10.4 |
-| B to Y when A | tt_025C_1v80 | 19 | 24.8 |
-| B to Y when A | ss_100C_1v60 | 15.6 | 20.4 |
+| A to Y when !B | tt_025C_1v80 | 8.73 | 15.1 |
+| A to Y when !B | ss_100C_1v60 | 7.12 | 12.5 |
+| A to Y when B | tt_025C_1v80 | 23 | 26.3 |
+| A to Y when B | ss_100C_1v60 | 18.6 | 21.5 |
+| B to Y when !A | tt_025C_1v80 | 11.7 | 12.8 |
+| B to Y when !A | ss_100C_1v60 | 9.47 | 10.7 |
+| B to Y when A | tt_025C_1v80 | 19.2 | 25 |
+| B to Y when A | ss_100C_1v60 | 15.6 | 20.5 |
 
 ## 6. Leakage
 
