@@ -25,7 +25,7 @@ LIBS       := $(foreach corner,$(CORNERS),build/lib/selda_d3l__$(corner).lib)
 HDREF_LIBS := $(foreach corner,$(CORNERS),build/lib/hdref/hdref__$(corner).lib)
 SHEETS     := $(foreach cell,$(CELLS),build/datasheet/$(cell).md)
 
-.PHONY: all views gds extract char char-libs datasheets block signoff test unit pytest lef lib \
+.PHONY: all views gds extract char char-libs datasheets block block-bench signoff test unit pytest lef lib \
         bench-char study and-study clean
 
 all: views extract char
@@ -144,8 +144,9 @@ and-study: extract
 
 BLOCK_WORK    := $(CURDIR)/build/block/work
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/d3l_stage/base
-BLOCK_SOURCES := $(wildcard block/*.v) block/config.mk block/d3l_stage.sdc \
+BLOCK_SOURCES := $(filter-out %_tb.v,$(wildcard block/*.v)) block/config.mk block/d3l_stage.sdc block/check_block.tcl \
                  $(foreach cell,$(CELLS),lef/$(cell).lef) lib/selda_d3l__tt_025C_1v80.lib build/views.stamp
+OPENROAD      ?= openroad
 
 block: build/block/6_final.odb
 
@@ -161,7 +162,20 @@ build/block/6_final.odb build/block/6_final.gds build/block/6_final.v &: $(BLOCK
 		|| { echo "block: no detailed-routing report" >&2; exit 1; }
 	@test ! -s $(BLOCK_WORK)/reports/sky130hd/d3l_stage/base/5_route_drc.rpt \
 		|| { echo "block: detailed routing left violations" >&2; exit 1; }
+	BLOCK_DB=$(BLOCK_RESULTS)/6_final.odb BLOCK_VERILOG=block/d3l_stage.v \
+		$(OPENROAD) -exit -no_init -no_splash block/check_block.tcl
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+
+# The four-phase testbench on the routed netlist, with the models' specify
+# delays and then with each output pair's gates slowed in turn (block/slow/),
+# which done must wait for
+MODELS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+SLOW_PAIRS := and0 and1 or0 or1 vote
+
+block-bench: build/block/6_final.v block/d3l_stage_tb.v $(MODELS) $(foreach pair,$(SLOW_PAIRS),block/slow/$(pair).sdf)
+	iverilog -g2012 -gspecify -o build/block/d3l_stage_tb.vvp block/d3l_stage_tb.v build/block/6_final.v $(MODELS)
+	vvp -n build/block/d3l_stage_tb.vvp
+	$(foreach pair,$(SLOW_PAIRS),vvp -n build/block/d3l_stage_tb.vvp +sdf=block/slow/$(pair).sdf &&) true
 
 # --------------------------------------------------------------------------
 #  Tests and sign-off
@@ -175,12 +189,12 @@ unit: build/views.stamp
 pytest: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: views extract char
+signoff: views extract char block
 	signoff run signoff/primitives.toml
 	signoff run signoff/hdref.toml
 	signoff run signoff/d3l.toml
 
-test: views extract char
+test: views extract char block block-bench
 	$(MAKE) unit
 	$(MAKE) pytest
 	$(MAKE) study

@@ -233,28 +233,35 @@ covered; "not yet" names the part that brings the test.
      - DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR, the library's own cell_footprint, no instance dont_touch
        at the power grid, and an instance check of 6_final.odb against block/*.v.
      - the instance check, with a planted extra buffer and a swapped master that must fail it.
-     - not yet: lands with the routed block
+     - shown: block/config.mk sets DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and no dont_touch; every
+       library cell has a cell_footprint of its own; block/check_block.tcl holds 6_final.odb to
+       block/d3l_stage.v in ``make block`` (29 instances), and tests/test_block_check.py plants an extra
+       kit buffer and a swapped master, which it fails (2026-12-20)
    * - B2
      - The floorplan's eliminate_dead_logic removes any cell whose output reaches no port: a closed ring
        would vanish and the routed check would find its cells missing.
      - high
      - Every cell's output reaches a port, or cells are protected only around that step.
      - the instance check; the routed check's use of every cell.
-     - not yet: lands with the routed block
+     - shown: every cell of block/d3l_stage.v drives a port or the completion tree, whose output done is a
+       port; the instance check finds all 29 instances after routing, and the routed check finds every
+       step-2 cell in use (``signoff run signoff/d3l.toml``, 2026-12-20)
    * - B3
      - The routed check judges every listed cell; with step-3 cells undrawn it failed on a missing GDS even
        with routed:run pending.
      - medium
      - One pending row a cell not drawn yet (d3l:routed:CELL), removed as each cell joins the block.
      - signoff routed open on exactly those rows.
-     - not yet: lands with the routed block
+     - shown: signoff/pending holds d3l:routed:CELL for the six step-3 cells, and the routed check is open on
+       exactly those (``signoff run signoff/d3l.toml``, 2026-12-20)
    * - B4
      - A small core stops at the power grid: PDN-0185, insufficient width for met4 straps at the platform's
        27.14 um pitch.
      - medium
      - A fixed die and core area that fits the grid, grown as cells join.
      - ``make block`` in CI.
-     - not yet: lands with the routed block
+     - shown: a 60 x 60 um die with a 48.76 x 48.96 um core routes clean in ``make block``, which CI runs
+       (2026-12-20)
    * - B5
      - With SYNTH_NETLIST_FILES every ``make`` re-runs the whole flow, a failed step leaves the previous
        6_final in place, and detailed routing with violations exits 0.
@@ -262,4 +269,5 @@ covered; "not yet" names the part that brings the test.
      - File targets on the sources; old results deleted first; results copied only on success; violations
        fail the build.
      - a second ``make block`` does nothing; a planted routing failure leaves no 6_final.
-     - not yet: lands with the routed block
+     - shown: tests/test_block_make.py finds the built block up to date, and runs the recipe with a stand-in
+       flow that fails or leaves routing violations, after which no 6_final is left (2026-12-20)

@@ -1,5 +1,5 @@
 # ==========================================================================
-#  test_ci_kit.py : .ci/run stops, naming PDK_ROOT, without a sky130A kit
+#  test_ci_kit.py : .ci/run stops without the kit or ORFS
 # ==========================================================================
 import os
 import subprocess
@@ -31,3 +31,16 @@ def test_pdk_root_without_sky130a_stops(tmp_path):
     done = ci(dict(os.environ, PDK_ROOT=str(kit)))
     assert done.returncode != 0
     assert f"PDK_ROOT={kit} holds no sky130A" in done.stderr
+
+
+def test_flow_home_without_orfs_stops(tmp_path):
+    done = ci(dict(os.environ, FLOW_HOME=str(tmp_path / "noflow")))
+    assert done.returncode != 0
+    assert "FLOW_HOME must name ORFS's flow folder" in done.stderr
+
+
+def test_unset_flow_home_stops():
+    environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    done = ci(environment)
+    assert done.returncode != 0
+    assert "FLOW_HOME must name ORFS's flow folder" in done.stderr

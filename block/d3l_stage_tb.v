@@ -1,0 +1,222 @@
+// ==========================================================================
+//  d3l_stage_tb.v : four-phase dual-spacer testbench of d3l_stage
+// ==========================================================================
+`timescale 1ns / 1ps
+
+module d3l_stage_tb;
+
+    // ----------------------------------------------------------------------
+    //  Handshake timing and length
+    // ----------------------------------------------------------------------
+    localparam real    STEP    = 0.01;   // ns, done is polled at this interval
+    localparam integer LIMIT   = 2000;   // steps before a time-out
+    localparam real    STAGGER = 10.0;   // ns between input pairs
+    localparam integer TOKENS  = 32;
+    localparam integer SHOWN   = 20;     // errors printed in full
+
+    // ----------------------------------------------------------------------
+    //  Stage under test
+    // ----------------------------------------------------------------------
+    // Pair i carries bit i of the value {a[1], a[0], b[1], b[0]}
+    reg  [3:0] in_t, in_f;
+    wire [1:0] and_t, and_f, or_t, or_f;
+    wire       vote_t, vote_f, done;
+
+    d3l_stage dut (
+        .a_t    (in_t[3:2]),
+        .a_f    (in_f[3:2]),
+        .b_t    (in_t[1:0]),
+        .b_f    (in_f[1:0]),
+        .and_t  (and_t),
+        .and_f  (and_f),
+        .or_t   (or_t),
+        .or_f   (or_f),
+        .vote_t (vote_t),
+        .vote_f (vote_f),
+        .done   (done)
+    );
+
+    wire [4:0] out_t = {vote_t, or_t, and_t};
+    wire [4:0] out_f = {vote_f, or_f, and_f};
+    string     out_name [5] = '{"and[0]", "and[1]", "or[0]", "or[1]", "vote"};
+
+    // ----------------------------------------------------------------------
+    //  Completion edges
+    // ----------------------------------------------------------------------
+    integer  rises = 0, falls = 0, errors = 0, token = -1;
+    reg      done_seen = 1'bx;
+    reg      counting  = 1'b0;
+    realtime done_edge = 0, input_last = 0;
+    string   phase = "warm-up";
+    reg      timed_out = 1'b0;
+    string   sdf_file = "";
+
+    always @(done) begin
+        if (done_seen === 1'b0 && done === 1'b1)
+            rises = rises + 1;
+        if (done_seen === 1'b1 && done === 1'b0)
+            falls = falls + 1;
+        if (counting && done !== 1'b0 && done !== 1'b1)
+            error($sformatf("done went to %b", done));
+        done_seen = done;
+        done_edge = $realtime;
+    end
+
+    // ----------------------------------------------------------------------
+    //  Reporting
+    // ----------------------------------------------------------------------
+    task automatic error(input string message);
+        errors = errors + 1;
+        if (errors <= SHOWN && token < 0)
+            $display("d3l_stage_tb: %s at %.3f ns: %s", phase, $realtime, message);
+        else if (errors <= SHOWN)
+            $display("d3l_stage_tb: token %0d %s at %.3f ns: %s", token, phase, $realtime, message);
+    endtask
+
+    task automatic show;
+        $display("d3l_stage_tb: a_t %b a_f %b b_t %b b_f %b", in_t[3:2], in_f[3:2], in_t[1:0], in_f[1:0]);
+        $display("d3l_stage_tb: and_t %b and_f %b or_t %b or_f %b vote_t %b vote_f %b done %b",
+                 and_t, and_f, or_t, or_f, vote_t, vote_f, done);
+    endtask
+
+    task automatic finish(input integer tokens_run);
+        string delays;
+        delays = "";
+        if (sdf_file != "")
+            delays = {" with ", sdf_file};
+        if (tokens_run == TOKENS)
+            $display("d3l_stage_tb: %0d tokens, %0d errors%s", TOKENS, errors, delays);
+        else
+            $display("d3l_stage_tb: %0d of %0d tokens, %0d errors%s", tokens_run, TOKENS, errors, delays);
+        if (errors != 0)
+            $fatal(1, "d3l_stage_tb: failed");
+        $finish(0);
+    endtask
+
+    // ----------------------------------------------------------------------
+    //  Handshake
+    // ----------------------------------------------------------------------
+    // The pairs change one at a time, starting from pair first, so that
+    // completion is seen to wait for the last of them. STAGGER is longer than
+    // a slowed output gate (5 ns in block/slow/) and the completion tree.
+    task automatic apply(input [3:0] rail_t, input [3:0] rail_f, input integer first);
+        integer k, pair;
+        for (k = 0; k < 4; k = k + 1) begin
+            if (k > 0)
+                #(STAGGER);
+            pair = (first + k) % 4;
+            in_t[pair] = rail_t[pair];
+            in_f[pair] = rail_f[pair];
+        end
+        input_last = $realtime;
+    endtask
+
+    // The poll reads done_seen, not done, because done can change in the
+    // same time step as the poll wakes, before the edge has been counted.
+    task automatic await(input logic level);
+        integer steps;
+        for (steps = 0; done_seen !== level && steps < LIMIT; steps = steps + 1)
+            #(STEP);
+        timed_out = done_seen !== level;
+        if (timed_out)
+            error($sformatf("time-out, done is %b after %0d steps", done_seen, LIMIT));
+        else if (done_edge < input_last)
+            error($sformatf("done changed at %.3f ns, before the last input", done_edge));
+    endtask
+
+    // A time-out ends the run once the outputs have been checked and shown
+    task automatic stop_on_time_out;
+        if (timed_out) begin
+            show;
+            finish(token < 0 ? 0 : token);
+        end
+    endtask
+
+    // ----------------------------------------------------------------------
+    //  Checks
+    // ----------------------------------------------------------------------
+    task automatic check_spacer(input logic level);
+        integer i;
+        for (i = 0; i < 5; i = i + 1)
+            if (out_t[i] !== level || out_f[i] !== level)
+                error($sformatf("%s is %b%b, not the spacer %b%b",
+                                out_name[i], out_t[i], out_f[i], level, level));
+    endtask
+
+    task automatic check_data(input [3:0] value);
+        logic [1:0] a, b;
+        logic [4:0] expect_t;
+        integer     i;
+        a = value[3:2];
+        b = value[1:0];
+        expect_t = {(a[1] + a[0] + b[1] + b[0]) >= 3, a | b, a & b};
+        for (i = 0; i < 5; i = i + 1)
+            if ((out_t[i] ^ out_f[i]) !== 1'b1)
+                error($sformatf("%s is %b%b, not data", out_name[i], out_t[i], out_f[i]));
+            else if (out_t[i] !== expect_t[i])
+                error($sformatf("%s is %b for a %b b %b, expected %b",
+                                out_name[i], out_t[i], a, b, expect_t[i]));
+    endtask
+
+    task automatic check_count(input integer rises_expected, input integer falls_expected);
+        if (!timed_out && (rises != rises_expected || falls != falls_expected))
+            error($sformatf("done rose %0d and fell %0d times, expected %0d and %0d",
+                            rises, falls, rises_expected, falls_expected));
+    endtask
+
+    // ----------------------------------------------------------------------
+    //  Tokens
+    // ----------------------------------------------------------------------
+    // Token t carries the value (t + t/16) mod 16 after the all-zero spacer
+    // when t is even and the all-one spacer when t is odd. The second pass
+    // is shifted by one, so every value follows each kind of spacer.
+    logic [3:0] value;
+    logic       level;
+    integer     first;
+
+    initial begin
+        // Slowed gates from +sdf=FILE
+        if ($value$plusargs("sdf=%s", sdf_file))
+            $sdf_annotate(sdf_file, dut);
+
+        // Warm-up: the all-one spacer settles the C-elements, then one value
+        in_t = 4'b1111;
+        in_f = 4'b1111;
+        await(1'b1);
+        stop_on_time_out;
+        apply(4'b0000, 4'b1111, 0);
+        await(1'b0);
+        stop_on_time_out;
+        rises    = 0;
+        falls    = 0;
+        counting = 1'b1;
+
+        for (token = 0; token < TOKENS; token = token + 1) begin
+            value = (token + token / 16) % 16;
+            level = token % 2;
+            first = (token / 2) % 4;
+
+            phase = level ? "all-one spacer" : "all-zero spacer";
+            apply({4{level}}, {4{level}}, first);
+            await(1'b1);
+            check_spacer(level);
+            check_count(token + 1, token);
+            stop_on_time_out;
+
+            phase = $sformatf("value %h", value);
+            apply(value, ~value, first);
+            await(1'b0);
+            check_data(value);
+            check_count(token + 1, token + 1);
+            stop_on_time_out;
+        end
+
+        // Late edges of the last token
+        phase = "end";
+        token = TOKENS - 1;
+        #(LIMIT * STEP);
+        check_count(TOKENS, TOKENS);
+        finish(TOKENS);
+    end
+
+endmodule

@@ -1,0 +1,113 @@
+# ==========================================================================
+#  test_block_bench.py : d3l_stage_tb on the stage and planted faults
+# ==========================================================================
+import glob
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "block", "d3l_stage_tb.v")
+STAGE = os.path.join(ROOT, "block", "d3l_stage.v")
+SLOW = {pair: os.path.join(ROOT, "block", "slow", f"{pair}.sdf") for pair in ("and0", "and1", "or0", "or1", "vote")}
+MODELS = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v")))
+
+# The bench's own time-out counts steps; this only stops a hung simulator
+GUARD = 60
+
+FAILED = re.compile(r"^d3l_stage_tb: \d+ (of 32 )?tokens, [1-9]\d* errors", re.M)
+
+# Planted faults: the line of d3l_stage.v, its replacement, the words the
+# bench must print and the delays it runs with (None for the models' own)
+FAULTS = {
+    "or0_rails_crossed": (
+        "d3l34w22_1 or_t0 (.A(a_t[0]), .B(b_t[0]), .C(a_f[0]), .D(b_f[0]), .Y(or_t[0]));\n"
+        "    d3l22_1    or_f0 (.A(a_f[0]), .B(b_f[0]), .Y(or_f[0]));",
+        "d3l34w22_1 or_t0 (.A(a_t[0]), .B(b_t[0]), .C(a_f[0]), .D(b_f[0]), .Y(or_f[0]));\n"
+        "    d3l22_1    or_f0 (.A(a_f[0]), .B(b_f[0]), .Y(or_t[0]));",
+        "or[0] is 1 for a 00 b 00, expected 0",
+        None,
+    ),
+    "vote_f_and_for_or": (
+        "d3l34w22_1 vote_f2 (.A(two_f), .B(pair_f), .C(two_f), .D(pair_f), .Y(vote_f));",
+        "d3l22_1    vote_f2 (.A(two_f), .B(pair_f), .Y(vote_f));",
+        "vote is 00, not data",
+        None,
+    ),
+    "b1_detector_stuck_at_spacer": (
+        "xnor2_1 done_b1 (.A(b_t[1]), .B(b_f[1]), .Y(spacer[3]));",
+        "xnor2_1 done_b1 (.A(b_f[1]), .B(b_f[1]), .Y(spacer[3]));",
+        "time-out, done is 1",
+        None,
+    ),
+    "level3_cut": (
+        "th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y(level3));",
+        "th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y());",
+        "time-out, done is x",
+        None,
+    ),
+    "a0_detector_on_a1": (
+        "xnor2_1 done_a0 (.A(a_t[0]), .B(a_f[0]), .Y(spacer[0]));",
+        "xnor2_1 done_a0 (.A(a_t[1]), .B(a_f[1]), .Y(spacer[0]));",
+        "before the last input",
+        None,
+    ),
+    # With the models' delays the vote settles before done, so this fault
+    # is only seen with the vote's gates slowed
+    "vote_left_out_of_completion": (
+        "xnor2_1 done_vote (.A(vote_t), .B(vote_f), .Y(spacer[8]));",
+        "xnor2_1 done_vote (.A(a_t[1]), .B(a_f[1]), .Y(spacer[8]));",
+        "vote is 11, not data",
+        SLOW["vote"],
+    ),
+}
+
+
+# --------------------------------------------------------------------------
+#  Running the bench
+# --------------------------------------------------------------------------
+
+def run_bench(netlist, folder, delays=None):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on the path")
+    image = os.path.join(folder, "d3l_stage_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", image, BENCH, netlist] + MODELS,
+                   check=True, capture_output=True, text=True, timeout=GUARD)
+    command = ["vvp", "-n", image] + ([f"+sdf={delays}"] if delays else [])
+    return subprocess.run(command, capture_output=True, text=True, timeout=GUARD)
+
+
+def planted(folder, fault):
+    found, replacement, _, _ = FAULTS[fault]
+    with open(STAGE) as handle:
+        text = handle.read()
+    assert text.count(found) == 1, f"{fault}: the line to replace is not in d3l_stage.v exactly once"
+    netlist = folder / f"d3l_stage_{fault}.v"
+    netlist.write_text(text.replace(found, replacement))
+    return str(netlist)
+
+
+# --------------------------------------------------------------------------
+#  Tests
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slow", [None] + sorted(SLOW))
+def test_stage_passes(tmp_path, slow):
+    delays = SLOW.get(slow)
+    done = run_bench(STAGE, str(tmp_path), delays)
+    assert done.returncode == 0, done.stdout + done.stderr
+    result = "d3l_stage_tb: 32 tokens, 0 errors" + (f" with {delays}" if delays else "")
+    assert done.stdout.strip().splitlines() == [result]
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_planted_fault_fails(tmp_path, fault):
+    _, _, words, delays = FAULTS[fault]
+    done = run_bench(planted(tmp_path, fault), str(tmp_path), delays)
+    assert done.returncode != 0, done.stdout
+    assert words in done.stdout, done.stdout
+    assert FAILED.search(done.stdout), done.stdout

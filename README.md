@@ -13,7 +13,7 @@ Two commands build and check the library from a clone.
 | command | what it does |
 |---|---|
 | `make` | draws every cell and test layout (mag, GDS, LEF, Magic's SPICE), writes the netlists that sign-off simulates, and characterises the library and the kit's hd neighbours at both corners |
-| `make test` | runs `make`, the Tcl unit tests, the pytest suites, the printed studies (`make study`) and the sign-off runs in order: primitives, hdref, d3l |
+| `make test` | runs `make`, routes the block (`make block`), the Tcl unit tests, the pytest suites, the printed studies (`make study`) and the sign-off runs in order: primitives, hdref, d3l |
 
 Two more commands follow a change of layout or circuit: `make lef` copies the rebuilt LEF into lef/, and
 `make lib` copies the rebuilt Liberty into lib/ and regenerates the specify blocks of the Verilog models and
@@ -46,7 +46,8 @@ The project needs the tools below, all on the machine's PATH, and the sky130A ki
 | Magic 8.3 | drawing, GDS, LEF and extraction |
 | netgen, KLayout | LVS and the kit's DRC deck, through signoff |
 | ngspice | benches and characterisation |
-| Icarus Verilog | the truth table of each Verilog model, which char holds the Liberty function to |
+| Icarus Verilog | the truth table of each Verilog model, which char holds the Liberty function to, and the block's gate-level bench |
+| OpenROAD-flow-scripts (under `$FLOW_HOME`), with OpenROAD and Yosys | the routed block |
 | OpenSTA (sta) | reads the statetable Liberty in the tests of char/ |
 | Python 3.11 with NumPy and pytest | char/ and its tests |
 | signoff | the project's sign-off |
@@ -309,7 +310,67 @@ signoff/pending. Its Liberty is still built and feeds the datasheets.
 `make bench-char` characterises d3l22_1 and the four hd cells at both corners and prints the wall time, the
 peak memory and the time a sweep takes.
 
-## 6. Repository
+## 6. The routed block
+
+block/d3l_stage.v is the first form of the request's block: a dual-rail stage in which each of the five
+step-2 cells does logic work. For two 2-bit operands a and b it gives the bitwise AND (d3l22_1 on the true
+rails and d3l34w22_1 on the false rails, as in the dual-rail AND), the bitwise OR (the same gates with the
+rails swapped) and a vote that is 1 when three or more of the four input bits are 1 (d3l34_1 on the true
+rails; on the false rails two or more of four, from d3l34w22_1, d3l22_1 and a d3l34w22_1 used as an OR). An
+xnor2_1 on every rail pair, inputs and outputs, gives 1 on a spacer and 0 on data, and a tree of eight
+th22_1 merges the nine into done, which rises once every pair is a spacer and falls once every pair holds
+data. Every output reaches a port, so the floorplan removes nothing.
+
+`make block` runs ORFS on the sky130hd platform with no synthesis (SYNTH_NETLIST_FILES), the library's LEF,
+Liberty (tt) and GDS beside the kit's, and the kit's tap and fill cells (block/config.mk). Nothing may change
+the netlist: ports are not buffered (DONT_BUFFER_PORTS), there is no repair after global routing
+(SKIP_INCREMENTAL_REPAIR), no antenna diode is inserted (SKIP_ANTENNA_REPAIR, and signoff does not judge
+antennas), every library cell has a footprint of its own, so the resizer has no kit cell to swap in, and no
+instance is set dont_touch. The recipe deletes the old results and ORFS's work folder (build/block/work)
+first, fails when detailed routing leaves a violation, and runs block/check_block.tcl (OpenROAD) on
+6_final.odb: every instance other than the kit's taps and fill must have the name, master and signal nets
+it has in block/d3l_stage.v, every instance of the Verilog must be there, none may be left dont_touch, and
+every signal net of two or more pins must carry a routed wire. Only then are 6_final.odb, .gds and .v
+copied to build/block/. tests/test_block_check.py builds small databases in which the check must fail
+(an extra kit buffer, an antenna diode, a swapped master, swapped inputs, a missing or renamed instance, a
+dont_touch instance, an unrouted net, a missing or unreadable database or Verilog). With
+DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and SKIP_ANTENNA_REPAIR taken out of block/config.mk, a run of
+`make block` on 2026-12-20 stopped at the check on 19 instances not in the Verilog, the ports' kit
+buffers (sky130_fd_sc_hd__clkdlybuf4s50_1 among them), and left no results. A second `make block` with nothing changed does nothing
+(tests/test_block_make.py, which also plants a failed run and a run with routing violations and finds no
+results left).
+
+The table gives the block as routed on 2026-12-20 (`make block`, build/block/work/logs).
+
+| figure | value |
+|---|---|
+| die | 60 x 60 um (3600 um2) |
+| core | 48.76 x 48.96 um (2387 um2) |
+| cells | 29 library cells, 30 taps, 285 fill |
+| standard-cell area | 327.8 um2, 14% of the core |
+| wirelength after detailed routing | 734 um |
+| detailed-routing violations | 3, 3, 6 and 0 in its four iterations, all met1 spacing |
+| run time of the flow | 88 to 115 s |
+
+block/d3l_stage_tb.v is a four-phase testbench in Icarus Verilog on the routed netlist with the cells'
+models (`make block-bench`, part of `make test`). It plays 32 tokens: the 16 values of a and b twice, the
+second pass shifted by one so that every value follows both kinds of spacer, with the spacers alternating
+all-zero and all-one. The input pairs change one at a time, 10 ns apart, the last one a different pair
+each time. For each token it waits for done to rise on the spacer and to fall on the data, with a
+time-out counted in polls, checks the outputs against the function and that each pair holds one kind of
+value, and counts one rise and one fall of done. It runs once with the models' delays and once with each
+output pair's two gates slowed to 5 ns by an SDF file (block/slow/), since with the models' delays an
+output pair left out of the completion tree would settle before done switched and go unseen. On the routed
+netlist of 2026-12-20 it printed `d3l_stage_tb: 32 tokens, 0 errors` in all six runs.
+tests/test_block_bench.py plants crossed output rails, a wrong vote, a completion detector that always
+sees a spacer, a cut tree and a pair left out of completion, and the bench fails each.
+
+The die is larger than the cells need because the platform's met4 straps, 27.14 um apart, must fit the
+core. In `signoff run signoff/d3l.toml` the routed check passes DRC (Magic and KLayout), LVS (364 devices)
+and uses every step-2 cell as now drawn; it is open only on the six step-3 cells, which join the block as
+they are drawn.
+
+## 7. Repository
 
 The layout of the repository follows the plan.
 
@@ -324,10 +385,11 @@ The layout of the repository follows the plan.
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs |
-| tests/ | tcltest suites and the pytest suites of char/, digest/ and the benches; tests/cases/ holds inputs the project wrote; tests/faults/ holds the planted faults |
+| block/ | the routed block's structural Verilog, ORFS set-up and constraints |
+| tests/ | tcltest suites and the pytest suites of char/, digest/, the benches and the block; tests/cases/ holds inputs the project wrote; tests/faults/ holds the planted faults |
 | doc/ | the design review table |
 
-## 7. CI
+## 8. CI
 
 `.ci/run` takes PDK_ROOT from the environment and stops with a message that names it when it is unset or
 holds no sky130A. It checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
