@@ -348,8 +348,8 @@ The table gives the block as routed on 2026-12-20 (`make block`, build/block/wor
 | core | 48.76 x 48.96 um (2387 um2) |
 | cells | 29 library cells, 30 taps, 285 fill |
 | standard-cell area | 327.8 um2, 14% of the core |
-| wirelength after detailed routing | 734 um |
-| detailed-routing violations | 3, 3, 6 and 0 in its four iterations, all met1 spacing |
+| wirelength after detailed routing | 734 um (met1 126, met2 313, met3 294), 221 vias |
+| detailed-routing violations | 3, 3, 6 and 0 in its four iterations, all on met1 (spacing, and two shorts in the third) |
 | run time of the flow | 88 to 115 s |
 
 block/d3l_stage_tb.v is a four-phase testbench in Icarus Verilog on the routed netlist with the cells'
