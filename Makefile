@@ -123,20 +123,19 @@ bench-char: extract
 study: extract
 	$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --corner $(corner) &&) true
 
-# The dual-rail AND with each d3l34w22 candidate, drawn xnor2_1 and the split-stack
-# stand-in, then the drawn d3l34w22_1 beside its schematic at both corners (README
-# section 3); about a minute a table on 8 cores, so not in `test`
+# The dual-rail AND with each d3l34w22 candidate and the drawn d3l34w22_1, once
+# with the drawn xnor2_1 at tt and once with the split-stack stand-in at both
+# corners (README section 3); 16 min for the three tables on 8 cores, so not in `test`
+AND_CANDIDATES := $(sort $(wildcard bench/study/d3l34w22_*.cdl)) bench/study/drawn_d3l34w22_1.cdl
+
 and-study: extract
-	$(PYTHON) -m digest and-study -j $(JOBS)
-	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice \
-		bench/study/xnor2_study.cdl bench/study/th33_study.cdl --run build/study/and_study/split_xnor2
+	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice build/extracted/xnor2_1.spice \
+		bench/study/th33_study.cdl build/extracted/d3l34w22_1.spice --candidates $(AND_CANDIDATES) \
+		--run build/study/and_study/drawn_xnor2_1
 	$(foreach corner,$(CORNERS),$(PYTHON) -m digest and-study -j $(JOBS) --corner $(corner) \
 		--cells build/extracted/d3l22_1.spice bench/study/xnor2_study.cdl bench/study/th33_study.cdl \
-		build/extracted/d3l34w22_1.spice --candidates bench/study/drawn_d3l34w22_1.cdl \
-		bench/study/d3l34w22_staggered.cdl --run build/study/and_study/drawn_$(corner) &&) true
-	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice build/extracted/xnor2_1.spice \
-		bench/study/th33_study.cdl build/extracted/d3l34w22_1.spice \
-		--candidates bench/study/drawn_d3l34w22_1.cdl --run build/study/and_study/drawn_xnor2_1
+		build/extracted/d3l34w22_1.spice --candidates $(AND_CANDIDATES) \
+		--run build/study/and_study/split_xnor2_$(corner) &&) true
 
 # --------------------------------------------------------------------------
 #  The routed block: ORFS on block/*.v, nothing synthesised
@@ -162,6 +161,9 @@ build/block/6_final.odb build/block/6_final.gds build/block/6_final.v &: $(BLOCK
 		|| { echo "block: no detailed-routing report" >&2; exit 1; }
 	@test ! -s $(BLOCK_WORK)/reports/sky130hd/d3l_stage/base/5_route_drc.rpt \
 		|| { echo "block: detailed routing left violations" >&2; exit 1; }
+	@grep -q "ANT-0002\] Found 0 net violations" $(BLOCK_WORK)/logs/sky130hd/d3l_stage/base/5_2_route.log \
+		&& grep -q "ANT-0001\] Found 0 pin violations" $(BLOCK_WORK)/logs/sky130hd/d3l_stage/base/5_2_route.log \
+		|| { echo "block: the router's antenna check found violations or did not run" >&2; exit 1; }
 	BLOCK_DB=$(BLOCK_RESULTS)/6_final.odb BLOCK_VERILOG=block/d3l_stage.v \
 		$(OPENROAD) -exit -no_init -no_splash block/check_block.tcl
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/

@@ -23,7 +23,8 @@ export CORE_AREA           = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY       = 0.45
 
 # Nothing may change the netlist: no port buffers, no repair after routing,
-# and no antenna diodes (the instance check allows taps and fill only)
+# and no antenna diodes (the instance check allows taps and fill only). The
+# router's antenna check still runs, and make block fails on any violation.
 export DONT_BUFFER_PORTS      = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_ANTENNA_REPAIR    = 1

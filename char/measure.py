@@ -61,10 +61,9 @@ def settled(time, wave, at, target, vdd, tolerance):
     return abs(level(time, wave, at) - target) <= tolerance * vdd
 
 
-def supply_energy(time, current, vdd, start, stop, static=0.0):
-    """Energy delivered by a source of voltage vdd, less a static current's share.
+def supply_energy(time, current, vdd, start, stop):
+    """Energy delivered by a source of voltage vdd.
 
     ngspice gives a source's current from + to - through the source, so a
     supply that delivers charge shows a negative current."""
-    delivered = -charge(time, current, start, stop)
-    return vdd * (delivered - static * (stop - start))
+    return -vdd * charge(time, current, start, stop)

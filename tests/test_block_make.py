@@ -14,13 +14,16 @@ RESULTS = ["6_final.odb", "6_final.gds", "6_final.v"]
 # then exits with the given status
 FAKE_FLOW = """all:
 \tmkdir -p $(WORK_HOME)/results/sky130hd/d3l_stage/base $(WORK_HOME)/reports/sky130hd/d3l_stage/base
+\tmkdir -p $(WORK_HOME)/logs/sky130hd/d3l_stage/base
 \tcd $(WORK_HOME)/results/sky130hd/d3l_stage/base && touch {results}
 \tprintf '{report}' > $(WORK_HOME)/reports/sky130hd/d3l_stage/base/5_route_drc.rpt
+\tprintf '{log}' > $(WORK_HOME)/logs/sky130hd/d3l_stage/base/5_2_route.log
 \texit {status}
 """
+CLEAN_LOG = "[INFO ANT-0002] Found 0 net violations.\\n[INFO ANT-0001] Found 0 pin violations.\\n"
 
 
-def project(tmp_path, report, status):
+def project(tmp_path, report, status, log=CLEAN_LOG):
     """The Makefile, block/ and the views it reads, with a fake flow beside them."""
     root = tmp_path / "root"
     root.mkdir()
@@ -33,7 +36,7 @@ def project(tmp_path, report, status):
     (root / "build" / "views.stamp").touch()
     flow = tmp_path / "flow"
     flow.mkdir()
-    (flow / "Makefile").write_text(FAKE_FLOW.format(results=" ".join(RESULTS), report=report, status=status))
+    (flow / "Makefile").write_text(FAKE_FLOW.format(results=" ".join(RESULTS), report=report, status=status, log=log))
     return root, flow
 
 
@@ -43,12 +46,17 @@ def block(root, flow):
                            "build/block/6_final.odb"], capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("report, status, said", [
-    ("violation\\n", 0, "detailed routing left violations"),
-    ("", 1, "Error 1"),
+@pytest.mark.parametrize("report, status, log, said", [
+    ("violation\\n", 0, CLEAN_LOG, "detailed routing left violations"),
+    ("", 1, CLEAN_LOG, "Error 1"),
+    ("", 0, CLEAN_LOG.replace("Found 0 net", "Found 2 net"), "antenna check found violations"),
+    ("", 0, CLEAN_LOG.replace("Found 0 pin", "Found 1 pin"), "antenna check found violations"),
+    ("", 0, "", "antenna check found violations or did not run"),
+    # A clean log gets past the antenna step to the instance check, which an empty database fails
+    ("", 0, CLEAN_LOG, "cannot be read"),
 ])
-def test_failed_run_leaves_no_results(tmp_path, report, status, said):
-    root, flow = project(tmp_path, report, status)
+def test_failed_run_leaves_no_results(tmp_path, report, status, log, said):
+    root, flow = project(tmp_path, report, status, log)
     # Results of an earlier run, which the failed one must not leave in place
     for name in RESULTS:
         earlier = root / "build" / "block" / name

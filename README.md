@@ -211,8 +211,8 @@ from each of its four neighbours (45 levels for d3l34_1, 25 for d3l34w22_1). The
 bench/vectors_central.py, and its test fails when the two differ. In `signoff run signoff/d3l.toml` on
 2026-12-20, at tt and ss on the extracted netlists, the highest output of a D3L gate once its inputs are
 below threshold was 3.6e-7 of vdd at tt and 2.8e-7 at ss (release_worst_frac, bound 0.10), and th22_1's
-held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vector agrees with the
-transient within 1% of vdd (tests/test_vectors_central.py).
+held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vector whose level is read agrees with the
+transient within 1% of vdd at tt (tests/test_vectors_central.py).
 
 The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and a three-input
 C-element) is the study that chose d3l34w22_1's circuit before it was drawn. `make and-study` runs
@@ -220,8 +220,8 @@ bench/study/and_study.sp through `python3 -m digest and-study` with each candida
 bench/study/, the extracted d3l22_1 and xnor2_1, and a schematic C-element (th33_study). Each token is the
 supply charge from its data edge to the next data edge; the deck runs the dual-spacer sequence (a parity
 shift between two de Bruijn passes) and the all-zero-spacer sequence in one transient. The table gives
-spread_fc, the largest difference in charge between data values at each spacer parity (p0 / p1), at tt on
-2026-12-19, with the drawn xnor2_1 and with xnor2_study, an xnor2 whose series stacks are split in two
+spread_fc, the largest difference in charge between data values at each spacer parity (p0 / p1), at tt
+(`make and-study`, 2026-12-20), with the drawn xnor2_1 and with xnor2_study, an xnor2 whose series stacks are split in two
 halves as d3l22_1's are.
 
 | d3l34w22 candidate | drawn xnor2_1 (fC) | split-stack xnor2 (fC) |
@@ -232,15 +232,15 @@ halves as d3l22_1's are.
 | terms | 1.30 / 4.61 | 3.02 / 1.88 |
 | termsvp | 4.35 / 6.03 | 1.52 / 0.92 |
 | halfpairs | 3.01 / 8.04 | 0.44 / 1.54 |
-| cdsupply | 4.38 / 6.12 | |
+| cdsupply | 4.38 / 6.12 | 2.33 / 1.24 |
 | staggered | 2.52 / 5.69 | 1.02 / 0.87 |
-| d3l34w22_1, drawn and extracted (2026-12-20) | 1.52 / 5.53 | 1.98 / 0.93 |
+| d3l34w22_1, drawn and extracted | 1.52 / 5.53 | 1.98 / 0.93 |
 
 With the drawn xnor2_1 no candidate meets the specification's 3.0 fC. In a run of the same deck with
 d3l34w22 left out (2026-12-19, not a make target), the rest of the AND spread 4.28 fC (p0) and 6.92 fC
 (p1), because xnor2_1's NAND stack charges its inner node for one input order only (2.7 fC on a falling
 token); with split stacks in the xnor2 it spread 1.30 and 1.01 fC. d3l34w22_staggered (the A B stack split in two halves, (A | B) next to yb over (C | D), and the
-pull-up's weighted inputs between C and D) brings the AND to 1.02 / 0.87 fC at tt and 1.17 / 0.67 fC at ss (`--corner ss_100C_1v60`).
+pull-up's weighted inputs between C and D) brings the AND to 1.02 / 0.87 fC at tt and 1.17 / 0.67 fC at ss.
 So d3l34w22_1 was drawn from bench/study/d3l34w22_staggered.cdl, and xnor2_1 needs split stacks
 before the AND can pass. The drawn cell, extracted, gives 1.98 / 0.93 fC at tt and 2.15 / 0.91 fC at ss
 with the split-stack xnor2 (`make and-study`, 2026-12-20), under the bound of 3.0 fC and below the 3.57 fC
@@ -324,10 +324,12 @@ data. Every output reaches a port, so the floorplan removes nothing.
 `make block` runs ORFS on the sky130hd platform with no synthesis (SYNTH_NETLIST_FILES), the library's LEF,
 Liberty (tt) and GDS beside the kit's, and the kit's tap and fill cells (block/config.mk). Nothing may change
 the netlist: ports are not buffered (DONT_BUFFER_PORTS), there is no repair after global routing
-(SKIP_INCREMENTAL_REPAIR), no antenna diode is inserted (SKIP_ANTENNA_REPAIR, and signoff does not judge
-antennas), every library cell has a footprint of its own, so the resizer has no kit cell to swap in, and no
-instance is set dont_touch. The recipe deletes the old results and ORFS's work folder (build/block/work)
-first, fails when detailed routing leaves a violation, and runs block/check_block.tcl (OpenROAD) on
+(SKIP_INCREMENTAL_REPAIR), no antenna diode is inserted (SKIP_ANTENNA_REPAIR), every library cell has a
+footprint of its own, so the resizer has no kit cell to swap in, and no instance is set dont_touch.
+Signoff does not judge antennas, so the router's own antenna check after detailed routing must report no
+net and no pin violation (on 2026-12-20 it found none). The recipe deletes the old results and ORFS's work
+folder (build/block/work) first, fails when detailed routing leaves a violation or the antenna check finds
+one or did not run, and runs block/check_block.tcl (OpenROAD) on
 6_final.odb: every instance other than the kit's taps and fill must have the name, master and signal nets
 it has in block/d3l_stage.v, every instance of the Verilog must be there, none may be left dont_touch, and
 every signal net of two or more pins must carry a routed wire. Only then are 6_final.odb, .gds and .v
@@ -337,7 +339,8 @@ dont_touch instance, an unrouted net, a missing or unreadable database or Verilo
 DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and SKIP_ANTENNA_REPAIR taken out of block/config.mk, a run of
 `make block` on 2026-12-20 stopped at the check on 19 instances not in the Verilog, the ports' kit
 buffers (sky130_fd_sc_hd__clkdlybuf4s50_1 among them), and left no results. A second `make block` with nothing changed does nothing
-(tests/test_block_make.py, which also plants a failed run and a run with routing violations and finds no
+(tests/test_block_make.py, which also plants a failed run, a run with routing violations and runs with
+antenna violations or no antenna check, and finds no
 results left).
 
 The table gives the block as routed on 2026-12-20 (`make block`, build/block/work/logs).
