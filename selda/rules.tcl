@@ -119,3 +119,29 @@ proc selda::rules::cite {name} {
 proc selda::rule {name} {
     return [selda::rules::get $name]
 }
+
+# The rules every recipe draws with, set as locals of the calling recipe
+proc selda::rules::locals {} {
+    foreach {local name} {
+        height   row_height
+        licon    licon
+        cut      mcon
+        enc      licon_poly_enc
+        enc_dir  licon_poly_enc_dir
+        gap      licon_scgate_space
+        li_over  li_licon_enc_dir
+        li_space li_space
+        li_width li_width
+        rail_li  rail_li_half
+        m1_enc   m1_mcon_enc
+        m1_dir   m1_mcon_enc_dir
+        m1_space m1_space
+        pc_y1    pc_y1
+    } {
+        upvar 1 $local value
+        set value [get $name]
+    }
+    upvar 1 m1_w m1_w pc_y2 pc_y2
+    set m1_w [expr {[get mcon] + 2 * [get m1_mcon_enc]}]
+    set pc_y2 [expr {[get pc_y1] + [get licon]}]
+}

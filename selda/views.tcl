@@ -2,15 +2,34 @@
 #  views.tcl : writes the mag, GDS, LEF and SPICE views of a cell
 # ==========================================================================
 
+# A cell drawn in this session: its full name, or a base name of which one
+# drive is drawn
+proc selda::drawn_name {name} {
+    set cells [cellname list allcells]
+    if {[lsearch -exact $cells $name] >= 0} {
+        return $name
+    }
+    set drives {}
+    foreach cell [lsort -dictionary $cells] {
+        set tail [string range $cell [string length $name] end]
+        if {[string equal -length [string length $name] $name $cell] && [regexp {^_[0-9]+$} $tail]} {
+            lappend drives $cell
+        }
+    }
+    switch -- [llength $drives] {
+        0 { error "selda::views: no cell '$name' in this session" }
+        1 { return [lindex $drives 0] }
+        default { error "selda::views: '$name' is drawn in drives [join $drives {, }]; name one" }
+    }
+}
+
 proc selda::views {name args} {
     set option [options views {dir "" lef 1} $args]
     set top [dict get $option dir]
     if {$top eq ""} {
-        set top [file join $::selda::home build]
+        set top $::selda::build
     }
-    if {[lsearch -exact [cellname list allcells] $name] < 0} {
-        error "selda::views: no cell '$name' in this session"
-    }
+    set name [drawn_name $name]
     load $name -silent
     foreach folder {mag gds lef spice ext} {
         file mkdir [file join $top $folder]

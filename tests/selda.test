@@ -481,6 +481,61 @@ tcltest::test cell-d3l22-drive-1-ports {ports in name order} -body {
 } -result {A B VGND VNB VPB VPWR Y}
 
 # --------------------------------------------------------------------------
+#  selda::rules::locals
+# --------------------------------------------------------------------------
+
+tcltest::test rules-locals-derived {pc_y2 and m1_w from their rules} -body {
+    apply {{} {
+        selda::rules::locals
+        list $pc_y2 $m1_w $licon $gap
+    }}
+} -match numbers -result {1.245 0.23 0.17 0.05}
+
+tcltest::test rules-locals-stay-in-the-caller {nothing is set globally} -body {
+    apply {{} {selda::rules::locals}}
+    info exists ::pc_y2
+} -result 0
+
+# --------------------------------------------------------------------------
+#  The request's session, as written
+# --------------------------------------------------------------------------
+# The views go to a folder of the test's own, so that build/ is left as make
+# views wrote it.
+
+tcltest::test session-request-lines {the request's lines, with 0 0 for x y} -setup {
+    set saved $::selda::build
+    set ::selda::build [tcltest::makeDirectory session_build]
+    selda::fresh session
+} -body {
+    selda::fet n -type nfet_01v8 -w 0.36 -l 0.15 -nf 2 -shared drain
+    selda::fet p -type pfet_01v8_hvt -w 0.42 -l 0.15 -nf 3
+    selda::tap ntap -width 1.2 ; selda::ring ptap -around cellbox
+    selda::via li1 met2 -at {0 0} -cuts 2
+    selda::cell d3l34w22 -drive 1 ; selda::views d3l34w22
+    lmap view {mag gds lef spice} {file isfile [file join $::selda::build $view d3l34w22_1.$view]}
+} -cleanup {
+    set ::selda::build $saved
+    tcltest::removeDirectory session_build
+} -result {1 1 1 1}
+
+tcltest::test views-base-name-of-two-drives-refused {two drives drawn: both named} -setup {
+    selda::fresh viewsbase_1
+    selda::fresh viewsbase_2
+} -body {
+    selda::views viewsbase
+} -returnCodes error -result {selda::views: 'viewsbase' is drawn in drives viewsbase_1, viewsbase_2; name one}
+
+tcltest::test views-base-name-none-refused {no drive drawn} -body {
+    selda::views nokit
+} -returnCodes error -result {selda::views: no cell 'nokit' in this session}
+
+tcltest::test views-base-name-prefix-not-taken {viewsbase_1x is no drive of viewsbase} -setup {
+    selda::fresh viewsprefix_1x
+} -body {
+    selda::views viewsprefix
+} -returnCodes error -result {selda::views: no cell 'viewsprefix' in this session}
+
+# --------------------------------------------------------------------------
 #  The written GDS of d3l22_1: hd's full-width extents
 # --------------------------------------------------------------------------
 

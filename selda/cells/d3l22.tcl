@@ -17,12 +17,7 @@ dict set drives d3l22 {1}
 proc d3l22 {args} {
     set option [selda::options d3l22 {drive 1} $args]
     set frame [selda::template::row -sites 6]
-    set pc_y1 [selda::rule pc_y1]
-    set pc_y2 [expr {$pc_y1 + [selda::rule licon]}]
-    set licon [selda::rule licon]
-    set enc [selda::rule licon_poly_enc]
-    set enc_y [selda::rule licon_poly_enc_dir]
-    set li_over [selda::rule li_licon_enc_dir]
+    selda::rules::locals
 
     # Devices
     set nand_n [selda::fet MN -type nfet_01v8 -w 0.36 -nf 4 -shared source -sc 1 -gate none \
@@ -43,7 +38,7 @@ proc d3l22 {args} {
     selda::rect poly [lindex $g2 0] [lindex $g2 1] [lindex $g2 2] $bridge_y2
     selda::rect poly [lindex $g0 0] $bridge_y1 [lindex $g2 2] $bridge_y2
     selda::rect poly [lindex $g3 0] [lindex $g3 1] [lindex $g3 2] $p_top
-    selda::rect poly [lindex $g1 0] [lindex $g1 1] [lindex $g1 2] [expr {$pc_y2 + $enc_y}]
+    selda::rect poly [lindex $g1 0] [lindex $g1 1] [lindex $g1 2] [expr {$pc_y2 + $enc_dir}]
     selda::rect poly [lindex $g4 0] [lindex $g4 1] [lindex $g4 2] $p_inv_top
 
     # Gate contacts in the hd poly contact row: B left of gate 0, A on gates 1
@@ -53,10 +48,10 @@ proc d3l22 {args} {
     set pads [dict create]
     dict for {name x} $contacts {
         selda::rect polyc $x $pc_y1 [expr {$x + $licon}] $pc_y2
-        selda::rect poly [expr {$x - $enc}] [expr {$pc_y1 - $enc_y}] [expr {$x + $licon + $enc}] [expr {$pc_y2 + $enc_y}]
+        selda::rect poly [expr {$x - $enc}] [expr {$pc_y1 - $enc_dir}] [expr {$x + $licon + $enc}] [expr {$pc_y2 + $enc_dir}]
         dict set pads $name [list $x [expr {$pc_y1 - $li_over}] [expr {$x + $licon}] [expr {$pc_y2 + $li_over}]]
     }
-    selda::rect poly [expr {[dict get $contacts B] - $enc}] [expr {$pc_y1 - $enc_y}] [lindex $g0 2] [expr {$pc_y2 + $enc_y}]
+    selda::rect poly [expr {[dict get $contacts B] - $enc}] [expr {$pc_y1 - $enc_dir}] [lindex $g0 2] [expr {$pc_y2 + $enc_dir}]
     dict for {name pad} $pads {
         selda::rect li1 {*}$pad
     }
@@ -67,8 +62,6 @@ proc d3l22 {args} {
     # li1 wiring: VGND and VPWR columns to the rails
     set n_cols [dict get $nand_n columns]
     set p_cols [dict get $nand_p columns]
-    set rail_li [selda::rule rail_li_half]
-    set height [selda::rule row_height]
     foreach rect [list [dict get [lindex $n_cols 0] li] [dict get [lindex [dict get $inv_n columns] 0] li]] {
         lassign $rect x1 y1 x2 y2
         selda::rect li1 $x1 0 $x2 $y2
@@ -79,9 +72,8 @@ proc d3l22 {args} {
     }
 
     # Yb on met1: pull-down output, pull-up output and the inverter's gate
-    set m1_gap [expr {[selda::rule m1_space] + [selda::rule rail_width] / 2}]
-    set cut_half [expr {[selda::rule mcon] / 2}]
-    set m1_enc [selda::rule m1_mcon_enc]
+    set m1_gap [expr {$m1_space + [selda::rule rail_width] / 2}]
+    set cut_half [expr {$cut / 2}]
     lassign [dict get [lindex $n_cols 2] li] nx1 ny1 nx2 ny2
     lassign [dict get [lindex $p_cols 1] li] px1 py1 px2 py2
     lassign [dict get $pads I] ix1 iy1 ix2 iy2
@@ -91,7 +83,6 @@ proc d3l22 {args} {
     lassign [dict get [lindex [dict get $down layers] end] rect] dx1 dy1 dx2 dy2
     lassign [dict get [lindex [dict get $up layers] end] rect] ux1 uy1 ux2 uy2
     lassign [dict get [lindex [dict get $gate layers] end] rect] gx1 gy1 gx2 gy2
-    set m1_w [expr {[selda::rule mcon] + 2 * $m1_enc}]
     selda::rect met1 [expr {$dx1 + $m1_enc}] $dy1 [expr {$dx1 + $m1_enc + $m1_w}] $uy2
     selda::rect met1 [expr {$dx1 + $m1_enc}] $uy1 [expr {$gx2 - $m1_enc}] $uy2
     selda::rect met1 [expr {$gx2 - $m1_w - $m1_enc}] $gy1 [expr {$gx2 - $m1_enc}] $uy2
@@ -100,7 +91,7 @@ proc d3l22 {args} {
     lassign [dict get [lindex [dict get $inv_n columns] 1] li] nx1 ny1 nx2 ny2
     lassign [dict get [lindex [dict get $inv_p columns] 1] li] qx1 qy1 qx2 qy2
     set edge [expr {[dict get $frame width] - $rail_li}]
-    set output [list [expr {$edge - [selda::rule li_width]}] $ny1 $edge $qy2]
+    set output [list [expr {$edge - $li_width}] $ny1 $edge $qy2]
     selda::rect li1 {*}$output
     selda::rect li1 $nx1 $ny1 $edge $ny2
     selda::rect li1 $qx1 $qy1 $edge $qy2

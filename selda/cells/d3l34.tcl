@@ -19,22 +19,8 @@ dict set drives d3l34 {1}
 proc d3l34 {args} {
     set option [selda::options d3l34 {drive 1} $args]
     set frame [selda::template::row -sites 11]
+    selda::rules::locals
     set width [dict get $frame width]
-    set height [selda::rule row_height]
-    set licon [selda::rule licon]
-    set cut [selda::rule mcon]
-    set enc [selda::rule licon_poly_enc]
-    set enc_dir [selda::rule licon_poly_enc_dir]
-    set li_over [selda::rule li_licon_enc_dir]
-    set li_space [selda::rule li_space]
-    set li_width [selda::rule li_width]
-    set rail_li [selda::rule rail_li_half]
-    set gap [selda::rule licon_scgate_space]
-    set m1_enc [selda::rule m1_mcon_enc]
-    set m1_dir [selda::rule m1_mcon_enc_dir]
-    set m1_w [expr {$cut + 2 * $m1_enc}]
-    set pc_y1 [selda::rule pc_y1]
-    set pc_y2 [expr {$pc_y1 + $licon}]
     # An n width of 0.36 (the special nfet) keeps ndiff inside nsdm above the x1 strap
     set n_y 0.50
     set n_w 0.36
@@ -197,7 +183,7 @@ proc d3l34 {args} {
     foreach x $yb_n_x {
         selda::mcon_at $x $n_cut_y
     }
-    set top_y1 [expr {$m_y2 + [selda::rule m1_space]}]
+    set top_y1 [expr {$m_y2 + $m1_space}]
     set top_y2 [expr {$top_y1 + $m1_w}]
     set top_y [expr {($top_y1 + $top_y2) / 2}]
     foreach index {3 9} {

@@ -19,21 +19,8 @@ dict set drives d3l34w22 {1}
 proc d3l34w22 {args} {
     set option [selda::options d3l34w22 {drive 1} $args]
     set frame [selda::template::row -sites 12]
+    selda::rules::locals
     set width [dict get $frame width]
-    set height [selda::rule row_height]
-    set licon [selda::rule licon]
-    set cut [selda::rule mcon]
-    set enc [selda::rule licon_poly_enc]
-    set enc_dir [selda::rule licon_poly_enc_dir]
-    set li_over [selda::rule li_licon_enc_dir]
-    set li_space [selda::rule li_space]
-    set li_width [selda::rule li_width]
-    set rail_li [selda::rule rail_li_half]
-    set m1_enc [selda::rule m1_mcon_enc]
-    set m1_dir [selda::rule m1_mcon_enc_dir]
-    set m1_space [selda::rule m1_space]
-    set pc_y1 [selda::rule pc_y1]
-    set pc_y2 [expr {$pc_y1 + $licon}]
     set wide [expr {0.50 - 0.42}]
     set n_y 0.5
     set n_w 0.36
@@ -55,7 +42,7 @@ proc d3l34w22 {args} {
         -extra [list 0 0 [expr {0.84 + $wide}] 0 $wide $wide 0 0 0]]
     set gates [lmap finger [concat [dict get $terms_p fingers] [dict get $halves_p fingers]] {dict get $finger rect}]
     set last_x2 [lindex $gates end 2]
-    set to_gate [expr {[selda::rule licon_diff_enc] + $licon + [selda::rule licon_scgate_space]}]
+    set to_gate [expr {[selda::rule licon_diff_enc] + $licon + $gap}]
     set inv_x [expr {$last_x2 + 0.50 - [selda::rule poly_width] - $to_gate}]
     set inv_n [selda::fet MNI -type nfet_01v8 -w 0.60 -nf 1 -sc 1 -gate none -at [list $inv_x 0.275]]
     set inv_p [selda::fet MPI -type pfet_01v8_hvt -w 0.96 -nf 1 -sc 1 -gate none -at [list $inv_x $p_y]]
@@ -143,7 +130,6 @@ proc d3l34w22 {args} {
 
     # met1 rows: A over the pull-up's diffusion, clear of the contact row;
     # yb's upper row above it, and its lower row over the pull-down
-    set m1_w [expr {$cut + 2 * $m1_enc}]
     set a_y1 [expr {$pc_y2 + $m1_dir + $m1_space}]
     set a_y2 [expr {$a_y1 + [selda::rule m1_width]}]
     set top_y1 [expr {$a_y2 + $m1_space}]

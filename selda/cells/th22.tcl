@@ -17,17 +17,8 @@ dict set drives th22 {1}
 proc th22 {args} {
     set option [selda::options th22 {drive 1} $args]
     set frame [selda::template::row -sites 7]
+    selda::rules::locals
     set width [dict get $frame width]
-    set height [selda::rule row_height]
-    set licon [selda::rule licon]
-    set enc [selda::rule licon_poly_enc]
-    set enc_dir [selda::rule licon_poly_enc_dir]
-    set li_over [selda::rule li_licon_enc_dir]
-    set li_space [selda::rule li_space]
-    set li_width [selda::rule li_width]
-    set rail_li [selda::rule rail_li_half]
-    set pc_y1 [selda::rule pc_y1]
-    set pc_y2 [expr {$pc_y1 + $licon}]
 
     # Devices: the inverter on the left shares its rail column with the stacks
     set inv_n [selda::fet MNI -type nfet_01v8 -w 0.60 -nf 1 -sc 1 -gate none -at {0.175 0.275}]
@@ -87,9 +78,8 @@ proc th22 {args} {
     }
 
     # yb's contact in the reset stack, its li1 across to the via over gate 3
-    set cut [selda::rule mcon]
     set via_x [expr {([lindex $g2 2] + [lindex $g3 0]) / 2}]
-    set yb_x1 [expr {[lindex $g3 2] + [selda::rule licon_scgate_space]}]
+    set yb_x1 [expr {[lindex $g3 2] + $gap}]
     set yb_y1 [expr {0.5 + (0.36 - $licon) / 2}]
     selda::rect ndiffc $yb_x1 $yb_y1 [expr {$yb_x1 + $licon}] [expr {$yb_y1 + $licon}]
     set yb_n [list [expr {$via_x - $cut / 2}] $yb_y1 [expr {$yb_x1 + $licon + $li_over}] [expr {$yb_y1 + $licon}]]
@@ -112,11 +102,8 @@ proc th22 {args} {
     selda::rect li1 $left $over_y1 $right $over_y2
 
     # yb on met1: both stack outputs, reached over gate 3, and the inverter's gate
-    set m1_enc [selda::rule m1_mcon_enc]
-    set m1_w [expr {$cut + 2 * $m1_enc}]
     # The li1 pads are drawn already, so the cuts go in bare: a via's own li1
     # pad would grow along y into the m strap and the column below
-    set m1_dir [selda::rule m1_mcon_enc_dir]
     set n_cut_y [expr {$yb_y1 + $licon / 2}]
     selda::mcon_at $via_x $n_cut_y
     lassign [dict get [lindex $p_cols 3] li] x1 y1 x2 y2
@@ -144,7 +131,7 @@ proc th22 {args} {
     selda::rect li1 $rail_li $qy1 $qx2 $qy2
 
     # Y back to the feedback gate on met1, over the top of the stacks
-    set rail_gap [expr {$height - [selda::rule rail_width] / 2 - [selda::rule m1_space]}]
+    set rail_gap [expr {$height - [selda::rule rail_width] / 2 - $m1_space}]
     set top_y2 $rail_gap
     set top_y1 [expr {$top_y2 - $m1_w}]
     set cut_y [expr {($top_y1 + $top_y2) / 2}]
@@ -155,7 +142,7 @@ proc th22 {args} {
     selda::mcon_at $feedback_x $feedback_y
     set fy1 [expr {$feedback_y - $cut / 2 - $m1_dir}]
     set drop_x1 [expr {$feedback_x - $m1_w / 2}]
-    selda::rect met1 [expr {$qx1 - [selda::rule m1_mcon_enc_dir]}] $top_y1 [expr {$drop_x1 + $m1_w}] $top_y2
+    selda::rect met1 [expr {$qx1 - $m1_dir}] $top_y1 [expr {$drop_x1 + $m1_w}] $top_y2
     selda::rect met1 $drop_x1 $fy1 [expr {$drop_x1 + $m1_w}] $top_y2
 
     # Pins on hd track crossings

@@ -14,20 +14,8 @@ dict set drives xnor2 {1}
 proc xnor2 {args} {
     set option [selda::options xnor2 {drive 1} $args]
     set frame [selda::template::row -sites 7]
+    selda::rules::locals
     set width [dict get $frame width]
-    set height [selda::rule row_height]
-    set licon [selda::rule licon]
-    set cut [selda::rule mcon]
-    set enc [selda::rule licon_poly_enc]
-    set enc_dir [selda::rule licon_poly_enc_dir]
-    set li_over [selda::rule li_licon_enc_dir]
-    set li_space [selda::rule li_space]
-    set li_width [selda::rule li_width]
-    set m1_enc [selda::rule m1_mcon_enc]
-    set m1_dir [selda::rule m1_mcon_enc_dir]
-    set m1_w [expr {$cut + 2 * $m1_enc}]
-    set pc_y1 [selda::rule pc_y1]
-    set pc_y2 [expr {$pc_y1 + $licon}]
     set n_y 0.27
     set n_w 0.42
     set p_y 1.485
@@ -86,7 +74,7 @@ proc xnor2 {args} {
     }
 
     # Rails
-    set vgnd_x1 [expr {[lindex $b2 2] + [selda::rule licon_scgate_space]}]
+    set vgnd_x1 [expr {[lindex $b2 2] + $gap}]
     set cut_y1 [expr {$n_y + ($n_w - $licon) / 2}]
     selda::rect ndiffc $vgnd_x1 $cut_y1 [expr {$vgnd_x1 + $licon}] [expr {$cut_y1 + $licon}]
     # across, not along: its top stays level with the cut, under the t strap
@@ -110,8 +98,8 @@ proc xnor2 {args} {
         [lindex [dict get [lindex $oai_n_cols 2] li] 2] $link_y2
 
     # met1 rows: clear of the rails, over li1 drawn apart, so cuts go in bare
-    set low_y [expr {[selda::rule rail_width] / 2 + [selda::rule m1_space] + $m1_dir + $cut / 2}]
-    set top_y2 [expr {$height - [selda::rule rail_width] / 2 - [selda::rule m1_space]}]
+    set low_y [expr {[selda::rule rail_width] / 2 + $m1_space + $m1_dir + $cut / 2}]
+    set top_y2 [expr {$height - [selda::rule rail_width] / 2 - $m1_space}]
     set top_y1 [expr {$top_y2 - $m1_w}]
 
     # n1: NAND outputs to the OAI's gate, over the top
