@@ -2,6 +2,7 @@
 #  __main__.py : command line of digest
 # ==========================================================================
 import argparse
+import concurrent.futures
 import glob
 import os
 import sys
@@ -19,9 +20,35 @@ ERRORS = (order.DigestError, strips.StripError, spice.SpiceError, characterise.C
 
 def command_order(arguments):
     corner = corner_of(arguments.config, arguments.corner)
-    folder = arguments.run or os.path.join(ROOT, "build", "study", "d3l22_order", arguments.corner)
-    values = order.run(arguments.deck, arguments.netlist, corner, folder)
-    print(order.report(values, f"{arguments.netlist} at {arguments.corner}"))
+    base = arguments.cell.rsplit("_", 1)[0]
+    deck = arguments.deck or os.path.join("bench", "study", f"{base}_order.sp")
+    netlists = arguments.netlist or [os.path.join("build", "extracted", f"{arguments.cell}.spice")]
+    folder = arguments.run or os.path.join(ROOT, "build", "study", "order")
+    names = [os.path.basename(path) for path in netlists]
+    if len(set(names)) < len(names):
+        raise order.DigestError(f"two netlists share a file name, and so a run folder: {' '.join(netlists)}")
+
+    def one(path):
+        return order.run(deck, path, corner, os.path.join(folder, os.path.basename(path), arguments.corner))
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+        futures = {path: pool.submit(one, path) for path in netlists}
+        for path, future in futures.items():
+            try:
+                results[path] = future.result()
+            except ERRORS as error:
+                results[path] = error
+    for path, result in results.items():
+        if not isinstance(result, Exception):
+            print(order.report(result, f"{base}_order: {path} at {arguments.corner}"))
+    if len(netlists) > 1:
+        print(order.summary(results, f"{arguments.cell} at {arguments.corner}"))
+    failed = [path for path, result in results.items() if isinstance(result, Exception)]
+    if len(failed) == 1 and len(netlists) == 1:
+        raise results[failed[0]]
+    if failed:
+        raise order.DigestError(f"{len(failed)} netlists failed: {', '.join(failed)}")
 
 
 STUDY_CELLS = ["build/extracted/d3l22_1.spice", "build/extracted/xnor2_1.spice", "bench/study/th33_study.cdl"]
@@ -64,12 +91,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m digest")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    study = commands.add_parser("order", help="d3l22_1's supply charge, A first against B first")
-    study.add_argument("--deck", default="bench/study/d3l22_order.sp")
-    study.add_argument("--netlist", default="build/extracted/d3l22_1.spice")
+    study = commands.add_parser("order", help="a D3L gate's supply charge in every order of its inputs")
+    study.add_argument("--cell", default="d3l22_1")
+    study.add_argument("--deck", help="study deck (default bench/study/BASE_order.sp)")
+    study.add_argument("--netlist", nargs="+", help="netlists of the cell (default build/extracted/CELL.spice)")
     study.add_argument("--corner", default="tt_025C_1v80")
     study.add_argument("--config", default="signoff/d3l.toml")
-    study.add_argument("--run", help="run folder (default build/study/d3l22_order/CORNER)")
+    study.add_argument("--run", help="run folder, one subfolder a netlist and corner (default build/study/order)")
+    study.add_argument("-j", "--jobs", type=int, default=1)
     study.set_defaults(handler=command_order)
 
     single = commands.add_parser("and", help="charge per token of the dual-rail AND, dual and null spacers")
