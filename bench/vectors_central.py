@@ -8,27 +8,12 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(HERE, "vectors_central.sp")
 
-# Timing (ns)
-STEP = 5
-RAMP = 0.1
-BEFORE_EDGE = 0.1
+# The tests load this file by path, so its folder is put on the path for the shared module.
+sys.path.insert(0, HERE)
+from vectors import (RAMP, SQUARE, STEP, cube_circuit, held_shares, highest, hold_measures, holds, least, lets,
+                     pwl, release_measures, releases, rows, share, transient)
 
 # Walks
-SQUARE = ["00", "01", "11", "10", "00", "10", "11", "01", "00"]
-
-
-def cube_circuit(width):
-    """Every directed edge of the width-cube once, from all zeros back to it (Hierholzer, A flipped first)."""
-    unused = {vector: [vector ^ (1 << bit) for bit in reversed(range(width))] for vector in range(1 << width)}
-    stack, circuit = [0], []
-    while stack:
-        if unused[stack[-1]]:
-            stack.append(unused[stack[-1]].pop(0))
-        else:
-            circuit.append(stack.pop())
-    return [format(vector, f"0{width}b") for vector in reversed(circuit)]
-
-
 CUBE = cube_circuit(4)
 
 
@@ -44,58 +29,6 @@ def weighted(a, b, c, d):
 GATES = [("d3l22", SQUARE, lambda a, b: a & b),
          ("d3l34", CUBE, majority),
          ("d3l34w22", CUBE, weighted)]
-
-
-def rows(words, per_row, gap=" "):
-    return [gap.join(words[start:start + per_row]) for start in range(0, len(words), per_row)]
-
-
-def read_at(step):
-    return f"{(step + 1) * STEP - BEFORE_EDGE:g}n"
-
-
-def pwl(walk, bit, per_line):
-    """Source text of one input: low at the start, a ramp at each edge where its bit changes."""
-    level = {"0": "0", "1": "{vdd}"}
-    edges = []
-    for step in range(1, len(walk)):
-        old, new = walk[step - 1][bit], walk[step][bit]
-        if old != new:
-            edges.append(f"{step * STEP:g}n {level[old]}  {step * STEP + RAMP:g}n {level[new]}")
-    if per_line is None:
-        return "pwl(0 0  " + "  ".join(edges) + ")"
-    return "pwl(0 0\n" + "\n".join("+ " + row for row in rows(edges, per_line, "  ")) + ")"
-
-
-def releases(name, walk, function):
-    """Levels of a gate at each step whose vector gives 0: name and time."""
-    found = []
-    for step, vector in enumerate(walk):
-        if function(*map(int, vector)):
-            continue
-        origin = "start" if step == 0 else f"from_{walk[step - 1]}"
-        found.append((f"release_{name}_{vector}_{origin}", read_at(step)))
-    return found
-
-
-def holds():
-    """Levels of th22_1 at each step of the square where A and B disagree."""
-    found = []
-    for step, vector in enumerate(SQUARE):
-        if vector[0] != vector[1]:
-            held = "high" if SQUARE[step - 1] == "11" else "low"
-            found.append((f"hold_{vector}_{held}", read_at(step), f"{held}_th22"))
-    return found
-
-
-def chain(prefix, names, test, result):
-    """The let lines that carry the pick through each name in turn, so that a missing one breaks them."""
-    lines, carried = [], names[0]
-    for index, name in enumerate(names[1:], 1):
-        target = result if index == len(names) - 1 else f"{prefix}_{index}"
-        lines.append(f"let {target} = {name} {test} {carried} ? {name} : {carried}")
-        carried = target
-    return lines
 
 
 def deck():
@@ -140,12 +73,10 @@ def deck():
               "",
               ".control",
               "set num_threads=1",
-              f"tran 10p {len(CUBE) * STEP}n 0 10p",
+              transient(len(CUBE)),
               "",
               "* outputs as shares of the rail"]
-    lines += [f"let share_{name:<9}= v(y_{name}) / v(vdd)" for name, _, _ in GATES]
-    lines += ["let high_th22      = v(y_th22) / v(vdd)",
-              "let low_th22       = (v(vdd) - v(y_th22)) / v(vdd)"]
+    lines += lets([share(name) for name, _, _ in GATES] + held_shares("th22"))
 
     released = {}
     for name, walk, function in GATES:
@@ -155,29 +86,15 @@ def deck():
             lines += ["* Each level is read 4.9 ns after its step's edge and 100 ps before the next.",
                       "* Every output is flat to 0.1% of vdd from 2 ns after each edge, at tt and ss",
                       "* (tests/test_vectors_central.py)."]
-        width = max(len(level) for level, _ in released[name])
-        lines += [f"meas tran {level:<{width}} find share_{name} at={time}" for level, time in released[name]]
+        lines += release_measures(name, released[name])
 
-    held = holds()
-    width = max(len(level) for level, _, _ in held)
+    held = holds("th22", SQUARE)
     lines += ["", "* settled levels, th22_1 where A and B disagree"]
-    lines += [f"meas tran {level:<{width}} find {share:<10} at={time}" for level, time, share in held]
+    lines += hold_measures(held)
 
-    lines += ["",
-              "* highest release",
-              "* Each let reads the one before it, so a level that was never measured",
-              "* leaves the figure unset rather than printing a smaller number."]
-    for name, _, _ in GATES:
-        lines += chain(f"highest_{name}", [level for level, _ in released[name]], "gt", f"highest_{name}")
-        lines.append("")
-    lines += chain("highest_d3l", [f"highest_{name}" for name, _, _ in GATES], "gt", "release_worst_frac")
-    lines.append('echo "release_worst_frac = $&release_worst_frac"')
-
-    lines += ["", "* least hold"]
-    lines += chain("least", [level for level, _, _ in held], "lt", "hold_worst_frac")
-    lines += ['echo "hold_worst_frac = $&hold_worst_frac"',
-              ".endc",
-              ".end"]
+    lines += highest(released)
+    lines += least(held)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

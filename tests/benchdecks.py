@@ -1,11 +1,17 @@
 # ==========================================================================
-#  benchdecks.py : corners, kit header and figures of the bench tests
+#  benchdecks.py : corners, decks, runs and walks of the bench tests
 # ==========================================================================
+import concurrent.futures
+import importlib.util
+import itertools
 import os
 import re
 import tomllib
 
+import numpy
 import pytest
+
+from char import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "d3l.limits.toml")
@@ -44,3 +50,166 @@ def figures(log):
         except ValueError:
             pytest.fail(f"'{name} = {value}' is not a number")
     return found
+
+
+# --------------------------------------------------------------------------
+#  Vector benches
+# --------------------------------------------------------------------------
+
+VECTOR_CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+OPERATING_CORNER = "tt_025C_1v80"
+
+# Walk timing, as in the benches
+STEP = 5e-9
+BEFORE_EDGE = 100e-12
+
+# Checks
+FLAT_FROM = 2e-9
+FLAT = 1e-3
+RAIL = 0.01
+TOLERANCE = 0.01
+
+
+def neighbours(vector):
+    return [vector[:bit] + (1 - vector[bit],) + vector[bit + 1:] for bit in range(len(vector))]
+
+
+def cube_edges(width):
+    return {(vector, other) for vector in itertools.product((0, 1), repeat=width) for other in neighbours(vector)}
+
+
+def zeros(function, width):
+    return [vector for vector in itertools.product((0, 1), repeat=width) if not function(*vector)]
+
+
+def bits(vector):
+    return "".join(map(str, vector))
+
+
+def netlists(folder, cells):
+    """Extracted netlists of a bench's cells; a missing or stale one fails."""
+    paths = []
+    for cell in cells:
+        path = os.path.join(folder, f"{cell}.spice")
+        if not os.path.exists(path):
+            pytest.fail(f"{path}: no extracted {cell}; run signoff extract signoff/d3l.toml {cell}")
+        for source in (os.path.join(ROOT, "cells", cell, f"{cell}.cdl"),
+                       os.path.join(ROOT, "build", "gds", f"{cell}.gds")):
+            if os.path.exists(source) and os.path.getmtime(path) < os.path.getmtime(source):
+                pytest.fail(f"{path}: older than {source}; extract {cell} again")
+        paths.append(path)
+    return paths
+
+
+def levels(bench):
+    """A bench's measured levels: name, share vector and time."""
+    with open(bench) as handle:
+        found = re.findall(r"^meas tran (\w+)\s+find (\w+)\s+at=([\d.]+)n\s*$", handle.read(), re.M)
+    if not found:
+        pytest.fail(f"{bench}: no measured levels")
+    return [(name, share, float(time) * 1e-9) for name, share, time in found]
+
+
+def step_of(time):
+    step = round((time + BEFORE_EDGE) / STEP) - 1
+    assert abs((step + 1) * STEP - BEFORE_EDGE - time) < 1e-15, \
+        f"a level is read at {time:g} s, not {BEFORE_EDGE:g} s before an edge"
+    return step
+
+
+def bench_deck(bench, name, cells, folder, nets):
+    """A bench with the kit and cells after its title line, and its transient written out: deck and raw file."""
+    with open(bench) as handle:
+        title, _, body = handle.read().partition("\n")
+    if body.count("\n.endc") != 1:
+        pytest.fail(f"{bench}: not exactly one .endc")
+    if len(re.findall(r"^tran ", body, re.M)) != 1:
+        pytest.fail(f"{bench}: not exactly one tran")
+
+    # The runner takes a log without the closing 'done' as cut short, and
+    # only quit prints it, so quit is added as the last control line.
+    base = os.path.splitext(os.path.basename(bench))[0]
+    saved = " ".join(f"v({net})" for net in nets)
+    body = re.sub(r"^(tran .*)$", rf"\1\nwrite {base}.raw {saved}", body, flags=re.M)
+    body = body.replace("\n.endc", "\nquit\n.endc")
+    path = os.path.join(folder, f"{base}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([title] + header(name, cells) + [body]))
+    return path, os.path.join(folder, f"{base}.raw")
+
+
+def operating_deck(title, cells, circuit, folder):
+    """Cells at their settled vectors at the operating corner, every node written out."""
+    lines = [title] + header(OPERATING_CORNER, cells) + ["Vsupply vdd 0 {vdd}"] + circuit
+    lines += [".control",
+              "set num_threads=1",
+              "op",
+              "write operating.raw all",
+              "quit",
+              ".endc",
+              ".end"]
+    path = os.path.join(folder, "operating.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path, os.path.join(folder, "operating.raw")
+
+
+def run_all(decks):
+    """Decks run two at a time, one thread each: name to log."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        logs = {name: pool.submit(spice.run, deck, os.path.dirname(deck)) for name, deck in decks.items()}
+        return {name: log.result() for name, log in logs.items()}
+
+
+def transient(corner_name, log, raw, nets, steps):
+    """A bench's run: its figures and the waves of its nets, which must reach the last step."""
+    vectors = spice.read_raw(raw)
+    time = spice.vector(vectors, "time", raw)
+    assert abs(time[-1] - steps * STEP) < 1e-15, f"{raw}: ends at {time[-1]:g} s"
+    waves = {net: spice.vector(vectors, f"v({net})", raw) for net in ["vdd", *nets]}
+    return {"corner": corner_name, "figures": figures(log), "time": time, "waves": waves,
+            "vdd": waves["vdd"][-1], "steps": steps}
+
+
+def operating_points(raw, outputs):
+    """Each output's operating point as a share of vdd."""
+    vectors = spice.read_raw(raw)
+    vdd = spice.vector(vectors, "v(vdd)", raw)[0]
+    return {net: spice.vector(vectors, f"v({net})", raw)[0] / vdd for net in outputs}
+
+
+def at(run, net, time):
+    return numpy.interp(time, run["time"], run["waves"][net]) / run["vdd"]
+
+
+def walk(run, inputs):
+    """The input vector of each step, read where the bench reads its levels."""
+    vectors = []
+    for step in range(run["steps"]):
+        time = (step + 1) * STEP - BEFORE_EDGE
+        vector = []
+        for net in inputs:
+            share = at(run, net, time)
+            assert min(share, abs(1 - share)) < RAIL, f"{net} at {share:.4f} of vdd in step {step}"
+            vector.append(round(share))
+        vectors.append(tuple(vector))
+    return vectors
+
+
+def assert_flat(run, outputs):
+    """Every output flat from FLAT_FROM after each edge to where its level is read."""
+    time = run["time"]
+    for step in range(run["steps"]):
+        window = (time >= step * STEP + FLAT_FROM) & (time <= (step + 1) * STEP - BEFORE_EDGE)
+        for cell, net in outputs.items():
+            wave = run["waves"][net][window] / run["vdd"]
+            assert wave.max() - wave.min() < FLAT, \
+                f"{run['corner']}: {cell} moves {wave.max() - wave.min():.2e} of vdd late in step {step}"
+
+
+def generator(path):
+    """A deck generator loaded from its file."""
+    spec = importlib.util.spec_from_file_location(os.path.splitext(os.path.basename(path))[0], path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -3,6 +3,7 @@
 # ==========================================================================
 package require tcltest
 namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] benchdecks.tcl]
 
 # Circuits
 # The supply is 1 V, so that each output level is its own share of the rail.
@@ -17,16 +18,8 @@ set vectors_stepped [list "Vsupply vdd 0 1" "Vd3l34 y_d3l34 0 0" "Vd3l34w22 y_d3
                         25n 0 25.1n 0.02 30n 0.02 30.1n 1 35n 1 35.1n 0.92 40n 0.92 40.1n 0)"]
 
 # Levels: every release at 0.01 and every hold at 0.95, named as in the deck
-proc vectors_control {} {
-    set channel [open [file join $::selda::home bench vectors_central.sp]]
-    set text [read $channel]
-    close $channel
-    regexp {\.control\n(.*)\.endc} $text -> control
-    return $control
-}
-
 set vectors_levels [dict create]
-foreach {- name} [regexp -all -inline -line {^meas tran (\S+)\s+find\s} [vectors_control]] {
+foreach name [selda::benchdecks::levels vectors_central.sp] {
     dict set vectors_levels $name [expr {[string match hold_* $name] ? 0.95 : 0.01}]
 }
 set vectors_release_d3l22 [lsearch -all -inline [dict keys $vectors_levels] release_d3l22_*]
@@ -34,61 +27,14 @@ set vectors_release_d3l34 [lsearch -all -inline [dict keys $vectors_levels] rele
 set vectors_release_d3l34w22 [lsearch -all -inline [dict keys $vectors_levels] release_d3l34w22_*]
 set vectors_hold [lsearch -all -inline [dict keys $vectors_levels] hold_*]
 
-# Deck: the control block of vectors_central.sp
-# Each measured level is set to its entry in levels, or read from the
-# circuit when levels is "measured". Returns the two figures.
-# Set levels need no waveform, so their runs take a 1 ns transient to stay fast.
+# Deck: the control block of vectors_central.sp on the flat outputs unless
+# a circuit is given. Returns the two figures.
 proc vectors_with {levels {drop ""} {circuit ""} {tran ""}} {
     if {$circuit eq ""} {
         set circuit $::vectors_flat
     }
-    if {$tran eq "" && $levels ne "measured"} {
-        set tran "tran 10p 1n"
-    }
-    set control [vectors_control]
-
-    set lines [concat {"vectors_central worst-level test"} $circuit {.control}]
-    set found {}
-    foreach line [split $control \n] {
-        if {$tran ne "" && [string match "tran *" $line]} {
-            lappend lines $tran
-            continue
-        }
-        if {[regexp {^meas tran (\S+)\s+find\s} $line -> name]} {
-            lappend found $name
-            if {$name eq $drop} {
-                continue
-            }
-            if {$levels ne "measured"} {
-                set line "let $name = [dict get $levels $name]"
-            }
-        }
-        lappend lines $line
-    }
-    lappend lines ".endc" ".end"
-    if {[lsort $found] ne [lsort [dict keys $::vectors_levels]]} {
-        return "levels in the deck: $found"
-    }
-
-    set path [file join [temporaryDirectory] vectors_[pid]_[incr ::vectors_runs].sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    file delete $path
-
-    set figures {}
-    foreach name {release_worst_frac hold_worst_frac} {
-        if {[regexp -line "^$name = (.*)\$" $output -> value] && [string is double -strict $value]} {
-            lappend figures $value
-        } else {
-            lappend figures "no figure"
-        }
-    }
-    return $figures
+    selda::benchdecks::run vectors_central.sp {release_worst_frac hold_worst_frac} $circuit $levels $drop $tran
 }
-
-set vectors_runs 0
 
 # --------------------------------------------------------------------------
 #  Levels in the deck

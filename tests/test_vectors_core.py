@@ -1,0 +1,223 @@
+# ==========================================================================
+#  test_vectors_core.py : vectors_core.sp against its own transient
+# ==========================================================================
+import itertools
+import os
+import re
+
+import pytest
+
+from benchdecks import (BEFORE_EDGE, OPERATING_CORNER, RAIL, STEP, TOLERANCE, VECTOR_CORNERS, assert_flat, at,
+                        bench_deck, bits, cube_edges, generator, levels, neighbours, netlists, operating_deck,
+                        operating_points, run_all, step_of, transient, walk, zeros)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "bench", "vectors_core.sp")
+GENERATOR = os.path.join(ROOT, "bench", "vectors_core.py")
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
+
+# Outputs as the bench names them
+CELLS = {"d3l12_1": "y_d3l12", "d3l23_1": "y_d3l23"}
+
+# Walks: inputs, steps and edges
+SQUARE_INPUTS = ("a", "b")
+CUBE_INPUTS = ("a3", "b3", "c3")
+STEPS = 25
+WALKS = {SQUARE_INPUTS: (9, cube_edges(2)),
+         CUBE_INPUTS: (STEPS, cube_edges(3))}
+
+# D3L gates: inputs and function
+GATES = {"d3l12": (SQUARE_INPUTS, lambda a, b: a | b),
+         "d3l23": (CUBE_INPUTS, lambda a, b, c: int(a + b + c >= 2))}
+RELEASE = re.compile(rf"release_({'|'.join(GATES)})_([01]+)_(start|from_[01]+)")
+
+
+def gate_zeros(gate):
+    inputs, function = GATES[gate]
+    return zeros(function, len(inputs))
+
+
+def operating_circuit():
+    """Each D3L gate at each vector where Y = 0."""
+    rails = {0: "0", 1: "vdd"}
+    lines = []
+    for gate in GATES:
+        for vector in gate_zeros(gate):
+            inputs = " ".join(rails[bit] for bit in vector)
+            lines.append(f"X{gate}_{bits(vector)} {inputs} 0 0 vdd vdd y_{gate}_{bits(vector)} {gate}_1")
+    return lines
+
+
+# --------------------------------------------------------------------------
+#  Runs
+# --------------------------------------------------------------------------
+
+NETS = [*SQUARE_INPUTS, *CUBE_INPUTS, *CELLS.values()]
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return netlists(EXTRACTED, CELLS)
+
+
+@pytest.fixture(scope="module")
+def folders(cells, tmp_path_factory):
+    """Both corners and the operating points: log and raw file of each."""
+    decks, raws = {}, {}
+    for corner in VECTOR_CORNERS:
+        folder = str(tmp_path_factory.mktemp(f"vectors_core_{corner}"))
+        decks[corner], raws[corner] = bench_deck(BENCH, corner, cells, folder, ["vdd", *NETS])
+    folder = str(tmp_path_factory.mktemp("vectors_core_op"))
+    decks["op"], raws["op"] = operating_deck("vectors_core_op: the step-3 gates at their settled vectors", cells,
+                                             operating_circuit(), folder)
+    logs = run_all(decks)
+    return {name: (logs[name], raws[name]) for name in decks}
+
+
+@pytest.fixture(scope="module", params=VECTOR_CORNERS)
+def run(request, folders):
+    log, raw = folders[request.param]
+    return transient(request.param, log, raw, NETS, STEPS)
+
+
+@pytest.fixture(scope="module")
+def operating(folders):
+    outputs = [f"y_{gate}_{bits(vector)}" for gate in GATES for vector in gate_zeros(gate)]
+    return {net.removeprefix("y_"): share for net, share in operating_points(folders["op"][1], outputs).items()}
+
+
+# --------------------------------------------------------------------------
+#  The walks
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("inputs", WALKS, ids=["square", "cube"])
+def test_walk_takes_every_edge_once(run, inputs):
+    steps, edges = WALKS[inputs]
+    vectors = walk(run, inputs)
+    start = (0,) * len(inputs)
+    assert vectors[0] == start
+    assert sorted(zip(vectors[:steps], vectors[1:steps])) == sorted(edges), \
+        f"{run['corner']}: walk {vectors[:steps]}"
+    assert set(vectors[steps:]) <= {start}, f"{run['corner']}: {' '.join(inputs)} move after the walk"
+
+
+def test_outputs_follow_their_functions(run):
+    walks = {inputs: walk(run, inputs) for inputs in WALKS}
+    for step in range(STEPS):
+        time = (step + 1) * STEP - BEFORE_EDGE
+        for gate, (inputs, function) in GATES.items():
+            vector = walks[inputs][step]
+            share = at(run, f"y_{gate}", time)
+            assert abs(share - function(*vector)) < RAIL, \
+                f"{run['corner']}: {gate}_1 at {share:.4f} of vdd in step {step} ({bits(vector)})"
+
+
+def test_levels_are_flat_before_each_edge(run):
+    assert_flat(run, CELLS)
+
+
+# --------------------------------------------------------------------------
+#  The levels
+# --------------------------------------------------------------------------
+
+def test_levels_are_named_by_their_steps(run):
+    walks = {inputs: walk(run, inputs) for inputs in WALKS}
+    named = {gate: set() for gate in GATES}
+    for name, share, time in levels(BENCH):
+        step = step_of(time)
+        match = RELEASE.fullmatch(name)
+        assert match, f"{name} names no gate, vector and origin"
+        gate, vector, origin = match.groups()
+        vectors = walks[GATES[gate][0]]
+        expected = "start" if step == 0 else "from_" + bits(vectors[step - 1])
+        assert share == f"share_{gate}"
+        assert (vector, origin) == (bits(vectors[step]), expected), \
+            f"{name} reads step {step}, {bits(vectors[step])} {expected}"
+        named[gate].add(step)
+    for gate, (inputs, function) in GATES.items():
+        steps = WALKS[inputs][0]
+        assert named[gate] == {step for step, vector in enumerate(walks[inputs][:steps]) if not function(*vector)}
+
+
+def test_every_release_is_entered_from_every_neighbour(run):
+    walks = {inputs: walk(run, inputs) for inputs in WALKS}
+    entered = {gate: set() for gate in GATES}
+    for name, share, time in levels(BENCH):
+        step = step_of(time)
+        match = RELEASE.fullmatch(name)
+        if match and step > 0:
+            vectors = walks[GATES[match[1]][0]]
+            entered[match[1]].add((vectors[step - 1], vectors[step]))
+    for gate in GATES:
+        wanted = {(other, vector) for vector in gate_zeros(gate) for other in neighbours(vector)}
+        assert entered[gate] == wanted, f"{run['corner']}: {gate}_1 never read after {sorted(wanted - entered[gate])}"
+
+
+def test_figures_read_the_transient(run):
+    for name, share, time in levels(BENCH):
+        expected = at(run, "y_" + share.removeprefix("share_"), time)
+        assert name in run["figures"], f"{run['corner']}: the bench printed no {name}"
+        assert abs(run["figures"][name] - expected) < 1e-6, \
+            f"{run['corner']}: {name} = {run['figures'][name]:g}, the transient {expected:g}"
+
+
+def test_figures_digest_the_levels(run):
+    found = run["figures"]
+    assert "release_worst_frac" in found, f"{run['corner']}: the bench printed no release_worst_frac"
+    release = max(found[name] for name, _, _ in levels(BENCH))
+    assert found["release_worst_frac"] == pytest.approx(release, rel=1e-4, abs=1e-12)
+    assert "hold_worst_frac" not in found, f"{run['corner']}: hold_worst_frac printed with no cell with state"
+
+
+# --------------------------------------------------------------------------
+#  Operating points against the transient
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("run", [OPERATING_CORNER], indirect=True)
+def test_release_matches_operating_point(run, operating):
+    worst = 0
+    for name, share, time in levels(BENCH):
+        match = RELEASE.fullmatch(name)
+        assert match, f"{name} names no gate, vector and origin"
+        point = operating[f"{match[1]}_{match[2]}"]
+        worst = max(worst, point)
+        assert abs(run["figures"][name] - point) <= TOLERANCE, \
+            f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
+    assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE
+
+
+# --------------------------------------------------------------------------
+#  The deck and missing inputs
+# --------------------------------------------------------------------------
+
+def test_deck_is_generated():
+    with open(BENCH) as handle:
+        assert handle.read() == generator(GENERATOR).deck(), f"{BENCH}: run {GENERATOR} again"
+
+
+# th22_1 on the square stands in for the step-3 cells with state, which are not drawn yet.
+def test_generator_takes_cells_with_state():
+    text = generator(GENERATOR).deck(held=[("th22", "square")])
+    found = {name: (share, time) for name, share, time in
+             re.findall(r"^meas tran (hold_\w+)\s+find (\w+)\s+at=([\d.]+)n\s*$", text, re.M)}
+    assert found == {"hold_th22_01_low": ("low_th22", "9.9"), "hold_th22_10_high": ("high_th22", "19.9"),
+                     "hold_th22_10_low": ("low_th22", "29.9"), "hold_th22_01_high": ("high_th22", "39.9")}
+    assert re.search(r"^Xth22\s+a b\s+0 0 vdd vdd y_th22\s+th22_1$", text, re.M)
+    assert re.search(r"^let hold_worst_frac = ", text, re.M)
+    assert 'echo "hold_worst_frac = $&hold_worst_frac"' in text
+
+
+def test_cube_walk_holds_both_states():
+    module = generator(GENERATOR)
+    held = {(name.split("_")[1], name.split("_")[2]) for name, _, _ in module.holds("cell", module.CUBE)}
+    mixed = [bits(vector) for vector in itertools.product((0, 1), repeat=3) if len(set(vector)) > 1]
+    assert held == {(vector, state) for vector in mixed for state in ("low", "high")}
+
+
+@pytest.mark.parametrize("missing", CELLS)
+def test_missing_netlist_fails(tmp_path, missing):
+    for cell in CELLS:
+        if cell != missing:
+            (tmp_path / f"{cell}.spice").write_text("")
+    with pytest.raises(pytest.fail.Exception, match=f"no extracted {missing}"):
+        netlists(str(tmp_path), CELLS)
