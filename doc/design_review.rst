@@ -5,7 +5,8 @@ Design review
 The plan has had four reviews. The first, before design work, gave R1 to R16. The second was made by
 reading the plan and the specification, with nothing simulated, and gave C1 to C4. The third, of step 2's
 plan after step 1 landed, gave S1 to S5, S5 from a second simulation of the extracted d3l22_1. The fourth,
-of the early routed block, gave B1 to B5. Each row gives the failing case, its severity, the fix or the
+of the early routed block, gave B1 to B5. The fifth, of step 3's plan after step 2 landed, worked a
+gate-level event model of the 2-bit ring and gave T1 to T5. Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the state of that test. This is the project's one
 review table.
 
@@ -271,3 +272,57 @@ covered; "not yet" names the part that brings the test.
      - a second ``make block`` does nothing; a planted routing failure leaves no 6_final.
      - shown: tests/test_block_make.py finds the built block up to date, and runs the recipe with a stand-in
        flow that fails or leaves routing violations, after which no 6_final is left (2026-12-20)
+   * - T1
+     - KI = XNOR(KO, KN) XOR ps is a parity of three inputs, so it pulses whichever of KO and ps moves
+       first: with the register and the next stage at data (KI = 1), the register takes the all-one
+       spacer, KO and ps both rise, and either midway state gives KI = 0, so the register passes a falling
+       wave while the next stage still holds data (about 0.7 pulses a spacer capture in the model).
+     - high
+     - At a complete spacer KI comes from the rails (all 1: KI = !KN; all 0: KI = KN), and ps only while
+       the word holds data or is part-way: KI = KO ? (KN xor rail) : (!KN xor ps), drawn with its
+       consensus terms (kigen_1).
+     - bench/kigen.sp on the extracted kigen_1 at tt and ss: KI's largest excursion against its final level
+       over every register move, bound 0.10 of vdd.
+     - not yet: lands with kigen_1; its bench row is listed in signoff/pending
+   * - T2
+     - ps taken from one bit's rails deadlocks a 2-bit register: bit 0's spacer arrives first, ps flips,
+       KI flips while bit 1 still holds data, and bit 1's spacer is never taken (0 of 40 seeds in the
+       model with one-bit ps, 40 of 40 with ps over every rail). A ring of one-bit stages cannot show it.
+     - high
+     - ps is a C-element of every rail of the word (a th22_1/th33_1 tree), an input of kigen_1; the PS
+       latch of C1 reads the same word-level ps.
+     - the gate-level ring of 2-bit stages with one bit delayed by an SDF file; the key-add ring bench's
+       delayed-operand runs.
+     - not yet: lands with kigen_1 and the key-add ring; listed in signoff/pending under block:function
+   * - T3
+     - With every register reset to the all-zero spacer the ring holds no data token: the filter turns the
+       held 00 into 11, the X register goes from spacer to spacer, its parity parts from K's and the ring
+       stalls at 0 tokens (0 of 40 seeds).
+     - high
+     - A register bit reset to DATA0 (d3lreg_rd0_1) in the filter register, with kigen_r_1 holding ps at 0;
+       d3lreg_r0_1 resets the other registers to the all-zero spacer. Each is a library cell with every
+       view.
+     - the ring bench from reset; a planted all-spacer reset of the ring, which must stall.
+     - not yet: lands with d3lreg_r0_1, d3lreg_rd0_1, kigen_r_1 and the ring; each cell's checks are
+       listed in signoff/pending
+   * - T4
+     - spfilter_1 as a two-level sum of products glitches on the rail that stays high: with PS = 0 and the
+       filter register holding 11 under KI = 0, D moves from 00 to data, the staying rail passes from the
+       spacer term to the data term and dips, its TH22 falls and holds, and the word never completes
+       (stall after 2 tokens in the model, every seed). Settled-level checks do not see it.
+     - high
+     - Y0 = D0 !D1 + !D1 !PS + D0 !PS and Y1 likewise, the consensus term drawn in the same complex gate.
+     - a bench row on the extracted spfilter_1 (the staying rail above 0.9 vdd over every move, tt and
+       ss), and a planted patch that removes the consensus devices, which the row must catch.
+     - not yet: lands with spfilter_1; its bench row is listed in signoff/pending
+   * - T5
+     - Step 3 holds about 80 to 90 arc sweeps a corner against step 2's 32, mostly binate or with state,
+       at 16 to 23 s a sweep on one core: 60 to 75 CPU-minutes, not the 25 planned, so CI nears 50 to 60
+       minutes on 2 cores.
+     - medium
+     - Characterisation sweeps every side state at the named grid point and the full grid only for the
+       slowest, with the arcs check judging the pick; it lands with the register, before the KI
+       generator.
+     - each issue's 2-core ``make test`` time in its closing note; ``make bench-char`` over the library.
+     - partly: the closing note of each step-3 issue gives its 2-core time; the shortened sweep lands with
+       d3lreg_1
