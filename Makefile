@@ -12,7 +12,7 @@ CHAR       := $(PYTHON) -m char
 JOBS       ?= $(shell nproc)
 
 # Library cells built so far (architecture, section 5), and the step-1 test layouts
-CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1
+CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1 d3l12_1 d3l23_1
 PRIMITIVES := $(sort $(basename $(notdir $(filter-out primitives/common.tcl,$(wildcard primitives/*.tcl)))))
 
 # The kit's hd neighbours, characterised beside them, and the corners of both
@@ -26,7 +26,7 @@ HDREF_LIBS := $(foreach corner,$(CORNERS),build/lib/hdref/hdref__$(corner).lib)
 SHEETS     := $(foreach cell,$(CELLS),build/datasheet/$(cell).md)
 
 .PHONY: all views gds extract char char-libs datasheets block block-bench signoff test unit pytest lef lib \
-        bench-char study and-study clean
+        bench-char study and-study met1free clean
 
 all: views extract char
 
@@ -115,13 +115,24 @@ lib: extract
 bench-char: extract
 	$(CHAR) bench -j $(JOBS) d3l22_1 $(HDREF)
 
+# Each cell's free share of the six inner hd met1 tracks (README section 3)
+met1free:
+	@for lef in $(foreach cell,$(CELLS),lef/$(cell).lef); do tclsh scripts/met1_free.tcl $$lef || exit 1; done
+
 # --------------------------------------------------------------------------
 #  Studies: printed, not gated
 # --------------------------------------------------------------------------
 
-# d3l22_1's supply charge in each window, A first against B first (README section 5)
+# Supply charge in each window by input order (README section 3): d3l22_1 and
+# d3l12_1 at both corners; d3l23_1 at both, and at tt beside the schematics
+# that its order study rejected
+ORDER_CANDIDATES := $(sort $(wildcard bench/study/d3l23_*.cdl))
+
 study: extract
-	$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --corner $(corner) &&) true
+	$(foreach cell,d3l22_1 d3l12_1,$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --cell $(cell) --corner $(corner) &&)) true
+	$(PYTHON) -m digest order --cell d3l23_1 --corner tt_025C_1v80 -j $(JOBS) \
+		--netlist build/extracted/d3l23_1.spice $(ORDER_CANDIDATES)
+	$(PYTHON) -m digest order --cell d3l23_1 --corner ss_100C_1v60
 
 # The dual-rail AND with each d3l34w22 candidate and the drawn d3l34w22_1, once
 # with the drawn xnor2_1 at tt and once with the split-stack stand-in at both
@@ -172,7 +183,7 @@ build/block/6_final.odb build/block/6_final.gds build/block/6_final.v &: $(BLOCK
 # delays and then with each output pair's gates slowed in turn (block/slow/),
 # which done must wait for
 MODELS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
-SLOW_PAIRS := and0 and1 or0 or1 vote
+SLOW_PAIRS := and0 and1 or0 or1 vote xor0 xor1 carry
 
 block-bench: build/block/6_final.v block/d3l_stage_tb.v $(MODELS) $(foreach pair,$(SLOW_PAIRS),block/slow/$(pair).sdf)
 	iverilog -g2012 -gspecify -o build/block/d3l_stage_tb.vvp block/d3l_stage_tb.v build/block/6_final.v $(MODELS)
