@@ -1,5 +1,5 @@
 // ==========================================================================
-//  d3l_stage.v : dual-rail AND, OR and vote stage with completion
+//  d3l_stage.v : dual-rail AND, OR, vote, XOR and carry stage
 // ==========================================================================
 // Each bit X travels on two rails, X_t (true) and X_f (false). Spacers are
 // all-zero and all-one in turn; a data value raises exactly one rail of a pair
@@ -17,13 +17,18 @@ module d3l_stage (
     output [1:0] or_f,
     output       vote_t,
     output       vote_f,
+    output [1:0] xor_t,
+    output [1:0] xor_f,
+    output       carry_t,
+    output       carry_f,
     output       done
 );
 
     wire two_f, pair_f;
-    wire [8:0] spacer;
-    wire [3:0] level1;
-    wire [1:0] level2;
+    wire [1:0] only_a, only_b, both, neither;
+    wire [11:0] spacer;
+    wire [5:0] level1;
+    wire [2:0] level2;
     wire       level3;
 
     // AND of each bit
@@ -46,6 +51,33 @@ module d3l_stage (
     d3l22_1    vote_f1 (.A(b_f[1]), .B(b_f[0]), .Y(pair_f));
     d3l34w22_1 vote_f2 (.A(two_f), .B(pair_f), .C(two_f), .D(pair_f), .Y(vote_f));
 
+    // XOR of each bit, the OR of two of the four products of the rails
+    // The AND and OR gates already form a_t b_t and a_f b_f, but they are
+    // not shared: each product drives one gate input, so that the four carry
+    // like loads whichever one a token raises.
+    // Going to the all-one spacer an OR rises with the first of its two
+    // products, and leaving it an OR that stays 1 hides the fall of its other
+    // product, so done does not wait for those edges. Each product must
+    // settle within one handshake.
+    d3l22_1    only_a0  (.A(a_t[0]), .B(b_f[0]), .Y(only_a[0]));
+    d3l22_1    only_b0  (.A(a_f[0]), .B(b_t[0]), .Y(only_b[0]));
+    d3l22_1    both0    (.A(a_t[0]), .B(b_t[0]), .Y(both[0]));
+    d3l22_1    neither0 (.A(a_f[0]), .B(b_f[0]), .Y(neither[0]));
+    d3l12_1    xor_t0   (.A(only_a[0]), .B(only_b[0]), .Y(xor_t[0]));
+    d3l12_1    xor_f0   (.A(both[0]), .B(neither[0]), .Y(xor_f[0]));
+    d3l22_1    only_a1  (.A(a_t[1]), .B(b_f[1]), .Y(only_a[1]));
+    d3l22_1    only_b1  (.A(a_f[1]), .B(b_t[1]), .Y(only_b[1]));
+    d3l22_1    both1    (.A(a_t[1]), .B(b_t[1]), .Y(both[1]));
+    d3l22_1    neither1 (.A(a_f[1]), .B(b_f[1]), .Y(neither[1]));
+    d3l12_1    xor_t1   (.A(only_a[1]), .B(only_b[1]), .Y(xor_t[1]));
+    d3l12_1    xor_f1   (.A(both[1]), .B(neither[1]), .Y(xor_f[1]));
+
+    // Carry out of a + b: the majority of a[1], b[1] and a[0] b[0]
+    // The majority is self-dual, so the false rail is the majority of the
+    // false rails.
+    d3l23_1    carry_t0 (.A(a_t[1]), .B(b_t[1]), .C(and_t[0]), .Y(carry_t));
+    d3l23_1    carry_f0 (.A(a_f[1]), .B(b_f[1]), .C(and_f[0]), .Y(carry_f));
+
     // Completion: 1 on a spacer, 0 on data, for every rail pair
     xnor2_1 done_a0 (.A(a_t[0]), .B(a_f[0]), .Y(spacer[0]));
     xnor2_1 done_a1 (.A(a_t[1]), .B(a_f[1]), .Y(spacer[1]));
@@ -56,15 +88,21 @@ module d3l_stage (
     xnor2_1 done_or0 (.A(or_t[0]), .B(or_f[0]), .Y(spacer[6]));
     xnor2_1 done_or1 (.A(or_t[1]), .B(or_f[1]), .Y(spacer[7]));
     xnor2_1 done_vote (.A(vote_t), .B(vote_f), .Y(spacer[8]));
+    xnor2_1 done_xor0 (.A(xor_t[0]), .B(xor_f[0]), .Y(spacer[9]));
+    xnor2_1 done_xor1 (.A(xor_t[1]), .B(xor_f[1]), .Y(spacer[10]));
+    xnor2_1 done_carry (.A(carry_t), .B(carry_f), .Y(spacer[11]));
 
     // C-element tree
     th22_1 tree_0 (.A(spacer[0]), .B(spacer[1]), .Y(level1[0]));
     th22_1 tree_1 (.A(spacer[2]), .B(spacer[3]), .Y(level1[1]));
     th22_1 tree_2 (.A(spacer[4]), .B(spacer[5]), .Y(level1[2]));
     th22_1 tree_3 (.A(spacer[6]), .B(spacer[7]), .Y(level1[3]));
+    th22_1 tree_8 (.A(spacer[8]), .B(spacer[9]), .Y(level1[4]));
+    th22_1 tree_9 (.A(spacer[10]), .B(spacer[11]), .Y(level1[5]));
     th22_1 tree_4 (.A(level1[0]), .B(level1[1]), .Y(level2[0]));
     th22_1 tree_5 (.A(level1[2]), .B(level1[3]), .Y(level2[1]));
+    th22_1 tree_10 (.A(level1[4]), .B(level1[5]), .Y(level2[2]));
     th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y(level3));
-    th22_1 tree_7 (.A(level3), .B(spacer[8]), .Y(done));
+    th22_1 tree_7 (.A(level3), .B(level2[2]), .Y(done));
 
 endmodule

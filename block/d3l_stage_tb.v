@@ -19,26 +19,31 @@ module d3l_stage_tb;
     // ----------------------------------------------------------------------
     // Pair i carries bit i of the value {a[1], a[0], b[1], b[0]}
     reg  [3:0] in_t, in_f;
-    wire [1:0] and_t, and_f, or_t, or_f;
-    wire       vote_t, vote_f, done;
+    wire [1:0] and_t, and_f, or_t, or_f, xor_t, xor_f;
+    wire       vote_t, vote_f, carry_t, carry_f, done;
 
     d3l_stage dut (
-        .a_t    (in_t[3:2]),
-        .a_f    (in_f[3:2]),
-        .b_t    (in_t[1:0]),
-        .b_f    (in_f[1:0]),
-        .and_t  (and_t),
-        .and_f  (and_f),
-        .or_t   (or_t),
-        .or_f   (or_f),
-        .vote_t (vote_t),
-        .vote_f (vote_f),
-        .done   (done)
+        .a_t     (in_t[3:2]),
+        .a_f     (in_f[3:2]),
+        .b_t     (in_t[1:0]),
+        .b_f     (in_f[1:0]),
+        .and_t   (and_t),
+        .and_f   (and_f),
+        .or_t    (or_t),
+        .or_f    (or_f),
+        .vote_t  (vote_t),
+        .vote_f  (vote_f),
+        .xor_t   (xor_t),
+        .xor_f   (xor_f),
+        .carry_t (carry_t),
+        .carry_f (carry_f),
+        .done    (done)
     );
 
-    wire [4:0] out_t = {vote_t, or_t, and_t};
-    wire [4:0] out_f = {vote_f, or_f, and_f};
-    string     out_name [5] = '{"and[0]", "and[1]", "or[0]", "or[1]", "vote"};
+    localparam integer PAIRS = 8;
+    wire [PAIRS-1:0] out_t = {carry_t, xor_t, vote_t, or_t, and_t};
+    wire [PAIRS-1:0] out_f = {carry_f, xor_f, vote_f, or_f, and_f};
+    string out_name [PAIRS] = '{"and[0]", "and[1]", "or[0]", "or[1]", "vote", "xor[0]", "xor[1]", "carry"};
 
     // ----------------------------------------------------------------------
     //  Completion edges
@@ -75,8 +80,10 @@ module d3l_stage_tb;
 
     task automatic show;
         $display("d3l_stage_tb: a_t %b a_f %b b_t %b b_f %b", in_t[3:2], in_f[3:2], in_t[1:0], in_f[1:0]);
-        $display("d3l_stage_tb: and_t %b and_f %b or_t %b or_f %b vote_t %b vote_f %b done %b",
-                 and_t, and_f, or_t, or_f, vote_t, vote_f, done);
+        $display("d3l_stage_tb: and_t %b and_f %b or_t %b or_f %b vote_t %b vote_f %b",
+                 and_t, and_f, or_t, or_f, vote_t, vote_f);
+        $display("d3l_stage_tb: xor_t %b xor_f %b carry_t %b carry_f %b done %b",
+                 xor_t, xor_f, carry_t, carry_f, done);
     endtask
 
     task automatic finish(input integer tokens_run);
@@ -137,20 +144,22 @@ module d3l_stage_tb;
     // ----------------------------------------------------------------------
     task automatic check_spacer(input logic level);
         integer i;
-        for (i = 0; i < 5; i = i + 1)
+        for (i = 0; i < PAIRS; i = i + 1)
             if (out_t[i] !== level || out_f[i] !== level)
                 error($sformatf("%s is %b%b, not the spacer %b%b",
                                 out_name[i], out_t[i], out_f[i], level, level));
     endtask
 
     task automatic check_data(input [3:0] value);
-        logic [1:0] a, b;
-        logic [4:0] expect_t;
-        integer     i;
+        logic [1:0]       a, b;
+        logic [2:0]       sum;
+        logic [PAIRS-1:0] expect_t;
+        integer           i;
         a = value[3:2];
         b = value[1:0];
-        expect_t = {(a[1] + a[0] + b[1] + b[0]) >= 3, a | b, a & b};
-        for (i = 0; i < 5; i = i + 1)
+        sum = a + b;
+        expect_t = {sum[2], a ^ b, (a[1] + a[0] + b[1] + b[0]) >= 3, a | b, a & b};
+        for (i = 0; i < PAIRS; i = i + 1)
             if ((out_t[i] ^ out_f[i]) !== 1'b1)
                 error($sformatf("%s is %b%b, not data", out_name[i], out_t[i], out_f[i]));
             else if (out_t[i] !== expect_t[i])

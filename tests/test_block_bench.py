@@ -12,7 +12,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "block", "d3l_stage_tb.v")
 STAGE = os.path.join(ROOT, "block", "d3l_stage.v")
-SLOW = {pair: os.path.join(ROOT, "block", "slow", f"{pair}.sdf") for pair in ("and0", "and1", "or0", "or1", "vote")}
+PAIRS = ("and0", "and1", "or0", "or1", "vote", "xor0", "xor1", "carry")
+SLOW = {pair: os.path.join(ROOT, "block", "slow", f"{pair}.sdf") for pair in PAIRS}
 MODELS = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v")))
 
 # The bench's own time-out counts steps; this only stops a hung simulator
@@ -55,13 +56,57 @@ FAULTS = {
         "before the last input",
         None,
     ),
-    # With the models' delays the vote settles before done, so this fault
-    # is only seen with the vote's gates slowed
+    "xor0_rails_crossed": (
+        "d3l12_1    xor_t0   (.A(only_a[0]), .B(only_b[0]), .Y(xor_t[0]));\n"
+        "    d3l12_1    xor_f0   (.A(both[0]), .B(neither[0]), .Y(xor_f[0]));",
+        "d3l12_1    xor_t0   (.A(only_a[0]), .B(only_b[0]), .Y(xor_f[0]));\n"
+        "    d3l12_1    xor_f0   (.A(both[0]), .B(neither[0]), .Y(xor_t[0]));",
+        "xor[0] is 1 for a 00 b 00, expected 0",
+        None,
+    ),
+    "carry_t_on_and1": (
+        "d3l23_1    carry_t0 (.A(a_t[1]), .B(b_t[1]), .C(and_t[0]), .Y(carry_t));",
+        "d3l23_1    carry_t0 (.A(a_t[1]), .B(b_t[1]), .C(and_t[1]), .Y(carry_t));",
+        "carry is 00, not data",
+        None,
+    ),
+    "xor1_product_on_a0": (
+        "d3l22_1    only_b1  (.A(a_f[1]), .B(b_t[1]), .Y(only_b[1]));",
+        "d3l22_1    only_b1  (.A(a_f[0]), .B(b_t[1]), .Y(only_b[1]));",
+        "xor[1] is 00, not data",
+        None,
+    ),
+    "carry_detector_stuck_at_spacer": (
+        "xnor2_1 done_carry (.A(carry_t), .B(carry_f), .Y(spacer[11]));",
+        "xnor2_1 done_carry (.A(carry_t), .B(carry_t), .Y(spacer[11]));",
+        "time-out, done is 1",
+        None,
+    ),
+    # With the models' delays an output pair settles before done, so these
+    # faults are only seen with the pair's gates slowed
     "vote_left_out_of_completion": (
         "xnor2_1 done_vote (.A(vote_t), .B(vote_f), .Y(spacer[8]));",
         "xnor2_1 done_vote (.A(a_t[1]), .B(a_f[1]), .Y(spacer[8]));",
         "vote is 11, not data",
         SLOW["vote"],
+    ),
+    "xor1_left_out_of_completion": (
+        "xnor2_1 done_xor1 (.A(xor_t[1]), .B(xor_f[1]), .Y(spacer[10]));",
+        "xnor2_1 done_xor1 (.A(b_t[1]), .B(b_f[1]), .Y(spacer[10]));",
+        "xor[1] is 00, not data",
+        SLOW["xor1"],
+    ),
+    "carry_left_out_of_completion": (
+        "xnor2_1 done_carry (.A(carry_t), .B(carry_f), .Y(spacer[11]));",
+        "xnor2_1 done_carry (.A(and_t[0]), .B(and_f[0]), .Y(spacer[11]));",
+        "carry is 00, not data",
+        SLOW["carry"],
+    ),
+    "second_branch_cut": (
+        "th22_1 tree_7 (.A(level3), .B(level2[2]), .Y(done));",
+        "th22_1 tree_7 (.A(level3), .B(level3), .Y(done));",
+        "xor[0] is 00, not data",
+        SLOW["xor0"],
     ),
 }
 
@@ -75,8 +120,10 @@ def run_bench(netlist, folder, delays=None):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on the path")
     image = os.path.join(folder, "d3l_stage_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", image, BENCH, netlist] + MODELS,
-                   check=True, capture_output=True, text=True, timeout=GUARD)
+    built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", image, BENCH, netlist] + MODELS,
+                           capture_output=True, text=True, timeout=GUARD)
+    if built.returncode != 0:
+        pytest.fail(f"iverilog: {built.stdout}{built.stderr}")
     command = ["vvp", "-n", image] + ([f"+sdf={delays}"] if delays else [])
     return subprocess.run(command, capture_output=True, text=True, timeout=GUARD)
 
