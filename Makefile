@@ -211,6 +211,7 @@ test: views extract char block block-bench
 	$(MAKE) unit
 	$(MAKE) pytest
 	$(MAKE) study
+	$(MAKE) met1free
 	$(MAKE) signoff
 
 clean:

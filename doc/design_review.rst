@@ -236,7 +236,7 @@ covered; "not yet" names the part that brings the test.
      - the instance check, with a planted extra buffer and a swapped master that must fail it.
      - shown: block/config.mk sets DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and no dont_touch; every
        library cell has a cell_footprint of its own; block/check_block.tcl holds 6_final.odb to
-       block/d3l_stage.v in ``make block`` (29 instances), and tests/test_block_check.py plants an extra
+       block/d3l_stage.v in ``make block`` (49 instances), and tests/test_block_check.py plants an extra
        kit buffer and a swapped master, which it fails (2026-12-20)
    * - B2
      - The floorplan's eliminate_dead_logic removes any cell whose output reaches no port: a closed ring
@@ -245,16 +245,17 @@ covered; "not yet" names the part that brings the test.
      - Every cell's output reaches a port, or cells are protected only around that step.
      - the instance check; the routed check's use of every cell.
      - shown: every cell of block/d3l_stage.v drives a port or the completion tree, whose output done is a
-       port; the instance check finds all 29 instances after routing, and the routed check finds every
-       step-2 cell in use (``signoff run signoff/d3l.toml``, 2026-12-20)
+       port; the instance check finds all 49 instances after routing, and the routed check finds every
+       drawn cell, d3l12_1 and d3l23_1 among them, in use (``signoff run signoff/d3l.toml``, 2026-12-20)
    * - B3
      - The routed check judges every listed cell; with step-3 cells undrawn it failed on a missing GDS even
        with routed:run pending.
      - medium
      - One pending row a cell not drawn yet (d3l:routed:CELL), removed as each cell joins the block.
      - signoff routed open on exactly those rows.
-     - shown: signoff/pending holds d3l:routed:CELL for the six step-3 cells, and the routed check is open on
-       exactly those (``signoff run signoff/d3l.toml``, 2026-12-20)
+     - shown: signoff/pending holds d3l:routed:CELL for the four step-3 cells and three reset variants not
+       drawn yet, and the routed check is open on exactly those (``signoff run signoff/d3l.toml``,
+       2026-12-20); d3l12_1 and d3l23_1 left the list as they joined the block
    * - B4
      - A small core stops at the power grid: PDN-0185, insufficient width for met4 straps at the platform's
        27.14 um pitch.

@@ -13,7 +13,7 @@ Two commands build and check the library from a clone.
 | command | what it does |
 |---|---|
 | `make` | draws every cell and test layout (mag, GDS, LEF, Magic's SPICE), writes the netlists that sign-off simulates, and characterises the library and the kit's hd neighbours at both corners |
-| `make test` | runs `make`, routes the block (`make block`), the Tcl unit tests, the pytest suites, the printed studies (`make study`) and the sign-off runs in order: primitives, hdref, d3l |
+| `make test` | runs `make`, routes the block (`make block`), the Tcl unit tests, the pytest suites, the printed studies (`make study`), the free met1 share of each cell (`make met1free`) and the sign-off runs in order: primitives, hdref, d3l |
 
 Two more commands follow a change of layout or circuit: `make lef` copies the rebuilt LEF into lef/, and
 `make lib` copies the rebuilt Liberty into lib/ and regenerates the specify blocks of the Verilog models and
@@ -29,13 +29,14 @@ selda::fet n -type nfet_01v8 -w 0.36 -l 0.15 -nf 2 -shared drain
 selda::fet p -type pfet_01v8_hvt -w 0.42 -l 0.15 -nf 3
 selda::tap ntap -width 1.2 ; selda::ring ptap -around cellbox
 selda::via li1 met2 -at {0 0} -cuts 2
-selda::cell d3l22 -drive 1 ; selda::views d3l22_1
+selda::cell d3l34w22 -drive 1 ; selda::views d3l34w22
 ```
 
 Each command returns a Tcl dict of what it drew (terminals as layer and rectangle in um, and for a FET its
 model name). A bad argument stops the command with one line that names the argument, before anything is
 painted. `selda::views CELL` writes build/mag, build/gds, build/lef and build/spice; nothing under build/
-is committed.
+is committed. CELL may be the full name (d3l34w22_1) or the base name when one drive of it is drawn in the
+session; where several are, the command names them and writes nothing.
 
 ## 2. Tools
 
@@ -49,6 +50,7 @@ The project needs the tools below, all on the machine's PATH, and the sky130A ki
 | Icarus Verilog | the truth table of each Verilog model, which char holds the Liberty function to, and the block's gate-level bench |
 | OpenROAD-flow-scripts (under `$FLOW_HOME`), with OpenROAD and Yosys | the routed block |
 | OpenSTA (sta) | reads the statetable Liberty in the tests of char/ |
+| tclsh (Tcl 8.6) | the free met1 share of each cell's LEF (scripts/met1_free.tcl) |
 | Python 3.11 with NumPy and pytest | char/ and its tests |
 | signoff | the project's sign-off |
 
@@ -59,18 +61,33 @@ signoff/pending, with its reason; CI prints that list and fails on `SIGNOFF FAIL
 
 ## 3. Cells
 
-The library holds the five cells of step 2, the central cells of the first release; the six of step 3 stand in
-signoff/pending, check by check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside its
-nearest hd cell where the kit has one. The table gives the sites and areas of the run of `signoff run
-signoff/d3l.toml` on 2026-12-20.
+The library holds the five cells of step 2, the central cells of the first release, and the first two
+of step 3, d3l12_1 and d3l23_1. The other four of step 3 and the three reset variants stand in
+signoff/pending, check by check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside
+its nearest hd cell where the kit has one. The table gives the sites and areas of the run of `signoff run
+signoff/d3l.toml` on 2026-12-20, and the free met1 share of each LEF (`make met1free`, 2026-12-20).
 
-| cell | function | sites | area (um2) | nearest hd cell | its area (um2) |
-|---|---|---|---|---|---|
-| d3l22_1 | Y = A B | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
-| th22_1 | C-element: Y = A B + Y (A + B) | 7 | 8.758 | sky130_fd_sc_hd__maj3_1, Y fed back to C | 10.010 |
-| xnor2_1 | Y = !(A ^ B) | 7 | 8.758 | sky130_fd_sc_hd__xnor2_1 | 8.758 |
-| d3l34_1 | Y = ABC + ABD + ACD + BCD | 11 | 13.763 | none (maj3_1 is the nearest threshold gate) | 10.010 |
-| d3l34w22_1 | Y = AB + (A + B)(C + D) | 12 | 15.014 | none | - |
+| cell | function | sites | area (um2) | free met1 (%) | nearest hd cell | its area (um2) |
+|---|---|---|---|---|---|---|
+| d3l22_1 | Y = A B | 6 | 7.507 | 55.6 | sky130_fd_sc_hd__and2_1 | 6.256 |
+| th22_1 | C-element: Y = A B + Y (A + B) | 7 | 8.758 | 40.1 | sky130_fd_sc_hd__maj3_1, Y fed back to C | 10.010 |
+| xnor2_1 | Y = !(A ^ B) | 7 | 8.758 | 32.1 | sky130_fd_sc_hd__xnor2_1 | 8.758 |
+| d3l34_1 | Y = ABC + ABD + ACD + BCD | 11 | 13.763 | 23.3 | none (maj3_1 is the nearest threshold gate) | 10.010 |
+| d3l34w22_1 | Y = AB + (A + B)(C + D) | 12 | 15.014 | 30.7 | none | - |
+| d3l12_1 | Y = A + B | 6 | 7.507 | 100.0 | sky130_fd_sc_hd__or2_1 | 6.256 |
+| d3l23_1 | Y = AB + AC + BC | 8 | 10.010 | 100.0 | sky130_fd_sc_hd__maj3_1 | 10.010 |
+
+The free met1 share is the part of the six inner hd met1 tracks (y = 0.51 to 2.21 um, 0.34 um apart) at
+which a met1 square of the minimum width, centred on the track, keeps the met1 spacing along x and y from
+every met1 shape of the cell's LEF.
+scripts/met1_free.tcl measures it, and its tests hold it to the kit's own cells: 100% for and2_1, or2_1,
+maj3_1 and xnor2_1, which use li1 and poly alone, 65.9% for fa_1 and 80.1% for dfxtp_1. The router takes every
+free stretch as a track, so a cell with a low share leaves less room for the nets above it. Four step-2 cells
+are under 50%, because each was drawn with one net or more on met1 where li1 could not cross a strap:
+th22_1 takes yb from the reset stack to the set stack and the inverter's gate, and Y back to the feedback
+gate, on met1; xnor2_1 joins n1 to the second Y column on met1; d3l34_1 runs x3, m and yb on met1 across its
+two islands; d3l34w22_1 runs A above the contact row and yb below and above it on met1. d3l12_1 and d3l23_1
+keep every wire inside the cell on li1 and poly.
 
 d3l22_1 is a NAND2 and an inverter. Its pull-down is split into two halves that share the NAND output yb:
 VGND-B-A-yb through x1 and VGND-A-B-yb through x2, so that one inner node charges whichever input of a token
@@ -79,11 +96,13 @@ the pull-up, A's by li1 over B's second gate, and yb, boxed in by A's strap, rea
 inverter's gate on met1. Each input then drives one stack finger next to yb and one next to VGND, and one
 pull-up. The cell keeps 6 sites, one more than and2_1.
 
-`make study` runs bench/study/d3l22_order.sp through `python3 -m digest order`: each data value between
-an all-zero and an all-one spacer, once with A 50 ps before B and once with B first, and the supply charge
-of each window. On 2026-12-19 the largest difference between the two orders was 0.091 fC at tt and
-0.070 fC at ss; the layout drawn before, with B next to VGND in both halves, gave 1.228 fC and 0.770 fC,
-when both inputs fall. The study is printed, not gated.
+`make study` runs the order study of every D3L gate of two or three inputs through `python3 -m digest
+order`. bench/study/order.py writes one deck a cell (bench/study/CELL_order.sp): each data value between an
+all-zero and an all-one spacer, reached with the inputs in every order of arrival, each 50 ps after the one
+before, and the supply charge of each window. The figure is order_diff_max_fc, the largest difference between
+orders in any window. For d3l22_1 it was 0.091 fC at tt and 0.070 fC at ss (`make study`, 2026-12-20, the
+same charges as the two-order deck gave on 2026-12-19); the layout drawn before, with B next to VGND in both
+halves, gave 1.228 fC and 0.770 fC, when both inputs fall. The study is printed, not gated.
 
 The table below compares d3l22_1 with and2_1 at an input transition of 122 ps and a load of 8.9 fF. The
 figures come from the committed Liberty, which `make lib` made on 2026-12-20 and CI rebuilds in every
@@ -203,6 +222,82 @@ The fault tests/faults/d3l34w22_weight_swap.patch swaps the weighted A with the 
 (pin labels) and the CDL together; LVS still passes and signoff's logic check finds the cell computing
 CB + (C + B)(A + D) (`signoff run signoff/d3l.toml`, 2026-12-20).
 
+d3l12_1 is the OR gate, the dual of d3l22_1: a NOR2 and an inverter. Its series pull-up is split into two
+halves that share yb, VPWR-A-B-yb through p1 and VPWR-B-A-yb through p2, and A and B pull yb down in
+parallel. The pull-up gates run A B A B; A's two gates are bridged over the pull-up, and B's are joined by a
+poly bar in the contact row that passes under the end of A's second gate, which stops above the row. With
+both inputs joined in poly, yb runs on li1 from its pull-up column over that gate to both nfets and the
+inverter's gate, and the cell has no met1 inside. A's bridge is 0.305 um tall rather than 0.15 um, so that A
+carries as much capacitance as B, which yb couples into through the bar. The inverter's nfet is 0.45 um:
+the split pull-up already pulls yb up faster than or2_1's series pair, and the smaller gate on yb speeds the
+output's rise. The table compares it with or2_1 at 122 ps and 8.9 fF, from the committed Liberty (`make
+lib`, 2026-12-20); delay and energy are from A.
+
+| figure | d3l12_1 tt | or2_1 tt | d3l12_1 ss | or2_1 ss |
+|---|---|---|---|---|
+| delay, Y rising (ps) | 160 | 167 | 249 | 239 |
+| delay, Y falling (ps) | 220 | 307 | 348 | 497 |
+| internal energy, rise plus fall (fJ) | 18.7 | 20.9 | 15.2 | 16.9 |
+| leakage, mean over states (pW) | 4.90 | 2.93 | 5.69 | 8.29 |
+| input capacitance A / B (fF) | 2.14 / 2.17 | 1.62 / 1.61 | 2.05 / 2.08 | 1.57 / 1.57 |
+
+At tt its rise is within 1.00x of or2_1's and its fall 0.72x; at ss the rise is 1.04x (B: 1.08x). Its order
+study gives 0.111 fC at tt and 0.102 fC at ss (`make study`, 2026-12-20), when the data value 00 follows the
+all-one spacer.
+
+d3l23_1 is the majority gate, a static complex gate and an inverter. Its circuit was chosen on schematics by
+the order study, which takes every data value with the three inputs in each of their six orders of arrival.
+The winner holds three product terms, VGND-A-B-yb, VGND-B-C-yb and VGND-C-A-yb, and the same pull-up in
+pfets, so that each input sits once next to the rail and once next to yb, and renaming A B C to B C A maps
+the cell onto itself. maj3_1's terms put A next to the rail twice and B next to the output twice. The
+table gives the schematics at minimum widths and the drawn cell, extracted, at tt (`make study`,
+2026-12-20); the rejected schematics stay in bench/study/.
+
+| circuit | devices | order_diff_max_fc (fC) | where |
+|---|---|---|---|
+| cyclic (drawn as d3l23_1, extracted) | 14 | 0.549 | 101, all-zero spacer to data, C before A |
+| cyclic, schematic | 14 | 0.437 | 010, data to all-one spacer |
+| cyclicrev (the pull-up in the other cyclic order) | 14 | 0.433 | 010, data to all-one spacer |
+| split (each term in two halves of opposite order) | 26 | 0.293 | 001, data to all-one spacer |
+| mirrorsplit (the mirror with its A B stack and its C branch each in two halves) | 22 | 0.662 | 011, data to all-zero spacer |
+| mirrorab (the mirror with its A B stack split) | 16 | 0.676 | 100, data to all-one spacer |
+| mirror, (A B) or (C (A or B)) | 12 | 0.986 | 000, data to all-one spacer |
+| terms, one series pair a term as in maj3_1 (A next to the rail twice) | 14 | 1.596 | 111, all-zero spacer to data |
+
+No circuit meets the aim of 0.2 fC. Where one input stays still, the other two arrive 50 or 100 ps apart
+depending on the order, and a majority gate switches on the deciding input, so the inner node behind the
+other one charges or not with that gap: the split circuit, order-balanced by construction, still shows
+0.293 fC. A run of the same deck with only the switching inputs taking places, always 50 ps apart (at tt, not
+a make target), gave 0.0006 fC for split, 0.342 for cyclic, 0.322 for cyclicrev, 0.986 for mirror and 1.596
+for terms, the same ranking among the circuits that fit maj3_1's 8 sites. The split circuit needs about 13
+gate columns, so cyclic was drawn. Extracted, it gives 0.549 fC at tt and 0.439 fC at ss, at the same
+vector at both corners; equalising the extracted inner nodes or the input-to-yb couplings in the netlist
+left it between 0.53 and 0.59 fC (a run on edited netlists, 2026-12-20, not kept).
+
+The cell is drawn right to left from the schematic, so that the inverter shares the rail column at the
+right edge; both rows carry the gates C B C A B A. C's gates are bridged over the pull-up, and so are A's,
+whose span does not overlap C's; B's gates, inside both spans, are joined by li1 along the contact row. yb
+runs on li1 under the contact row to the n columns and over it to the p columns, and both runs end on a
+riser that holds the inverter's gate contact, so the cell has no met1 inside. The rail and output contacts
+are drawn in the recipe with li1 enclosing them along x, which leaves yb's runs 0.17 um from them. The gate
+pitch is 0.36 um over an uncontacted node, 0.42 um over a contact and 0.50 um between two gate contacts, and
+the cell takes 8 sites, as maj3_1 does. The C bridge (0.29 um) and the A bridge (0.19 um) are taller than
+the minimum, and yb's runs step onto their own row's contacts away from B's strap, to bring the three pin
+capacitances within 1.2% of each other; drawn at the minimum, B's was 6.1% above C's. At 122 ps and 8.9 fF
+(`make lib`, 2026-12-20), with delay and energy from A and the worst of the three inputs beside it:
+
+| figure | d3l23_1 tt | maj3_1 tt | d3l23_1 ss | maj3_1 ss |
+|---|---|---|---|---|
+| delay, Y rising (ps) | 217 | 221 | 383 | 348 |
+| delay, Y falling (ps) | 403 | 436 | 666 | 722 |
+| worst delay over A, B, C, rising / falling (ps) | 217 / 406 | 226 / 442 | 384 / 672 | 350 / 733 |
+| internal energy, rise plus fall (fJ) | 26.1 | 28.1 | 20.9 | 22.7 |
+| leakage, mean over states (pW) | 6.11 | 6.12 | 10.7 | 10.3 |
+| input capacitance A / B / C (fF) | 3.03 / 3.05 / 3.02 | 2.95 / 2.99 / 3.52 | 2.88 / 2.90 / 2.87 | 2.86 / 2.89 / 3.42 |
+
+At ss the rise is 1.10x maj3_1's, since its two pfets in series are at 0.42 um; the fall is faster at both
+corners.
+
 bench/vectors_central.sp drives d3l22_1, th22_1 and xnor2_1 together through the walk 00 01 11 10 00 10 11
 01 00, which enters every input vector from each of its neighbours, and th22_1's holding vectors from both
 held states, with 5 ns steps. Beside them, d3l34_1 and d3l34w22_1 share four inputs that take each of the 64
@@ -213,6 +308,15 @@ bench/vectors_central.py, and its test fails when the two differ. In `signoff ru
 below threshold was 3.6e-7 of vdd at tt and 2.8e-7 at ss (release_worst_frac, bound 0.10), and th22_1's
 held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vector whose level is read agrees with the
 transient within 1% of vdd at tt (tests/test_vectors_central.py).
+
+bench/vectors_core.sp, written by bench/vectors_core.py, does the same for step 3: d3l12_1 walks the square,
+and beside it d3l23_1 walks a circuit of the 24 directed edges of the 3-cube on its own inputs, so that it is
+read at each of its four vectors with Y = 0 from each of its three neighbours (3 levels for d3l12_1, 13 for
+d3l23_1, each with the start). Both generators share bench/vectors.py. In `signoff run signoff/d3l.toml` on
+2026-12-20 the highest release was 2.8e-7 of vdd at tt and 1.2e-7 at ss (release_core, bound 0.10).
+hold_worst_frac joins the deck with th33_1, the first step-3 cell with state, so the row hold_core stays in
+signoff/pending. tests/test_vectors_core.py holds the walks, the outputs' functions, their flatness and a
+.op at each read level to the transient, as for the step-2 bench.
 
 The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and a three-input
 C-element) is the study that chose d3l34w22_1's circuit before it was drawn. `make and-study` runs
@@ -312,14 +416,23 @@ peak memory and the time a sweep takes.
 
 ## 6. The routed block
 
-block/d3l_stage.v is the first form of the request's block: a dual-rail stage in which each of the five
-step-2 cells does logic work. For two 2-bit operands a and b it gives the bitwise AND (d3l22_1 on the true
-rails and d3l34w22_1 on the false rails, as in the dual-rail AND), the bitwise OR (the same gates with the
-rails swapped) and a vote that is 1 when three or more of the four input bits are 1 (d3l34_1 on the true
-rails; on the false rails two or more of four, from d3l34w22_1, d3l22_1 and a d3l34w22_1 used as an OR). An
-xnor2_1 on every rail pair, inputs and outputs, gives 1 on a spacer and 0 on data, and a tree of eight
-th22_1 merges the nine into done, which rises once every pair is a spacer and falls once every pair holds
-data. Every output reaches a port, so the floorplan removes nothing.
+block/d3l_stage.v is the first form of the request's block: a dual-rail stage in which each of the seven
+cells drawn so far does logic work. For two 2-bit operands a and b it gives the bitwise AND (d3l22_1 on the
+true rails and d3l34w22_1 on the false rails, as in the dual-rail AND), the bitwise OR (the same gates with
+the rails swapped), a vote that is 1 when three or more of the four input bits are 1 (d3l34_1 on the true
+rails; on the false rails two or more of four, from d3l34w22_1, d3l22_1 and a d3l34w22_1 used as an OR), the
+bitwise XOR, which is the key-add of the request's block, and the carry out of a + b. Each XOR rail is a
+d3l12_1 over two d3l22_1 products of the rails (xor_t = a_t b_f + a_f b_t, xor_f = a_t b_t + a_f b_f), and the
+carry is d3l23_1 on the true rails of a[1], b[1] and a[0] b[0] (the AND's true rail of bit 0), and d3l23_1
+on their false rails, since the majority is self-dual. The four products of each XOR bit are not taken from
+the AND and OR gates, so that each drives one gate input and they carry like loads. An xnor2_1 on every
+rail pair, inputs and outputs, gives 1 on a spacer and 0 on data, and a tree of eleven th22_1 merges the
+twelve into done, which rises once every pair is a spacer and falls once every pair holds data. Every output
+reaches a port, so the floorplan removes nothing.
+
+An XOR rail, like vote_f, rises to the all-one spacer with the first of its two products and, leaving it,
+stays 1 while one product falls, so done does not wait for those inner edges: each must settle within one
+handshake, which the bench's 10 ns steps allow.
 
 `make block` runs ORFS on the sky130hd platform with no synthesis (SYNTH_NETLIST_FILES), the library's LEF,
 Liberty (tt) and GDS beside the kit's, and the kit's tap and fill cells (block/config.mk). Nothing may change
@@ -349,11 +462,11 @@ The table gives the block as routed on 2026-12-20 (`make block`, build/block/wor
 |---|---|
 | die | 60 x 60 um (3600 um2) |
 | core | 48.76 x 48.96 um (2387 um2) |
-| cells | 29 library cells, 30 taps, 285 fill |
-| standard-cell area | 327.8 um2, 14% of the core |
-| wirelength after detailed routing | 734 um (met1 126, met2 313, met3 294), 221 vias |
-| detailed-routing violations | 3, 3, 6 and 0 in its four iterations, all on met1 (spacing, and two shorts in the third) |
-| run time of the flow | 88 to 115 s |
+| cells | 49 library cells, 30 taps, 276 fill |
+| standard-cell area | 490 um2, 21% of the core |
+| wirelength after detailed routing | 1057 um (met1 279, met2 467, met3 309), 363 vias |
+| detailed-routing violations | 28, 3, 1 and 0 in its four iterations |
+| run time of the flow | 89 s |
 
 block/d3l_stage_tb.v is a four-phase testbench in Icarus Verilog on the routed netlist with the cells'
 models (`make block-bench`, part of `make test`). It plays 32 tokens: the 16 values of a and b twice, the
@@ -363,15 +476,18 @@ each time. For each token it waits for done to rise on the spacer and to fall on
 time-out counted in polls, checks the outputs against the function and that each pair holds one kind of
 value, and counts one rise and one fall of done. It runs once with the models' delays and once with each
 output pair's two gates slowed to 5 ns by an SDF file (block/slow/), since with the models' delays an
-output pair left out of the completion tree would settle before done switched and go unseen. On the routed
-netlist of 2026-12-20 it printed `d3l_stage_tb: 32 tokens, 0 errors` in all six runs.
-tests/test_block_bench.py plants crossed output rails, a wrong vote, a completion detector that always
-sees a spacer, a cut tree and a pair left out of completion, and the bench fails each.
+output pair left out of the completion tree would settle before done switched and go unseen. It checks the
+XOR against a ^ b and the carry against bit 2 of a + b. On the routed netlist of 2026-12-20 it printed
+`d3l_stage_tb: 32 tokens, 0 errors` in all nine runs. tests/test_block_bench.py plants crossed output rails
+(of an OR and of an XOR bit), a wrong vote, a d3l23_1 fed a wrong input, an XOR product fed a wrong rail,
+completion detectors that always see a spacer, cut branches of the tree, and the vote, an XOR bit and the
+carry left out of completion, and the bench fails each; the faults of a pair left out are seen only with
+that pair slowed, which shows that each SDF file takes effect.
 
 The die is larger than the cells need because the platform's met4 straps, 27.14 um apart, must fit the
-core. In `signoff run signoff/d3l.toml` the routed check passes DRC (Magic and KLayout), LVS (364 devices)
-and uses every step-2 cell as now drawn; it is open only on the six step-3 cells, which join the block as
-they are drawn.
+core. In `signoff run signoff/d3l.toml` on 2026-12-20 the routed check passes DRC (Magic and KLayout), LVS
+(554 devices) and uses every drawn cell as now drawn; it is open only on the four step-3 cells and three
+reset variants not drawn yet, which join the block as they are drawn.
 
 ## 7. Repository
 
@@ -384,10 +500,10 @@ The layout of the repository follows the plan.
 | cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
 | char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
 | lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
-| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central); bench/study/ holds printed studies and their candidate schematics |
+| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central, vectors_core) and the generators of the vector benches; bench/study/ holds printed studies, the order decks' generator and the candidate schematics |
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
-| scripts/ | the Magic batch driver that the Makefile runs |
+| scripts/ | the Magic batch driver that the Makefile runs, and the free met1 share of a LEF |
 | block/ | the routed block's structural Verilog, ORFS set-up and constraints |
 | tests/ | tcltest suites and the pytest suites of char/, digest/, the benches and the block; tests/cases/ holds inputs the project wrote; tests/faults/ holds the planted faults |
 | doc/ | the design review table |
