@@ -82,3 +82,29 @@ proc selda::template::pin {name rect args} {
     track_in $name $rect
     return [selda::label_port $name li1 $rect -index [dict get $option index] -class [dict get $option class] -use signal]
 }
+
+# Y: the output inverter's two drain columns joined by a li1 strip at one
+# side of the cell; returns the strip, the cell's output pin
+proc selda::template::output_strip {args} {
+    set option [selda::options output_strip {n "" p "" column 1 side right width ""} $args]
+    dict with option {}
+    if {$side ni {left right}} {
+        error "selda::output_strip: -side '$side' is not left or right"
+    }
+    lassign [dict get [lindex [dict get $n columns] $column] li] nx1 ny1 nx2 ny2
+    lassign [dict get [lindex [dict get $p columns] $column] li] px1 py1 px2 py2
+    set rail_li [selda::rule rail_li_half]
+    set li_width [selda::rule li_width]
+    if {$side eq "right"} {
+        set edge [expr {$width - $rail_li}]
+        set strip [list [expr {$edge - $li_width}] $ny1 $edge $py2]
+        selda::rect li1 $nx1 $ny1 $edge $ny2
+        selda::rect li1 $px1 $py1 $edge $py2
+    } else {
+        set strip [list $rail_li $ny1 [expr {$rail_li + $li_width}] $py2]
+        selda::rect li1 $rail_li $ny1 $nx2 $ny2
+        selda::rect li1 $rail_li $py1 $px2 $py2
+    }
+    selda::rect li1 {*}$strip
+    return $strip
+}

@@ -497,6 +497,26 @@ tcltest::test rules-locals-stay-in-the-caller {nothing is set globally} -body {
 } -result 0
 
 # --------------------------------------------------------------------------
+#  selda::template::output_strip
+# --------------------------------------------------------------------------
+
+tcltest::test output-strip-side-nokit-refused {-side is left or right} -body {
+    refused strip_side {
+        set n [selda::fet N -type nfet_01v8 -w 0.36 -nf 1 -sc 1 -gate none]
+        set p [selda::fet P -type pfet_01v8_hvt -w 0.42 -nf 1 -sc 1 -gate none -at {0 1.485}]
+        selda::template::output_strip -n $n -p $p -side nokit -width 1.38
+    }
+} -match glob -result {painted, then: selda::output_strip: -side 'nokit'*}
+
+tcltest::test output-strip-right-edge {the strip ends 0.085 inside the right side} -body {
+    drawn strip_right {
+        set n [selda::fet N -type nfet_01v8 -w 0.36 -nf 1 -sc 1 -gate none]
+        set p [selda::fet P -type pfet_01v8_hvt -w 0.42 -nf 1 -sc 1 -gate none -at {0 1.485}]
+        selda::template::output_strip -n $n -p $p -side right -width 1.38
+    }
+} -match numbers -result {1.125 0.01 1.295 1.865}
+
+# --------------------------------------------------------------------------
 #  The request's session, as written
 # --------------------------------------------------------------------------
 # The views go to a folder of the test's own, so that build/ is left as make

@@ -88,13 +88,7 @@ proc d3l22 {args} {
     selda::rect met1 [expr {$gx2 - $m1_w - $m1_enc}] $gy1 [expr {$gx2 - $m1_enc}] $uy2
 
     # Y: both output columns, joined at the right edge, clear of the inverter's gate contact
-    lassign [dict get [lindex [dict get $inv_n columns] 1] li] nx1 ny1 nx2 ny2
-    lassign [dict get [lindex [dict get $inv_p columns] 1] li] qx1 qy1 qx2 qy2
-    set edge [expr {[dict get $frame width] - $rail_li}]
-    set output [list [expr {$edge - $li_width}] $ny1 $edge $qy2]
-    selda::rect li1 {*}$output
-    selda::rect li1 $nx1 $ny1 $edge $ny2
-    selda::rect li1 $qx1 $qy1 $edge $qy2
+    set output [selda::template::output_strip -n $inv_n -p $inv_p -column 1 -side right -width [dict get $frame width]]
 
     # Pins on hd track crossings
     set pins {}

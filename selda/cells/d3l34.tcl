@@ -205,12 +205,7 @@ proc d3l34 {args} {
     # --------------------------------------------------------------------
     #  Y: both inverter outputs on a strip at the left edge
     # --------------------------------------------------------------------
-    lassign [dict get [lindex [dict get $inv_n columns] 0] li] nx1 ny1 nx2 ny2
-    lassign [dict get [lindex [dict get $inv_p columns] 0] li] qx1 qy1 qx2 qy2
-    set output [list $rail_li $ny1 [expr {$rail_li + $li_width}] $qy2]
-    selda::rect li1 {*}$output
-    selda::rect li1 $rail_li $ny1 $nx2 $ny2
-    selda::rect li1 $rail_li $qy1 $qx2 $qy2
+    set output [selda::template::output_strip -n $inv_n -p $inv_p -column 0 -side left -width $width]
 
     # Pins on hd track crossings
     set pins {}

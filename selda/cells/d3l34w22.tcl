@@ -178,13 +178,7 @@ proc d3l34w22 {args} {
         [expr {$i_x + $cut / 2 + $m1_enc}] [expr {$pad_cut + $cut / 2 + $m1_dir}]
 
     # Y: both inverter outputs on a strip at the right edge
-    lassign [dict get [lindex [dict get $inv_n columns] 1] li] nx1 ny1 nx2 ny2
-    lassign [dict get [lindex [dict get $inv_p columns] 1] li] qx1 qy1 qx2 qy2
-    set edge [expr {$width - $rail_li}]
-    set output [list [expr {$edge - $li_width}] $ny1 $edge $qy2]
-    selda::rect li1 {*}$output
-    selda::rect li1 $nx1 $ny1 $edge $ny2
-    selda::rect li1 $qx1 $qy1 $edge $qy2
+    set output [selda::template::output_strip -n $inv_n -p $inv_p -column 1 -side right -width $width]
 
     # Pins on hd track crossings
     set pins {}

@@ -123,12 +123,8 @@ proc th22 {args} {
     selda::rect met1 $tap_x1 $low_y1 [expr {$tap_x1 + $m1_w}] $ty2
 
     # Y: both inverter outputs on a strip at the left edge
-    lassign [dict get [lindex [dict get $inv_n columns] 0] li] nx1 ny1 nx2 ny2
-    lassign [dict get [lindex [dict get $inv_p columns] 0] li] qx1 qy1 qx2 qy2
-    set output [list $rail_li $ny1 [expr {$rail_li + $li_width}] $qy2]
-    selda::rect li1 {*}$output
-    selda::rect li1 $rail_li $ny1 $nx2 $ny2
-    selda::rect li1 $rail_li $qy1 $qx2 $qy2
+    set output [selda::template::output_strip -n $inv_n -p $inv_p -column 0 -side left -width $width]
+    lassign [dict get [lindex [dict get $inv_p columns] 0] li] qx1
 
     # Y back to the feedback gate on met1, over the top of the stacks
     set rail_gap [expr {$height - [selda::rule rail_width] / 2 - $m1_space}]
