@@ -241,7 +241,7 @@ lib`, 2026-12-20); delay and energy are from A.
 | leakage, mean over states (pW) | 4.90 | 2.93 | 5.69 | 8.29 |
 | input capacitance A / B (fF) | 2.14 / 2.17 | 1.62 / 1.61 | 2.05 / 2.08 | 1.57 / 1.57 |
 
-At tt its rise is within 1.00x of or2_1's and its fall 0.72x; at ss the rise is 1.04x (B: 1.08x). Its order
+At tt its rise is 0.96 to 0.99x or2_1's and its fall 0.72 to 0.76x; at ss the rise is 1.04x (B: 1.08x). Its order
 study gives 0.111 fC at tt and 0.102 fC at ss (`make study`, 2026-12-20), when the data value 00 follows the
 all-one spacer.
 
@@ -295,8 +295,7 @@ capacitances within 1.2% of each other; drawn at the minimum, B's was 6.1% above
 | leakage, mean over states (pW) | 6.11 | 6.12 | 10.7 | 10.3 |
 | input capacitance A / B / C (fF) | 3.03 / 3.05 / 3.02 | 2.95 / 2.99 / 3.52 | 2.88 / 2.90 / 2.87 | 2.86 / 2.89 / 3.42 |
 
-At ss the rise is 1.10x maj3_1's, since its two pfets in series are at 0.42 um; the fall is faster at both
-corners.
+At ss the worst rise is 1.10x maj3_1's; the fall is faster at both corners.
 
 bench/vectors_central.sp drives d3l22_1, th22_1 and xnor2_1 together through the walk 00 01 11 10 00 10 11
 01 00, which enters every input vector from each of its neighbours, and th22_1's holding vectors from both
