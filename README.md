@@ -513,9 +513,9 @@ The layout of the repository follows the plan.
 holds no sky130A. It checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
 signoff/pending and fails on a failed sign-off. It also needs ORFS, named by FLOW_HOME, and OpenROAD and
 Yosys for the routed block. A run on a fresh clone with an empty HOME, pinned to two cores with taskset,
-took 2120 s for `make test` on 2026-12-20 with the seven cells drawn so far, against CI's limit of 60
-minutes. Characterisation is most of it (2210 s of jobs, d3l34w22_1 at ss the slowest at 262 s), then the
-pytest suite (473 s) and the routed block.
+took 2120 s and 2266 s for `make test` in two runs on 2026-12-20 with the seven cells drawn so far, against
+CI's limit of 60 minutes. Characterisation is most of it (about 2200 s of jobs, d3l34w22_1 at ss the slowest
+at 262 s), then the pytest suite (473 s and 567 s) and the routed block.
 
 `make bench-char` on 2026-12-19 characterised d3l22_1 and the four hd cells at both corners in 111 s of
 wall time with eight workers, and in 169 s with two, which stands for a 2-core machine. The jobs took
