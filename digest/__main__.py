@@ -2,7 +2,6 @@
 #  __main__.py : command line of digest
 # ==========================================================================
 import argparse
-import concurrent.futures
 import glob
 import os
 import sys
@@ -24,21 +23,7 @@ def command_order(arguments):
     deck = arguments.deck or os.path.join("bench", "study", f"{base}_order.sp")
     netlists = arguments.netlist or [os.path.join("build", "extracted", f"{arguments.cell}.spice")]
     folder = arguments.run or os.path.join(ROOT, "build", "study", "order")
-    names = [os.path.basename(path) for path in netlists]
-    if len(set(names)) < len(names):
-        raise order.DigestError(f"two netlists share a file name, and so a run folder: {' '.join(netlists)}")
-
-    def one(path):
-        return order.run(deck, path, corner, os.path.join(folder, os.path.basename(path), arguments.corner))
-
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-        futures = {path: pool.submit(one, path) for path in netlists}
-        for path, future in futures.items():
-            try:
-                results[path] = future.result()
-            except ERRORS as error:
-                results[path] = error
+    results = order.study(deck, netlists, corner, folder, arguments.jobs)
     for path, result in results.items():
         if not isinstance(result, Exception):
             print(order.report(result, f"{base}_order: {path} at {arguments.corner}"))

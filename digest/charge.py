@@ -2,13 +2,12 @@
 #  charge.py : supply charge per token of the dual-rail AND
 # ==========================================================================
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
 from char import spice
 
-from .deck import DigestError, assemble
+from .deck import DigestError, assemble, each
 
 DATA = ("00", "01", "10", "11")
 PARITIES = (0, 1)
@@ -275,18 +274,12 @@ def candidate_name(path):
 
 def study(deck, cells, candidates, corner, folder, jobs):
     """Figures of each candidate, or the error that stopped it, by candidate name."""
-    def one(path):
-        try:
-            return run(deck, list(cells) + [path], corner, os.path.join(folder, candidate_name(path)))
-        except (DigestError, spice.SpiceError, OSError) as error:
-            return error
-
     names = [candidate_name(path) for path in candidates]
     if len(set(names)) != len(names):
         raise DigestError("two candidates share a name")
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(one, candidates))
-    return dict(zip(names, results))
+    results = each(lambda path: run(deck, list(cells) + [path], corner, os.path.join(folder, candidate_name(path))),
+                   candidates, jobs, (DigestError, spice.SpiceError, OSError))
+    return {candidate_name(path): result for path, result in results.items()}
 
 
 def study_table(results, label):

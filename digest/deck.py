@@ -2,6 +2,7 @@
 #  deck.py : a study deck with the corner's models and cells
 # ==========================================================================
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 
 class DigestError(RuntimeError):
@@ -25,3 +26,15 @@ def assemble(deck_text, corner, netlists):
               f".param vdd={corner['vdd']}"]
     header += [f".include \"{os.path.abspath(path)}\"" for path in netlists]
     return "\n".join([title] + header) + "\n" + body
+
+
+def each(function, items, jobs, errors):
+    """function over items on up to jobs threads: item to its result, or to the error that stopped it."""
+    def one(item):
+        try:
+            return function(item)
+        except errors as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return dict(zip(items, pool.map(one, items)))

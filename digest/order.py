@@ -7,7 +7,7 @@ import re
 
 from char import spice
 
-from .deck import DigestError, assemble
+from .deck import DigestError, assemble, each
 
 WINDOWS = (1, 2, 3, 4)
 WINDOW_NAMES = {1: "all-zero spacer to D", 2: "D to all-one spacer",
@@ -157,3 +157,12 @@ def run(deck, netlist, corner, folder):
         handle.write(text)
     log = spice.run(path, folder)
     return charges(log, data, orders, path)
+
+
+def study(deck, netlists, corner, folder, jobs):
+    """Charges of each netlist, or the error that stopped it, by path; each runs in FOLDER/NAME/CORNER."""
+    names = [os.path.basename(path) for path in netlists]
+    if len(set(names)) < len(names):
+        raise DigestError(f"two netlists share a file name, and so a run folder: {' '.join(netlists)}")
+    return each(lambda path: run(deck, path, corner, os.path.join(folder, os.path.basename(path), corner["name"])),
+                netlists, jobs, (DigestError, spice.SpiceError, OSError))

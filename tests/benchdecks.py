@@ -213,3 +213,63 @@ def generator(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def releases_circuit(gates):
+    """Each D3L gate at each vector where Y = 0, inputs tied to the rails; gates maps name to (inputs, function)."""
+    rails = {0: "0", 1: "vdd"}
+    lines = []
+    for gate, (inputs, function) in gates.items():
+        for vector in zeros(function, len(inputs)):
+            lines.append(f"X{gate}_{bits(vector)} {' '.join(rails[bit] for bit in vector)} 0 0 vdd vdd "
+                         f"y_{gate}_{bits(vector)} {gate}_1")
+    return lines
+
+
+def release_outputs(gates):
+    return [f"y_{gate}_{bits(vector)}" for gate, (inputs, function) in gates.items()
+            for vector in zeros(function, len(inputs))]
+
+
+def run_bench(bench, cells, nets, title, circuit, tmp_path_factory):
+    """A vector bench at both corners and its cells' operating points: name to (log, raw file)."""
+    base = os.path.splitext(os.path.basename(bench))[0]
+    decks, raws = {}, {}
+    for corner in VECTOR_CORNERS:
+        folder = str(tmp_path_factory.mktemp(f"{base}_{corner}"))
+        decks[corner], raws[corner] = bench_deck(bench, corner, cells, folder, ["vdd", *nets])
+    folder = str(tmp_path_factory.mktemp(f"{base}_op"))
+    decks["op"], raws["op"] = operating_deck(title, cells, circuit, folder)
+    logs = run_all(decks)
+    return {name: (logs[name], raws[name]) for name in decks}
+
+
+def unread_neighbours(run, bench, gates, pattern):
+    """For each gate, the (neighbour, vector) entries at a zero vector that no release level reads."""
+    walks = {inputs: walk(run, inputs) for inputs, _ in gates.values()}
+    entered = {gate: set() for gate in gates}
+    for name, share, time in levels(bench):
+        step = step_of(time)
+        match = pattern.fullmatch(name)
+        if match and step > 0:
+            vectors = walks[gates[match[1]][0]]
+            entered[match[1]].add((vectors[step - 1], vectors[step]))
+    missing = {}
+    for gate, (inputs, function) in gates.items():
+        wanted = {(other, vector) for vector in zeros(function, len(inputs)) for other in neighbours(vector)}
+        missing[gate] = sorted(wanted - entered[gate])
+    return missing
+
+
+def assert_releases_match(run, operating, bench, pattern):
+    """Every release level and release_worst_frac within TOLERANCE of the operating points."""
+    worst = 0
+    for name, share, time in levels(bench):
+        match = pattern.fullmatch(name)
+        if not match:
+            continue
+        point = operating[f"{match[1]}_{match[2]}"]
+        worst = max(worst, point)
+        assert abs(run["figures"][name] - point) <= TOLERANCE, \
+            f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
+    assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE

@@ -6,9 +6,9 @@ import re
 
 import pytest
 
-from benchdecks import (BEFORE_EDGE, OPERATING_CORNER, RAIL, STEP, TOLERANCE, VECTOR_CORNERS, assert_flat, at,
-                        bench_deck, bits, cube_edges, generator, header, levels, neighbours, netlists, operating_deck,
-                        operating_points, run_all, step_of, transient, walk, zeros)
+from benchdecks import (BEFORE_EDGE, OPERATING_CORNER, RAIL, STEP, TOLERANCE, VECTOR_CORNERS, assert_flat, at, bits,
+                        cube_edges, generator, header, levels, netlists, operating_points, step_of, transient, walk,
+                        releases_circuit, release_outputs, run_bench, unread_neighbours, assert_releases_match)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "vectors_central.sp")
@@ -35,19 +35,10 @@ GATES = {"d3l22": (SQUARE_INPUTS, lambda a, b: a & b),
 RELEASE = re.compile(rf"release_({'|'.join(sorted(GATES, key=len, reverse=True))})_([01]+)_(start|from_[01]+)")
 
 
-def gate_zeros(gate):
-    inputs, function = GATES[gate]
-    return zeros(function, len(inputs))
-
-
 def operating_circuit():
     """Each D3L gate at each vector where Y = 0, th22_1 in each held state."""
+    lines = releases_circuit(GATES)
     rails = {0: "0", 1: "vdd"}
-    lines = []
-    for gate in GATES:
-        for vector in gate_zeros(gate):
-            inputs = " ".join(rails[bit] for bit in vector)
-            lines.append(f"X{gate}_{bits(vector)} {inputs} 0 0 vdd vdd y_{gate}_{bits(vector)} {gate}_1")
     nodesets = []
     for a, b in ((0, 1), (1, 0)):
         for held, level in (("low", "0"), ("high", "{vdd}")):
@@ -71,15 +62,8 @@ def cells():
 @pytest.fixture(scope="module")
 def folders(cells, tmp_path_factory):
     """Both corners and the operating points: log and raw file of each."""
-    decks, raws = {}, {}
-    for corner in VECTOR_CORNERS:
-        folder = str(tmp_path_factory.mktemp(f"vectors_{corner}"))
-        decks[corner], raws[corner] = bench_deck(BENCH, corner, cells, folder, ["vdd", *NETS])
-    folder = str(tmp_path_factory.mktemp("vectors_op"))
-    decks["op"], raws["op"] = operating_deck("vectors_op: the step-2 cells at their settled vectors", cells,
-                                             operating_circuit(), folder)
-    logs = run_all(decks)
-    return {name: (logs[name], raws[name]) for name in decks}
+    return run_bench(BENCH, cells, NETS, "vectors_op: the step-2 cells at their settled vectors", operating_circuit(),
+                     tmp_path_factory)
 
 
 @pytest.fixture(scope="module", params=VECTOR_CORNERS)
@@ -90,7 +74,7 @@ def run(request, folders):
 
 @pytest.fixture(scope="module")
 def operating(folders):
-    outputs = [f"y_{gate}_{bits(vector)}" for gate in GATES for vector in gate_zeros(gate)]
+    outputs = release_outputs(GATES)
     outputs += [f"y_th22_{a}{b}_{held}" for a, b in ((0, 1), (1, 0)) for held in ("low", "high")]
     points = operating_points(folders["op"][1], outputs)
     found = {net.removeprefix("y_"): share for net, share in points.items()}
@@ -170,17 +154,8 @@ def test_levels_are_named_by_their_steps(run):
 
 
 def test_every_release_is_entered_from_every_neighbour(run):
-    walks = {inputs: walk(run, inputs) for inputs in (SQUARE_INPUTS, CUBE_INPUTS)}
-    entered = {gate: set() for gate in GATES}
-    for name, share, time in levels(BENCH):
-        step = step_of(time)
-        match = RELEASE.fullmatch(name)
-        if match and step > 0:
-            vectors = walks[GATES[match[1]][0]]
-            entered[match[1]].add((vectors[step - 1], vectors[step]))
-    for gate in GATES:
-        wanted = {(other, vector) for vector in gate_zeros(gate) for other in neighbours(vector)}
-        assert entered[gate] == wanted, f"{run['corner']}: {gate}_1 never read after {sorted(wanted - entered[gate])}"
+    for gate, missing in unread_neighbours(run, BENCH, GATES, RELEASE).items():
+        assert not missing, f"{run['corner']}: {gate}_1 never read after {missing}"
 
 
 def test_figures_read_the_transient(run):
@@ -213,16 +188,7 @@ def test_figures_digest_the_levels(run):
 
 @pytest.mark.parametrize("run", [OPERATING_CORNER], indirect=True)
 def test_release_matches_operating_point(run, operating):
-    worst = 0
-    for name, share, time in levels(BENCH):
-        match = RELEASE.fullmatch(name)
-        if not match:
-            continue
-        point = operating[f"{match[1]}_{match[2]}"]
-        worst = max(worst, point)
-        assert abs(run["figures"][name] - point) <= TOLERANCE, \
-            f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
-    assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE
+    assert_releases_match(run, operating, BENCH, RELEASE)
 
 
 @pytest.mark.parametrize("run", [OPERATING_CORNER], indirect=True)

@@ -7,9 +7,9 @@ import re
 
 import pytest
 
-from benchdecks import (BEFORE_EDGE, OPERATING_CORNER, RAIL, STEP, TOLERANCE, VECTOR_CORNERS, assert_flat, at,
-                        bench_deck, bits, cube_edges, generator, levels, neighbours, netlists, operating_deck,
-                        operating_points, run_all, step_of, transient, walk, zeros)
+from benchdecks import (BEFORE_EDGE, OPERATING_CORNER, RAIL, STEP, VECTOR_CORNERS, assert_flat, at, bits, cube_edges,
+                        generator, levels, netlists, operating_points, step_of, transient, walk, releases_circuit,
+                        release_outputs, run_bench, unread_neighbours, assert_releases_match)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "vectors_core.sp")
@@ -32,21 +32,6 @@ GATES = {"d3l12": (SQUARE_INPUTS, lambda a, b: a | b),
 RELEASE = re.compile(rf"release_({'|'.join(GATES)})_([01]+)_(start|from_[01]+)")
 
 
-def gate_zeros(gate):
-    inputs, function = GATES[gate]
-    return zeros(function, len(inputs))
-
-
-def operating_circuit():
-    """Each D3L gate at each vector where Y = 0."""
-    rails = {0: "0", 1: "vdd"}
-    lines = []
-    for gate in GATES:
-        for vector in gate_zeros(gate):
-            inputs = " ".join(rails[bit] for bit in vector)
-            lines.append(f"X{gate}_{bits(vector)} {inputs} 0 0 vdd vdd y_{gate}_{bits(vector)} {gate}_1")
-    return lines
-
 
 # --------------------------------------------------------------------------
 #  Runs
@@ -63,15 +48,8 @@ def cells():
 @pytest.fixture(scope="module")
 def folders(cells, tmp_path_factory):
     """Both corners and the operating points: log and raw file of each."""
-    decks, raws = {}, {}
-    for corner in VECTOR_CORNERS:
-        folder = str(tmp_path_factory.mktemp(f"vectors_core_{corner}"))
-        decks[corner], raws[corner] = bench_deck(BENCH, corner, cells, folder, ["vdd", *NETS])
-    folder = str(tmp_path_factory.mktemp("vectors_core_op"))
-    decks["op"], raws["op"] = operating_deck("vectors_core_op: the step-3 gates at their settled vectors", cells,
-                                             operating_circuit(), folder)
-    logs = run_all(decks)
-    return {name: (logs[name], raws[name]) for name in decks}
+    return run_bench(BENCH, cells, NETS, "vectors_core_op: the step-3 gates at their settled vectors", releases_circuit(GATES),
+                     tmp_path_factory)
 
 
 @pytest.fixture(scope="module", params=VECTOR_CORNERS)
@@ -82,7 +60,7 @@ def run(request, folders):
 
 @pytest.fixture(scope="module")
 def operating(folders):
-    outputs = [f"y_{gate}_{bits(vector)}" for gate in GATES for vector in gate_zeros(gate)]
+    outputs = release_outputs(GATES)
     return {net.removeprefix("y_"): share for net, share in operating_points(folders["op"][1], outputs).items()}
 
 
@@ -140,17 +118,8 @@ def test_levels_are_named_by_their_steps(run):
 
 
 def test_every_release_is_entered_from_every_neighbour(run):
-    walks = {inputs: walk(run, inputs) for inputs in WALKS}
-    entered = {gate: set() for gate in GATES}
-    for name, share, time in levels(BENCH):
-        step = step_of(time)
-        match = RELEASE.fullmatch(name)
-        if match and step > 0:
-            vectors = walks[GATES[match[1]][0]]
-            entered[match[1]].add((vectors[step - 1], vectors[step]))
-    for gate in GATES:
-        wanted = {(other, vector) for vector in gate_zeros(gate) for other in neighbours(vector)}
-        assert entered[gate] == wanted, f"{run['corner']}: {gate}_1 never read after {sorted(wanted - entered[gate])}"
+    for gate, missing in unread_neighbours(run, BENCH, GATES, RELEASE).items():
+        assert not missing, f"{run['corner']}: {gate}_1 never read after {missing}"
 
 
 def test_figures_read_the_transient(run):
@@ -175,15 +144,7 @@ def test_figures_digest_the_levels(run):
 
 @pytest.mark.parametrize("run", [OPERATING_CORNER], indirect=True)
 def test_release_matches_operating_point(run, operating):
-    worst = 0
-    for name, share, time in levels(BENCH):
-        match = RELEASE.fullmatch(name)
-        assert match, f"{name} names no gate, vector and origin"
-        point = operating[f"{match[1]}_{match[2]}"]
-        worst = max(worst, point)
-        assert abs(run["figures"][name] - point) <= TOLERANCE, \
-            f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
-    assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE
+    assert_releases_match(run, operating, BENCH, RELEASE)
 
 
 # --------------------------------------------------------------------------
