@@ -12,7 +12,7 @@ CHAR       := $(PYTHON) -m char
 JOBS       ?= $(shell nproc)
 
 # Library cells built so far (architecture, section 5), and the step-1 test layouts
-CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1 d3l12_1 d3l23_1
+CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1 d3l12_1 d3l23_1 th33_1
 PRIMITIVES := $(sort $(basename $(notdir $(filter-out primitives/common.tcl,$(wildcard primitives/*.tcl)))))
 
 # The kit's hd neighbours, characterised beside them, and the corners of both
@@ -125,7 +125,8 @@ met1free:
 
 # Supply charge in each window by input order (README section 3): d3l22_1 and
 # d3l12_1 at both corners; d3l23_1 at both, and at tt beside the schematics
-# that its order study rejected
+# that its order study rejected; xnor2_1 at both, beside its own schematic and
+# the schematic of the cell it replaced
 ORDER_CANDIDATES := $(sort $(wildcard bench/study/d3l23_*.cdl))
 
 study: extract
@@ -133,20 +134,18 @@ study: extract
 	$(PYTHON) -m digest order --cell d3l23_1 --corner tt_025C_1v80 -j $(JOBS) \
 		--netlist build/extracted/d3l23_1.spice $(ORDER_CANDIDATES)
 	$(PYTHON) -m digest order --cell d3l23_1 --corner ss_100C_1v60
+	$(foreach corner,$(CORNERS),$(PYTHON) -m digest order --cell xnor2_1 --corner $(corner) -j $(JOBS) \
+		--netlist build/extracted/xnor2_1.spice cells/xnor2_1/xnor2_1.cdl bench/study/xnor2_old.cdl &&) true
 
-# The dual-rail AND with each d3l34w22 candidate and the drawn d3l34w22_1, once
-# with the drawn xnor2_1 at tt and once with the split-stack stand-in at both
-# corners (README section 3); 16 min for the three tables on 8 cores, so not in `test`
+# The dual-rail AND with each d3l34w22 candidate and the drawn d3l34w22_1,
+# beside the extracted d3l22_1, xnor2_1 and th33_1, at both corners (README
+# section 3); 11 min for the two tables on 8 cores, so not in `test`
 AND_CANDIDATES := $(sort $(wildcard bench/study/d3l34w22_*.cdl)) bench/study/drawn_d3l34w22_1.cdl
+AND_CELLS      := $(foreach cell,d3l22_1 xnor2_1 th33_1 d3l34w22_1,build/extracted/$(cell).spice)
 
 and-study: extract
-	$(PYTHON) -m digest and-study -j $(JOBS) --cells build/extracted/d3l22_1.spice build/extracted/xnor2_1.spice \
-		bench/study/th33_study.cdl build/extracted/d3l34w22_1.spice --candidates $(AND_CANDIDATES) \
-		--run build/study/and_study/drawn_xnor2_1
 	$(foreach corner,$(CORNERS),$(PYTHON) -m digest and-study -j $(JOBS) --corner $(corner) \
-		--cells build/extracted/d3l22_1.spice bench/study/xnor2_study.cdl bench/study/th33_study.cdl \
-		build/extracted/d3l34w22_1.spice --candidates $(AND_CANDIDATES) \
-		--run build/study/and_study/split_xnor2_$(corner) &&) true
+		--cells $(AND_CELLS) --candidates $(AND_CANDIDATES) --run build/study/and_study/$(corner) &&) true
 
 # --------------------------------------------------------------------------
 #  The routed block: ORFS on block/*.v, nothing synthesised

@@ -67,14 +67,17 @@ def releases(name, walk, function):
     return found
 
 
-def holds(cell, walk, prefix="hold"):
-    """Levels of a C-element at each step where its inputs disagree: name, time and share of the held rail."""
+def holds(cell, walk, prefix="hold", origin=False):
+    """Levels of a C-element at each step where its inputs disagree: name, time and share of the held rail.
+
+    A walk that enters a vector more than once in one state names each level by the vector it came from."""
     found, held = [], None
     for step, vector in enumerate(walk):
         if len(set(vector)) == 1:
             held = "high" if vector[0] == "1" else "low"
         else:
-            found.append((f"{prefix}_{vector}_{held}", read_at(step), f"{held}_{cell}"))
+            name = f"{prefix}_{vector}_{held}" + (f"_from_{walk[step - 1]}" if origin else "")
+            found.append((name, read_at(step), f"{held}_{cell}"))
     return found
 
 

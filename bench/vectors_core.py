@@ -28,7 +28,7 @@ GATES = [("d3l12", "square", lambda a, b: a | b),
          ("d3l23", "cube", majority)]
 
 # Cells with state: name and walk
-HELD = []
+HELD = [("th33", "cube")]
 
 
 def sources():
@@ -99,7 +99,7 @@ def deck(held=HELD):
 
     levels = []
     for name, walk in held:
-        found = holds(name, WALKS[walk][1], f"hold_{name}")
+        found = holds(name, WALKS[walk][1], f"hold_{name}", origin=True)
         lines += ["", f"* settled levels, {name}_1 where its inputs disagree"]
         lines += hold_measures(found)
         levels += found

@@ -27,9 +27,8 @@ module d3l_stage (
     wire two_f, pair_f;
     wire [1:0] only_a, only_b, both, neither;
     wire [11:0] spacer;
-    wire [5:0] level1;
-    wire [2:0] level2;
-    wire       level3;
+    wire [3:0] level1;
+    wire [1:0] level2;
 
     // AND of each bit
     d3l22_1    and_t0 (.A(a_t[0]), .B(b_t[0]), .Y(and_t[0]));
@@ -93,16 +92,12 @@ module d3l_stage (
     xnor2_1 done_carry (.A(carry_t), .B(carry_f), .Y(spacer[11]));
 
     // C-element tree
-    th22_1 tree_0 (.A(spacer[0]), .B(spacer[1]), .Y(level1[0]));
-    th22_1 tree_1 (.A(spacer[2]), .B(spacer[3]), .Y(level1[1]));
-    th22_1 tree_2 (.A(spacer[4]), .B(spacer[5]), .Y(level1[2]));
-    th22_1 tree_3 (.A(spacer[6]), .B(spacer[7]), .Y(level1[3]));
-    th22_1 tree_8 (.A(spacer[8]), .B(spacer[9]), .Y(level1[4]));
-    th22_1 tree_9 (.A(spacer[10]), .B(spacer[11]), .Y(level1[5]));
+    th33_1 tree_0 (.A(spacer[0]), .B(spacer[1]), .C(spacer[2]), .Y(level1[0]));
+    th33_1 tree_1 (.A(spacer[3]), .B(spacer[4]), .C(spacer[5]), .Y(level1[1]));
+    th33_1 tree_2 (.A(spacer[6]), .B(spacer[7]), .C(spacer[8]), .Y(level1[2]));
+    th33_1 tree_3 (.A(spacer[9]), .B(spacer[10]), .C(spacer[11]), .Y(level1[3]));
     th22_1 tree_4 (.A(level1[0]), .B(level1[1]), .Y(level2[0]));
     th22_1 tree_5 (.A(level1[2]), .B(level1[3]), .Y(level2[1]));
-    th22_1 tree_10 (.A(level1[4]), .B(level1[5]), .Y(level2[2]));
-    th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y(level3));
-    th22_1 tree_7 (.A(level3), .B(level2[2]), .Y(done));
+    th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y(done));
 
 endmodule

@@ -36,7 +36,7 @@ def command_order(arguments):
         raise order.DigestError(f"{len(failed)} netlists failed: {', '.join(failed)}")
 
 
-STUDY_CELLS = ["build/extracted/d3l22_1.spice", "build/extracted/xnor2_1.spice", "bench/study/th33_study.cdl"]
+STUDY_CELLS = ["build/extracted/d3l22_1.spice", "build/extracted/xnor2_1.spice", "build/extracted/th33_1.spice"]
 
 
 def command_and(arguments):

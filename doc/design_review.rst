@@ -181,8 +181,10 @@ covered; "not yet" names the part that brings the test.
      - shown: bench/study/and_study.sp with eight schematic candidates (``make and-study``, 2026-12-19):
        d3l34w22_staggered 1.02 / 0.87 fC at tt with a split-stack xnor2, chosen and drawn; the extracted
        d3l34w22_1 gives 1.98 / 0.93 fC at tt and 2.15 / 0.91 fC at ss in the same deck (``make and-study``,
-       2026-12-20), against the planning figure of 3.57 fC. With the drawn xnor2_1 no candidate meets
-       3.0 fC; that is and_charge_spread's row in signoff/pending, for step 3
+       2026-12-20), against the planning figure of 3.57 fC. With the old xnor2_1 no candidate met
+       3.0 fC; with xnor2_1 redrawn with split stacks and th33_1 drawn, every candidate meets it, and the
+       drawn cells give 1.71 / 1.14 fC at tt and 1.89 / 0.85 fC at ss (``make and-study``, 2026-12-20).
+       The gated deck, bench/and.sp, is and_charge_spread's row in signoff/pending
    * - S2
      - Orders and widths alone were tried in planning (six orders, 4.4 to 7.0 fC); each drawn trial costs a
        DRC- and LVS-clean layout.

@@ -273,3 +273,23 @@ def assert_releases_match(run, operating, bench, pattern):
         assert abs(run["figures"][name] - point) <= TOLERANCE, \
             f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
     assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE
+
+
+# --------------------------------------------------------------------------
+#  Hold benches
+# --------------------------------------------------------------------------
+
+def held_levels(raw, outputs, edge, end):
+    """Each held output's share of its rail at the edge and at the end of a hold transient.
+
+    outputs maps a copy's name to its net and whether it holds the high rail."""
+    vectors = spice.read_raw(raw)
+    time = spice.vector(vectors, "time", raw)
+    assert abs(time[-1] - end) < 1e-12, f"{raw}: ends at {time[-1]:g} s"
+    vdd = spice.vector(vectors, "v(vdd)", raw)[-1]
+    found = {}
+    for name, (net, high) in outputs.items():
+        wave = spice.vector(vectors, f"v({net})", raw)
+        shares = [level / vdd if high else (vdd - level) / vdd for level in (numpy.interp(edge, time, wave), wave[-1])]
+        found[name] = dict(zip(("start", "end"), shares))
+    return found

@@ -25,13 +25,24 @@ proc selda::benchdecks::levels {deck} {
     }
 }
 
+# ngspice's batch output for the lines of a deck, run in the test folder
+proc selda::benchdecks::batch {deck lines} {
+    variable runs
+    set path [file join [tcltest::temporaryDirectory] [file rootname $deck]_[pid]_[incr runs].sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    file delete $path
+    return $output
+}
+
 # Run of a control block on a small circuit
 # Each measured level is set to its entry in levels, or read from the
 # circuit when levels is "measured", and the level named by drop is left
 # out. Returns each of the figures, or "no figure" where none is printed.
 # Set levels need no waveform, so their runs take a 1 ns transient to stay fast.
 proc selda::benchdecks::run {deck figures circuit levels {drop ""} {tran ""}} {
-    variable runs
     if {$tran eq "" && $levels ne "measured"} {
         set tran "tran 10p 1n"
     }
@@ -59,12 +70,7 @@ proc selda::benchdecks::run {deck figures circuit levels {drop ""} {tran ""}} {
         return "levels in the deck: $found"
     }
 
-    set path [file join [tcltest::temporaryDirectory] [file rootname $deck]_[pid]_[incr runs].sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    file delete $path
+    set output [batch $deck $lines]
 
     lmap name $figures {
         if {[regexp -line "^$name = (.*)\$" $output -> value] && [string is double -strict $value]} {
@@ -72,5 +78,43 @@ proc selda::benchdecks::run {deck figures circuit levels {drop ""} {tran ""}} {
         } else {
             string cat "no figure"
         }
+    }
+}
+
+# Run of an operating-point deck's control block on a small circuit
+# Each 'let hold_...' line that reads a voltage is set to the next entry of
+# values, or kept when values is empty, and the share named by drop is left
+# out. Returns the figure, "no figure", or the count of shares found when it
+# is not the count of values.
+proc selda::benchdecks::operating {deck figure values {drop ""} {circuit {"R1 a 0 1k" "V1 a 0 1"}}} {
+    set lines [concat [list "[file rootname $deck] worst-share test"] $circuit {.control}]
+    set index 0
+    foreach line [split [control $deck] \n] {
+        if {[llength $values] > 0 && [regexp {^let (hold_\S+)\s+= .*v\(} $line -> name]} {
+            if {$name ne $drop} {
+                lappend lines "let $name = [lindex $values $index]"
+            }
+            incr index
+            continue
+        }
+        lappend lines $line
+    }
+    lappend lines ".endc" ".end"
+    if {[llength $values] > 0 && $index != [llength $values]} {
+        return "$index shares in the deck"
+    }
+
+    set output [batch $deck $lines]
+
+    if {[regexp -line "^$figure = (.*)\$" $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return "no figure"
+}
+
+# Names of the shares an operating-point deck sets
+proc selda::benchdecks::shares {deck} {
+    lmap {- name} [regexp -all -inline -line {^let (hold_\S+)\s+= .*v\(} [control $deck]] {
+        set name
     }
 }

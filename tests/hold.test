@@ -4,48 +4,18 @@
 package require tcltest
 namespace import -force ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] benchdecks.tcl]
+
 # Deck: the control block of hold_th22.sp, each share set to a given number
 # An empty list of values keeps the measured lines, which then read the
 # operating point of the small circuit in place of the four copies.
 proc hold_with {values {drop ""} {circuit {"R1 a 0 1k" "V1 a 0 1"}}} {
-    set channel [open [file join $::selda::home bench hold_th22.sp]]
-    set text [read $channel]
-    close $channel
-    regexp {\.control\n(.*)\.endc} $text -> control
-    set lines [concat {"hold_th22 worst-share test"} $circuit {.control}]
-    set index 0
-    foreach line [split $control \n] {
-        if {[llength $values] > 0 && [regexp {^let (hold_\S+) = .*v\(} $line -> name]} {
-            if {$name ne $drop} {
-                lappend lines "let $name = [lindex $values $index]"
-            }
-            incr index
-            continue
-        }
-        lappend lines $line
+    if {[llength $values] > 0 && [llength $values] != 4} {
+        error "hold_with: four values, one a copy"
     }
-    lappend lines ".endc" ".end"
-
-    set path [file join [temporaryDirectory] hold_[pid]_[incr ::hold_runs].sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    file delete $path
-
-    if {$index != 4 && [llength $values] > 0} {
-        return "$index shares in the deck"
-    }
-    if {![regexp -line {^static_hold_worst_frac = (.*)$} $output -> worst]} {
-        return "no figure"
-    }
-    if {![string is double -strict $worst]} {
-        return "no figure"
-    }
-    return $worst
+    selda::benchdecks::operating hold_th22.sp static_hold_worst_frac $values $drop $circuit
 }
 
-set hold_runs 0
 set held [lrepeat 4 0.95]
 set shares {hold_01_high hold_01_low hold_10_high hold_10_low}
 

@@ -44,9 +44,9 @@ FAULTS = {
         "time-out, done is 1",
         None,
     ),
-    "level3_cut": (
-        "th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y(level3));",
-        "th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y());",
+    "level2_cut": (
+        "th22_1 tree_4 (.A(level1[0]), .B(level1[1]), .Y(level2[0]));",
+        "th22_1 tree_4 (.A(level1[0]), .B(level1[1]), .Y());",
         "time-out, done is x",
         None,
     ),
@@ -103,10 +103,16 @@ FAULTS = {
         SLOW["carry"],
     ),
     "second_branch_cut": (
-        "th22_1 tree_7 (.A(level3), .B(level2[2]), .Y(done));",
-        "th22_1 tree_7 (.A(level3), .B(level3), .Y(done));",
+        "th22_1 tree_6 (.A(level2[0]), .B(level2[1]), .Y(done));",
+        "th22_1 tree_6 (.A(level2[0]), .B(level2[0]), .Y(done));",
         "xor[0] is 00, not data",
         SLOW["xor0"],
+    ),
+    "th33_third_input_cut": (
+        "th33_1 tree_3 (.A(spacer[9]), .B(spacer[10]), .C(spacer[11]), .Y(level1[3]));",
+        "th33_1 tree_3 (.A(spacer[9]), .B(spacer[10]), .C(spacer[10]), .Y(level1[3]));",
+        "carry is 00, not data",
+        SLOW["carry"],
     ),
 }
 

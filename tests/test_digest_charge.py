@@ -48,7 +48,7 @@ def extracted(cell):
 
 
 def study_cells(candidate):
-    return [extracted("d3l22_1"), extracted("xnor2_1"), os.path.join(STUDY, "th33_study.cdl"), candidate]
+    return [extracted("d3l22_1"), extracted("xnor2_1"), extracted("th33_1"), candidate]
 
 
 # --------------------------------------------------------------------------
@@ -548,15 +548,15 @@ def rising_fF(candidate):
 
     Data: Z0 rises, the three completions fall, th33's yb rises. All-one
     spacer: Z1 and the completions rise, done rises, the yb nets fall."""
-    d3l22, xnor, th33 = extracted("d3l22_1"), extracted("xnor2_1"), os.path.join(STUDY, "th33_study.cdl")
+    d3l22, xnor, th33 = extracted("d3l22_1"), extracted("xnor2_1"), extracted("th33_1")
     load = 2.0 + gate_fF("n", 0.65, 0.15) + gate_fF("p", 1.0, 0.15)
     return {"z0": node_fF(candidate, "d3l34w22", "Y") + node_fF(xnor, "xnor2_1", "A") + load,
             "z1": node_fF(d3l22, "d3l22_1", "Y") + node_fF(xnor, "xnor2_1", "B") + load,
-            "ca": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_study", "A"),
-            "cb": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_study", "B"),
-            "cz": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_study", "C"),
-            "done": node_fF(th33, "th33_study", "Y") + gate_fF("n", 0.65, 0.15) + gate_fF("p", 1.0, 0.15),
-            "th33 yb": node_fF(th33, "th33_study", "yb")}
+            "ca": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_1", "A"),
+            "cb": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_1", "B"),
+            "cz": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_1", "C"),
+            "done": node_fF(th33, "th33_1", "Y") + gate_fF("n", 0.65, 0.15) + gate_fF("p", 1.0, 0.15),
+            "th33 yb": node_fF(th33, "th33_1", "yb")}
 
 
 @pytest.fixture(scope="module")

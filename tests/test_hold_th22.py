@@ -4,12 +4,11 @@
 import os
 import re
 
-import numpy
 import pytest
 
 from char import spice
 
-from benchdecks import corner, figures, header
+from benchdecks import corner, figures, header, held_levels
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "hold_th22.sp")
@@ -94,10 +93,6 @@ def transient_deck(cell, folder):
     return path
 
 
-def share(level, output, vdd):
-    return output / vdd if level else (vdd - output) / vdd
-
-
 # --------------------------------------------------------------------------
 #  Runs, once for the module
 # --------------------------------------------------------------------------
@@ -121,17 +116,8 @@ def held(cell, tmp_path_factory):
 def settled(cell, tmp_path_factory):
     folder = str(tmp_path_factory.mktemp("hold_tran"))
     spice.run(transient_deck(cell, folder), folder)
-    path = os.path.join(folder, "hold_tran.raw")
-    vectors = spice.read_raw(path)
-    time = spice.vector(vectors, "time", path)
-    assert abs(time[-1] - HOLD_TIME) < 1e-12, f"{path}: ends at {time[-1]:g} s"
-    vdd = spice.vector(vectors, "v(vdd)", path)[-1]
-    found = {}
-    for name, (_, level) in COPIES.items():
-        output = spice.vector(vectors, f"v(y{name})", path)
-        found[name] = {"start": share(level, numpy.interp(EDGE, time, output), vdd),
-                       "end": share(level, output[-1], vdd)}
-    return found
+    outputs = {name: (f"y{name}", level == 1) for name, (_, level) in COPIES.items()}
+    return held_levels(os.path.join(folder, "hold_tran.raw"), outputs, EDGE, HOLD_TIME)
 
 
 # --------------------------------------------------------------------------

@@ -17,7 +17,7 @@ GENERATOR = os.path.join(ROOT, "bench", "vectors_core.py")
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 
 # Outputs as the bench names them
-CELLS = {"d3l12_1": "y_d3l12", "d3l23_1": "y_d3l23"}
+CELLS = {"d3l12_1": "y_d3l12", "d3l23_1": "y_d3l23", "th33_1": "y_th33"}
 
 # Walks: inputs, steps and edges
 SQUARE_INPUTS = ("a", "b")
@@ -30,6 +30,28 @@ WALKS = {SQUARE_INPUTS: (9, cube_edges(2)),
 GATES = {"d3l12": (SQUARE_INPUTS, lambda a, b: a | b),
          "d3l23": (CUBE_INPUTS, lambda a, b, c: int(a + b + c >= 2))}
 RELEASE = re.compile(rf"release_({'|'.join(GATES)})_([01]+)_(start|from_[01]+)")
+
+# Cells with state: inputs
+HELD = {"th33": CUBE_INPUTS}
+HOLD = re.compile(rf"hold_({'|'.join(HELD)})_([01]+)_(high|low)_from_([01]+)")
+
+
+def states(vectors):
+    """A C-element's output at each step of a walk that starts at all zeros."""
+    found, state = [], 0
+    for vector in vectors:
+        if len(set(vector)) == 1:
+            state = vector[0]
+        found.append(state)
+    return found
+
+
+def releases_of(bench):
+    return [level for level in levels(bench) if RELEASE.fullmatch(level[0])]
+
+
+def holds_of(bench):
+    return [level for level in levels(bench) if HOLD.fullmatch(level[0])]
 
 
 
@@ -88,6 +110,11 @@ def test_outputs_follow_their_functions(run):
             share = at(run, f"y_{gate}", time)
             assert abs(share - function(*vector)) < RAIL, \
                 f"{run['corner']}: {gate}_1 at {share:.4f} of vdd in step {step} ({bits(vector)})"
+    for cell, inputs in HELD.items():
+        for step, state in enumerate(states(walks[inputs][:STEPS])):
+            share = at(run, f"y_{cell}", (step + 1) * STEP - BEFORE_EDGE)
+            assert abs(share - state) < RAIL, \
+                f"{run['corner']}: {cell}_1 at {share:.4f} of vdd in step {step}, where it holds {state}"
 
 
 def test_levels_are_flat_before_each_edge(run):
@@ -101,7 +128,7 @@ def test_levels_are_flat_before_each_edge(run):
 def test_levels_are_named_by_their_steps(run):
     walks = {inputs: walk(run, inputs) for inputs in WALKS}
     named = {gate: set() for gate in GATES}
-    for name, share, time in levels(BENCH):
+    for name, share, time in releases_of(BENCH):
         step = step_of(time)
         match = RELEASE.fullmatch(name)
         assert match, f"{name} names no gate, vector and origin"
@@ -115,6 +142,27 @@ def test_levels_are_named_by_their_steps(run):
     for gate, (inputs, function) in GATES.items():
         steps = WALKS[inputs][0]
         assert named[gate] == {step for step, vector in enumerate(walks[inputs][:steps]) if not function(*vector)}
+    assert len(releases_of(BENCH)) + len(holds_of(BENCH)) == len(levels(BENCH)), "a level names no release or hold"
+
+
+def test_holds_are_named_by_their_steps(run):
+    named = {cell: set() for cell in HELD}
+    for name, share, time in holds_of(BENCH):
+        step = step_of(time)
+        cell, vector, state, origin = HOLD.fullmatch(name).groups()
+        vectors = walks_of(run)[HELD[cell]]
+        held = states(vectors)[step]
+        assert share == f"{state}_{cell}"
+        assert (vector, state, origin) == (bits(vectors[step]), ("low", "high")[held], bits(vectors[step - 1])), \
+            f"{name} reads step {step}, {bits(vectors[step])} held {held} from {bits(vectors[step - 1])}"
+        named[cell].add(step)
+    for cell, inputs in HELD.items():
+        steps = WALKS[inputs][0]
+        assert named[cell] == {step for step, vector in enumerate(walks_of(run)[inputs][:steps]) if len(set(vector)) > 1}
+
+
+def walks_of(run):
+    return {inputs: walk(run, inputs) for inputs in WALKS}
 
 
 def test_every_release_is_entered_from_every_neighbour(run):
@@ -124,7 +172,9 @@ def test_every_release_is_entered_from_every_neighbour(run):
 
 def test_figures_read_the_transient(run):
     for name, share, time in levels(BENCH):
-        expected = at(run, "y_" + share.removeprefix("share_"), time)
+        kind, _, cell = share.partition("_")
+        expected = at(run, "y_" + cell, time)
+        expected = 1 - expected if kind == "low" else expected
         assert name in run["figures"], f"{run['corner']}: the bench printed no {name}"
         assert abs(run["figures"][name] - expected) < 1e-6, \
             f"{run['corner']}: {name} = {run['figures'][name]:g}, the transient {expected:g}"
@@ -133,9 +183,11 @@ def test_figures_read_the_transient(run):
 def test_figures_digest_the_levels(run):
     found = run["figures"]
     assert "release_worst_frac" in found, f"{run['corner']}: the bench printed no release_worst_frac"
-    release = max(found[name] for name, _, _ in levels(BENCH))
+    release = max(found[name] for name, _, _ in releases_of(BENCH))
     assert found["release_worst_frac"] == pytest.approx(release, rel=1e-4, abs=1e-12)
-    assert "hold_worst_frac" not in found, f"{run['corner']}: hold_worst_frac printed with no cell with state"
+    assert "hold_worst_frac" in found, f"{run['corner']}: the bench printed no hold_worst_frac"
+    hold = min(found[name] for name, _, _ in holds_of(BENCH))
+    assert found["hold_worst_frac"] == pytest.approx(hold, rel=1e-4, abs=1e-12)
 
 
 # --------------------------------------------------------------------------
@@ -156,13 +208,13 @@ def test_deck_is_generated():
         assert handle.read() == generator(GENERATOR).deck(), f"{BENCH}: run {GENERATOR} again"
 
 
-# th22_1 on the square stands in for the step-3 cells with state, which are not drawn yet.
+# th22_1 on the square: a second cell with state on the other walk
 def test_generator_takes_cells_with_state():
     text = generator(GENERATOR).deck(held=[("th22", "square")])
     found = {name: (share, time) for name, share, time in
              re.findall(r"^meas tran (hold_\w+)\s+find (\w+)\s+at=([\d.]+)n\s*$", text, re.M)}
-    assert found == {"hold_th22_01_low": ("low_th22", "9.9"), "hold_th22_10_high": ("high_th22", "19.9"),
-                     "hold_th22_10_low": ("low_th22", "29.9"), "hold_th22_01_high": ("high_th22", "39.9")}
+    assert found == {"hold_th22_01_low_from_00": ("low_th22", "9.9"), "hold_th22_10_high_from_11": ("high_th22", "19.9"),
+                     "hold_th22_10_low_from_00": ("low_th22", "29.9"), "hold_th22_01_high_from_11": ("high_th22", "39.9")}
     assert re.search(r"^Xth22\s+a b\s+0 0 vdd vdd y_th22\s+th22_1$", text, re.M)
     assert re.search(r"^let hold_worst_frac = ", text, re.M)
     assert 'echo "hold_worst_frac = $&hold_worst_frac"' in text

@@ -4,7 +4,7 @@ and_study: charge per token of the dual-rail AND, dual and null spacers
 * ==========================================================================
 * The runner (python3 -m digest and, and-study) writes the corner's models,
 * .temp, vdd and the cells after the title line: d3l22_1, xnor2_1,
-* th33_study and one d3l34w22 candidate. The digest reads the raw file.
+* th33_1 and one d3l34w22 candidate. The digest reads the raw file.
 
 * Phase k starts at t0 + k tph; a token is a data phase and the spacer phase
 * after it. Every candidate settles within 1.0 ns at tt and 1.6 ns at ss.
@@ -34,7 +34,7 @@ Xz0 a0 b0 a1 b1 vgnd vgnd vgate vgate z0 d3l34w22
 Xca a0 a1 vgnd vgnd vpwr vpwr ca xnor2_1
 Xcb b0 b1 vgnd vgnd vpwr vpwr cb xnor2_1
 Xcz z0 z1 vgnd vgnd vpwr vpwr cz xnor2_1
-Xdone ca cb cz vgnd vgnd vpwr vpwr done th33_study
+Xdone ca cb cz vgnd vgnd vpwr vpwr done th33_1
 .ends and_gate
 
 * the AND with its drivers and loads; the drivers and loads use VDRIVE

@@ -11,7 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 # Cells and their inputs, in pin order
 CELLS = {"d3l22_1": "AB",
          "d3l12_1": "AB",
-         "d3l23_1": "ABC"}
+         "d3l23_1": "ABC",
+         "xnor2_1": "AB"}
 
 # Phases, skew, ramp and load
 PARAMETERS = ".param t0=1n tph=2n skew=50p ramp=100p cload=2f"

@@ -31,11 +31,11 @@ Isupply VPWR VGND 1u
 .ends xnor2_1
 
 * holds its output while the inputs disagree
-.subckt th33_study A B C VGND VNB VPB VPWR Y
+.subckt th33_1 A B C VGND VNB VPB VPWR Y
 Bout t VGND V={vdd * (hi(v(A, VGND)) * hi(v(B, VGND)) * hi(v(C, VGND))
 + + (1 - hi(v(A, VGND)) * hi(v(B, VGND)) * hi(v(C, VGND))
 + - (1 - hi(v(A, VGND))) * (1 - hi(v(B, VGND))) * (1 - hi(v(C, VGND)))) * v(Y, VGND) / vdd)}
 Rout t Y 1k
 Cout Y VGND 10f
 Isupply VPWR VGND 1u
-.ends th33_study
+.ends th33_1

@@ -61,9 +61,9 @@ signoff/pending, with its reason; CI prints that list and fails on `SIGNOFF FAIL
 
 ## 3. Cells
 
-The library holds the five cells of step 2, the central cells of the first release, and the first two
-of step 3, d3l12_1 and d3l23_1. The other four of step 3 and the three reset variants stand in
-signoff/pending, check by check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside
+The library holds the five cells of step 2, the central cells of the first release, and the first three
+of step 3, d3l12_1, d3l23_1 and th33_1; xnor2_1 has been redrawn with split stacks. The other three of
+step 3 and the three reset variants stand in signoff/pending, check by check. Each cell's figures are in its datasheet, cells/CELL/datasheet.md, beside
 its nearest hd cell where the kit has one. The table gives the sites and areas of the run of `signoff run
 signoff/d3l.toml` on 2026-12-20, and the free met1 share of each LEF (`make met1free`, 2026-12-20).
 
@@ -71,23 +71,24 @@ signoff/d3l.toml` on 2026-12-20, and the free met1 share of each LEF (`make met1
 |---|---|---|---|---|---|---|
 | d3l22_1 | Y = A B | 6 | 7.507 | 55.6 | sky130_fd_sc_hd__and2_1 | 6.256 |
 | th22_1 | C-element: Y = A B + Y (A + B) | 7 | 8.758 | 40.1 | sky130_fd_sc_hd__maj3_1, Y fed back to C | 10.010 |
-| xnor2_1 | Y = !(A ^ B) | 7 | 8.758 | 32.1 | sky130_fd_sc_hd__xnor2_1 | 8.758 |
+| xnor2_1 | Y = !(A ^ B) | 8 | 10.010 | 52.5 | sky130_fd_sc_hd__xnor2_1 | 8.758 |
 | d3l34_1 | Y = ABC + ABD + ACD + BCD | 11 | 13.763 | 23.3 | none (maj3_1 is the nearest threshold gate) | 10.010 |
 | d3l34w22_1 | Y = AB + (A + B)(C + D) | 12 | 15.014 | 30.7 | none | - |
 | d3l12_1 | Y = A + B | 6 | 7.507 | 100.0 | sky130_fd_sc_hd__or2_1 | 6.256 |
 | d3l23_1 | Y = AB + AC + BC | 8 | 10.010 | 100.0 | sky130_fd_sc_hd__maj3_1 | 10.010 |
+| th33_1 | C-element of three inputs | 9 | 11.261 | 100.0 | none (th22_1 is the library's two-input one) | - |
 
 The free met1 share is the part of the six inner hd met1 tracks (y = 0.51 to 2.21 um, 0.34 um apart) at
 which a met1 square of the minimum width, centred on the track, keeps the met1 spacing along x and y from
 every met1 shape of the cell's LEF.
 scripts/met1_free.tcl measures it, and its tests hold it to the kit's own cells: 100% for and2_1, or2_1,
 maj3_1 and xnor2_1, which use li1 and poly alone, 65.9% for fa_1 and 80.1% for dfxtp_1. The router takes every
-free stretch as a track, so a cell with a low share leaves less room for the nets above it. Four step-2 cells
+free stretch as a track, so a cell with a low share leaves less room for the nets above it. Three step-2 cells
 are under 50%, because each was drawn with one net or more on met1 where li1 could not cross a strap:
 th22_1 takes yb from the reset stack to the set stack and the inverter's gate, and Y back to the feedback
-gate, on met1; xnor2_1 joins n1 to the second Y column on met1; d3l34_1 runs x3, m and yb on met1 across its
-two islands; d3l34w22_1 runs A above the contact row and yb below and above it on met1. d3l12_1 and d3l23_1
-keep every wire inside the cell on li1 and poly.
+gate, on met1; d3l34_1 runs x3, m and yb on met1 across its two islands; d3l34w22_1 runs A above the contact
+row and yb below and above it on met1. xnor2_1 carries n1 and t on met1 (below). d3l12_1, d3l23_1 and
+th33_1 keep every wire inside the cell on li1 and poly.
 
 d3l22_1 is a NAND2 and an inverter. Its pull-down is split into two halves that share the NAND output yb:
 VGND-B-A-yb through x1 and VGND-A-B-yb through x2, so that one inner node charges whichever input of a token
@@ -96,7 +97,7 @@ the pull-up, A's by li1 over B's second gate, and yb, boxed in by A's strap, rea
 inverter's gate on met1. Each input then drives one stack finger next to yb and one next to VGND, and one
 pull-up. The cell keeps 6 sites, one more than and2_1.
 
-`make study` runs the order study of every D3L gate of two or three inputs through `python3 -m digest
+`make study` runs the order study of every D3L gate of two or three inputs, and of xnor2_1, through `python3 -m digest
 order`. bench/study/order.py writes one deck a cell (bench/study/CELL_order.sp): each data value between an
 all-zero and an all-one spacer, reached with the inputs in every order of arrival, each 50 ps after the one
 before, and the supply charge of each window. The figure is order_diff_max_fc, the largest difference between
@@ -149,28 +150,80 @@ value. The fault tests/faults/th22_no_feedback.patch removes the feedback device
 together; LVS still passes and the figure falls to -1.7e-5 at ss and 2.9e-6 at tt, so
 signoff's faults check finds it (`signoff run signoff/d3l.toml`, 2026-12-19).
 
-xnor2_1 is the completion gate: a NAND2 of A and B drives n1, and an OAI21 gives Y = !((A + B) n1). A is
-next to VGND in the NAND's stack and B next to VPWR in the OAI's series pull-up, so each input drives one
-outer and one inner device. A's gates are joined by a poly bridge over the pull-ups and B's by a strip
-across the middle of the cell, with a poly stub down and up the gap between the two halves that carries as
-much capacitance as A's bridge; without the stub B's pin capacitance was 8.6% under A's. n1 and the second
-Y column are joined on met1. The table compares it with the kit's xnor2_1, characterised the same way, at
-the same point (`make lib`, 2026-12-20). Each input has a positive- and a negative-unate arc, each under its
-condition; the rows give A's.
+xnor2_1 is the completion gate: a NAND2 of A and B drives n1, and an OAI21 gives Y = !((A + B) n1). Each
+series stack is split into two halves of opposite input order, so that its inner node charges whichever
+input of a token arrives first: the NAND pulls n1 down through VGND-A-s1-B-n1 and VGND-B-s2-A-n1, and the OAI
+pulls Y up through VPWR-A-u1-B-Y and VPWR-B-u2-A-Y. Both rows carry the gates N B A B A B A (N is n1's
+gate), each one straight column. B's three gates are bridged over the pull-ups and A's three are joined by
+li1 along the contact row; Y runs on li1 from the left edge over the contact row to the pull-up's middle
+column. n1 climbs on met1 from the NAND's pull-down column, which sits between the two VGND columns, to a li1
+run under the pull-ups and over Y's run to N's contact, and t joins the two ends of the pull-down on met1
+along the bottom. Drawn first with n1's met1 along the contact row, the cell passed every sign-off check,
+but the met1 covered B's pad and `make block` stopped at global routing with no access point for B
+(DRT-0073). The nfets are 0.65 um, N's pfet 0.85 um, the OAI's pull-up halves 0.57 um and the NAND's
+pull-ups 0.90 um, so the pull-up diffusion steps twice.
 
-| figure | xnor2_1 tt | hd xnor2_1 tt | xnor2_1 ss | hd xnor2_1 ss |
+Seven gates a row with four contacted inner columns need about 3.4 um of diffusion and edge clearance, so
+the cell takes 8 sites, one more than the kit's xnor2_1. The table compares it with the kit's cell and with
+the xnor2_1 it replaces (7 sites, one series stack each, n 0.42 to 0.6 um, p 0.6 um), at 122 ps and 8.9 fF
+(`make lib`, 2026-12-20). Each input has a positive- and a negative-unate arc, each under its condition;
+the rows give A's.
+
+| figure | xnor2_1 tt | hd xnor2_1 tt | replaced tt | xnor2_1 ss | hd xnor2_1 ss | replaced ss |
+|---|---|---|---|---|---|---|
+| delay, Y rising when !B (ps) | 248 | 267 | 361 | 358 | 372 | 523 |
+| delay, Y falling when !B (ps) | 122 | 119 | 145 | 186 | 180 | 243 |
+| delay, Y rising when B (ps) | 166 | 175 | 223 | 241 | 256 | 333 |
+| delay, Y falling when B (ps) | 202 | 189 | 253 | 285 | 267 | 389 |
+| internal energy when !B / when B (fJ) | 17.0 / 28.7 | 15.1 / 26.3 | 8.73 / 23.0 | 14.1 / 23.4 | 12.5 / 21.5 | 7.12 / 18.6 |
+| leakage, mean over states (pW) | 4.35 | 3.65 | 3.37 | 15.8 | 11.4 | 8.19 |
+| input capacitance A / B (fF) | 5.68 / 5.71 | 4.49 / 4.61 | 3.59 / 3.58 | 5.54 / 5.58 | 4.39 / 4.54 | 3.50 / 3.48 |
+
+Every arc of both inputs is within 1.11x of the kit's at tt (B's fall when A, 202 against 182 ps) and
+within 1.11x at ss; the replaced cell was 1.22 to 1.46x. The price is input capacitance, 23 to 27% above
+the kit's and 58 to 60% above the replaced cell's, and 9 to 33% more energy than the kit's cell. A and B are within
+0.7% of each other.
+
+Its order study (`make study`, 2026-12-20) gives 0.093 fC at tt and 0.091 fC at ss on the extracted cell,
+and 0.014 and 0.009 fC on its schematic. The replaced cell's schematic (bench/study/xnor2_old.cdl) gives 0.976 and
+0.810 fC, and its extracted layout gave 0.952 and 0.726 fC (a run of `python3 -m digest order` on the
+layout of commit 72456ae, 2026-12-20), when both inputs fall after data 11 or rise after the all-one
+spacer.
+
+th33_1 is the C-element of three inputs, built as th22_1 is: a reset network of (A | B | C) in series with
+(C B A in series | the feedback nfet gated by Y) pulls yb down, its dual in pfets pulls it up, and an
+inverter drives Y. Both rows carry the gates I A F A B C C B (I the inverter's, F the feedback's), one
+straight column each, an order in which no input's two gates straddle another input's: A's gates are
+bridged over F, B's over C's two, and C's are joined by a poly strip across m between them. Each row has
+one li1 track below and one above its contacts, and yb crosses between the rows on a li1 riser, so the
+cell has no met1 inside. Eight gate columns with five contacted inner columns need about 3.76 um with the
+edge clearance, so the cell takes 9 sites (11.261 um2), 1.125x maj3_1's 8; the aim was maj3_1's area. The
+stack nfets are 0.45 um, so that the contacts clear the li1 tracks, and the pfets 0.64 um, under the
+bridges; the inverter is th22_1's. The table compares it with th22_1 at 122 ps and 8.9 fF (`make lib`,
+2026-12-20); delay and energy are from A, each arc measured from the held state its condition allows.
+
+| figure | th33_1 tt | th22_1 tt | th33_1 ss | th22_1 ss |
 |---|---|---|---|---|
-| delay, Y rising when !B (ps) | 361 | 267 | 523 | 372 |
-| delay, Y falling when !B (ps) | 145 | 119 | 243 | 180 |
-| delay, Y rising when B (ps) | 223 | 175 | 333 | 256 |
-| delay, Y falling when B (ps) | 253 | 189 | 389 | 267 |
-| internal energy when !B / when B (fJ) | 8.73 / 23.0 | 15.1 / 26.3 | 7.12 / 18.6 | 12.5 / 21.5 |
-| leakage, mean over states (pW) | 3.37 | 3.65 | 8.19 | 11.4 |
-| input capacitance A / B (fF) | 3.59 / 3.58 | 4.49 / 4.61 | 3.50 / 3.48 | 4.39 / 4.54 |
+| delay, Y rising (ps) | 282 | 241 | 451 | 439 |
+| delay, Y falling (ps) | 453 | 378 | 701 | 567 |
+| worst delay over A, B, C, rising / falling (ps) | 284 / 498 | - | 466 / 771 | - |
+| internal energy, rise plus fall (fJ) | 34.8 | 34.5 | 28.1 | 27.2 |
+| leakage, mean over states (pW) | 3.54 | 3.65 | 8.59 | 7.98 |
+| input capacitance A / B / C (fF) | 3.43 / 3.40 / 3.06 | 2.72 / 2.92 / - | 3.34 / 3.32 / 2.97 | 2.59 / 2.78 / - |
 
-Its devices are 0.42 and 0.6 um (n, NAND 0.6) and 0.6 um (p) against the kit's 0.65 and 1.0 um, so at tt it is 22 to 46% slower, for
-a fifth less input capacitance and 13 to 43% less energy. The pull-up cannot grow in this row: A's bridge
-already sits at the top of the cell.
+The fall is the slow edge, because yb is pulled up through four pfets in line (one parallel, three in
+series), each held to 0.64 um by the bridges. C's two gates share one strip and contact where A's and B's
+are bridged, and C's pin carries 11% less than A's.
+
+bench/hold_core.sp, written by bench/hold_core.py, proves th33_1's feedback as hold_th22.sp does th22_1's:
+a copy of the cell at each of its six holding vectors in each held state, each started from a .nodeset of
+its output, and the least held share of its rail at the DC operating point (static_hold_worst_frac, bound
+0.90). In `signoff run signoff/d3l.toml` on 2026-12-20 it was 1 at tt and ss on the extracted netlist. A
+1 us transient from each held state at tt lands within 1% of the .op value (tests/test_hold_core.py). The
+fault tests/faults/th33_no_feedback.patch, a project fault in signoff/d3l.toml, removes both feedback
+devices from the recipe and the CDL; LVS still passes and the figure falls to -1.8e-5 at ss and 4.1e-8 at
+tt, so signoff's faults check finds it (`signoff run signoff/d3l.toml`, 2026-12-20). The faulted layout
+also breaks difftap.3 and licon.5c where the diffusion is cut, as th22_no_feedback's does.
 
 d3l34_1 is a threshold gate, three of four: a static complex gate and an inverter. Its pull-down holds
 A B (C | D) beside C D (A | B), and its pull-up is the dual, (C | D | A B) in series with (A | B | D C). Each
@@ -309,48 +362,53 @@ held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vecto
 transient within 1% of vdd at tt (tests/test_vectors_central.py).
 
 bench/vectors_core.sp, written by bench/vectors_core.py, does the same for step 3: d3l12_1 walks the square,
-and beside it d3l23_1 walks a circuit of the 24 directed edges of the 3-cube on its own inputs, so that it is
-read at each of its four vectors with Y = 0 from each of its three neighbours (3 levels for d3l12_1, 13 for
-d3l23_1, each with the start). Both generators share bench/vectors.py. In `signoff run signoff/d3l.toml` on
-2026-12-20 the highest release was 2.8e-7 of vdd at tt and 1.2e-7 at ss (release_core, bound 0.10).
-hold_worst_frac joins the deck with th33_1, the first step-3 cell with state, so the row hold_core stays in
-signoff/pending. tests/test_vectors_core.py holds the walks, the outputs' functions, their flatness and a
-.op at each read level to the transient, as for the step-2 bench.
+and beside it d3l23_1 and th33_1 walk a circuit of the 24 directed edges of the 3-cube on their own inputs,
+so that d3l23_1 is read at each of its four vectors with Y = 0 from each of its three neighbours (3 levels
+for d3l12_1, 13 for d3l23_1, each with the start), and th33_1 at each of its six holding vectors in both held
+states, 18 levels named by the vector each came from. Both generators share bench/vectors.py. In `signoff
+run signoff/d3l.toml` on 2026-12-20 the highest release was 2.8e-7 of vdd at tt and 1.2e-7 at ss
+(release_core, bound 0.10), and th33_1's least held level was 1 at both (hold_core, bound 0.90).
+tests/test_vectors_core.py holds the walks, the outputs' functions and th33_1's held states, their
+flatness and a .op at each read release to the transient, as for the step-2 bench.
 
-The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and a three-input
-C-element) is the study that chose d3l34w22_1's circuit before it was drawn. `make and-study` runs
-bench/study/and_study.sp through `python3 -m digest and-study` with each candidate schematic under
-bench/study/, the extracted d3l22_1 and xnor2_1, and a schematic C-element (th33_study). Each token is the
-supply charge from its data edge to the next data edge; the deck runs the dual-spacer sequence (a parity
-shift between two de Bruijn passes) and the all-zero-spacer sequence in one transient. The table gives
-spread_fc, the largest difference in charge between data values at each spacer parity (p0 / p1), at tt
-(`make and-study`, 2026-12-20), with the drawn xnor2_1 and with xnor2_study, an xnor2 whose series stacks are split in two
-halves as d3l22_1's are.
+The dual-rail AND of the D3L paper (Z1 = d3l22_1, Z0 = d3l34w22, three xnor2_1 and th33_1) is the study
+that chose d3l34w22_1's circuit before it was drawn. `make and-study` runs bench/study/and_study.sp through
+`python3 -m digest and-study` with each candidate schematic under bench/study/ and the drawn d3l34w22_1,
+beside the extracted d3l22_1, xnor2_1 and th33_1. Each token is the supply charge from its data edge to the
+next data edge; the deck runs the dual-spacer sequence (a parity shift between two de Bruijn passes) and
+the all-zero-spacer sequence in one transient. The table gives spread_fc, the largest difference in charge
+between data values at each spacer parity (p0 / p1), and the null spread of the all-zero-spacer sequence
+(`make and-study`, 2026-12-20, with the split-stack xnor2_1 and th33_1 as drawn).
 
-| d3l34w22 candidate | drawn xnor2_1 (fC) | split-stack xnor2 (fC) |
-|---|---|---|
-| stacks (one series stack a product term) | 1.98 / 8.35 | 2.02 / 2.00 |
-| split (A B stack split as in d3l22_1) | 1.50 / 5.05 | 2.54 / 1.42 |
-| minimum (split, minimum widths, C and D next to yb) | 2.35 / 8.30 | 1.41 / 1.88 |
-| terms | 1.30 / 4.61 | 3.02 / 1.88 |
-| termsvp | 4.35 / 6.03 | 1.52 / 0.92 |
-| halfpairs | 3.01 / 8.04 | 0.44 / 1.54 |
-| cdsupply | 4.38 / 6.12 | 2.33 / 1.24 |
-| staggered | 2.52 / 5.69 | 1.02 / 0.87 |
-| d3l34w22_1, drawn and extracted | 1.52 / 5.53 | 1.98 / 0.93 |
+| d3l34w22 candidate | tt p0 / p1 (fC) | ss p0 / p1 (fC) | null, tt (fC) |
+|---|---|---|---|
+| stacks (one series stack a product term) | 1.89 / 1.82 | 1.62 / 1.65 | 1.61 |
+| split (A B stack split as in d3l22_1) | 2.33 / 1.45 | 2.04 / 1.33 | 2.89 |
+| minimum (split, minimum widths, C and D next to yb) | 1.25 / 1.84 | 1.10 / 1.44 | 1.43 |
+| terms | 2.92 / 1.90 | 2.46 / 1.54 | 4.70 |
+| termsvp | 1.77 / 1.14 | 1.60 / 0.88 | 1.49 |
+| halfpairs | 0.30 / 1.51 | 0.55 / 1.22 | 1.70 |
+| cdsupply | 2.58 / 1.55 | 2.30 / 1.21 | 2.52 |
+| staggered | 0.78 / 1.14 | 1.00 / 0.80 | 1.68 |
+| d3l34w22_1, drawn and extracted | 1.71 / 1.14 | 1.89 / 0.85 | 9.04 |
 
-With the drawn xnor2_1 no candidate meets the specification's 3.0 fC. In a run of the same deck with
-d3l34w22 left out (2026-12-19, not a make target), the rest of the AND spread 4.28 fC (p0) and 6.92 fC
-(p1), because xnor2_1's NAND stack charges its inner node for one input order only (2.7 fC on a falling
-token); with split stacks in the xnor2 it spread 1.30 and 1.01 fC. d3l34w22_staggered (the A B stack split in two halves, (A | B) next to yb over (C | D), and the
-pull-up's weighted inputs between C and D) brings the AND to 1.02 / 0.87 fC at tt and 1.17 / 0.67 fC at ss.
-So d3l34w22_1 was drawn from bench/study/d3l34w22_staggered.cdl, and xnor2_1 needs split stacks
-before the AND can pass. The drawn cell, extracted, gives 1.98 / 0.93 fC at tt and 2.15 / 0.91 fC at ss
-with the split-stack xnor2 (`make and-study`, 2026-12-20), under the bound of 3.0 fC and below the 3.57 fC
-of planning's best schematic, though above the schematic's 1.02 / 0.87 fC. Its product-term pfets are
-0.64 um wide, for speed, where the schematic's were 0.42 um; with every pfet at 0.42 um the extracted cell
-gave 1.29 / 0.67 fC at tt (a run of the same deck on 2026-12-20, not kept as a make target). The charge digest is tested on synthetic traces with the parity shift, against
-a 100 pF reservoir (0.2% at one token) and against a hand sum of C V (6%) (tests/test_digest_charge.py).
+Every candidate now meets the specification's 3.0 fC at both parities and corners. The AND with the drawn
+cells spreads 1.71 / 1.14 fC at tt and 1.89 / 0.85 fC at ss, against the aim of 1.0 fC, with a mean charge
+of 112 fC a token at tt and 100 fC at ss. d3l34w22_1 on its own supply spreads 2.46 / 1.30 fC at tt, more
+than the whole AND at p0. With all-zero spacers only, the drawn d3l34w22_1 spreads 9.04 fC at tt (8.25 at
+ss), where its schematic, staggered, spreads 1.68 fC; the null figure is printed, not gated.
+
+Before xnor2_1 was redrawn, the same study (`make and-study`, 2026-12-19 and 2026-12-20) found no candidate
+under 3.0 fC beside the old xnor2_1 (the drawn d3l34w22_1 gave 1.52 / 5.53 fC at tt), because its NAND stack
+charged its inner node for one input order only: the rest of the AND alone spread 4.28 fC (p0) and 6.92 fC
+(p1), and 1.30 and 1.01 fC with a split-stack xnor2 schematic (a run of the deck with d3l34w22 left out,
+2026-12-19). d3l34w22_staggered (the A B stack split in two halves, (A | B) next to yb over (C | D), and the
+pull-up's weighted inputs between C and D) was chosen then, at 1.02 / 0.87 fC at tt with that schematic
+xnor2, and drawn as d3l34w22_1. Its product-term pfets are 0.64 um wide, for speed, where the schematic's
+were 0.42 um; with every pfet at 0.42 um the extracted cell gave 1.29 / 0.67 fC at tt (a run of the same
+deck on 2026-12-20, not kept as a make target). The charge digest is tested on synthetic traces with the
+parity shift, against a 100 pF reservoir (0.2% at one token) and against a hand sum of C V (10%)
+(tests/test_digest_charge.py).
 
 ## 4. Step 1: the primitives
 
@@ -415,8 +473,8 @@ peak memory and the time a sweep takes.
 
 ## 6. The routed block
 
-block/d3l_stage.v is the first form of the request's block: a dual-rail stage in which each of the seven
-cells drawn so far does logic work. For two 2-bit operands a and b it gives the bitwise AND (d3l22_1 on the
+block/d3l_stage.v is the first form of the request's block: a dual-rail stage in which each of the eight
+cells drawn so far does logic or completion work. For two 2-bit operands a and b it gives the bitwise AND (d3l22_1 on the
 true rails and d3l34w22_1 on the false rails, as in the dual-rail AND), the bitwise OR (the same gates with
 the rails swapped), a vote that is 1 when three or more of the four input bits are 1 (d3l34_1 on the true
 rails; on the false rails two or more of four, from d3l34w22_1, d3l22_1 and a d3l34w22_1 used as an OR), the
@@ -425,8 +483,8 @@ d3l12_1 over two d3l22_1 products of the rails (xor_t = a_t b_f + a_f b_t, xor_f
 carry is d3l23_1 on the true rails of a[1], b[1] and a[0] b[0] (the AND's true rail of bit 0), and d3l23_1
 on their false rails, since the majority is self-dual. The four products of each XOR bit are not taken from
 the AND and OR gates, so that each drives one gate input and they carry like loads. An xnor2_1 on every
-rail pair, inputs and outputs, gives 1 on a spacer and 0 on data, and a tree of eleven th22_1 merges the
-twelve into done, which rises once every pair is a spacer and falls once every pair holds data. Every output
+rail pair, inputs and outputs, gives 1 on a spacer and 0 on data, and a tree of four th33_1 and three
+th22_1 merges the twelve into done, which rises once every pair is a spacer and falls once every pair holds data. Every output
 reaches a port, so the floorplan removes nothing.
 
 An XOR rail, like vote_f, rises to the all-one spacer with the first of its two products and, leaving it,
@@ -461,11 +519,11 @@ The table gives the block as routed on 2026-12-20 (`make block`, build/block/wor
 |---|---|
 | die | 60 x 60 um (3600 um2) |
 | core | 48.76 x 48.96 um (2387 um2) |
-| cells | 49 library cells, 30 taps, 276 fill |
-| standard-cell area | 490 um2, 21% of the core |
-| wirelength after detailed routing | 1057 um (met1 279, met2 467, met3 309), 363 vias |
-| detailed-routing violations | 28, 3, 1 and 0 in its four iterations |
-| run time of the flow | 89 s |
+| cells | 45 library cells, 30 taps, 267 fill |
+| standard-cell area | 480 um2, 20% of the core |
+| wirelength after detailed routing | 1034 um (met1 259, met2 430, met3 344), 361 vias |
+| detailed-routing violations | 27, 10, 23, 1, 1 and 0 in its six iterations |
+| run time of the flow | 98 s |
 
 block/d3l_stage_tb.v is a four-phase testbench in Icarus Verilog on the routed netlist with the cells'
 models (`make block-bench`, part of `make test`). It plays 32 tokens: the 16 values of a and b twice, the
@@ -479,13 +537,13 @@ output pair left out of the completion tree would settle before done switched an
 XOR against a ^ b and the carry against bit 2 of a + b. On the routed netlist of 2026-12-20 it printed
 `d3l_stage_tb: 32 tokens, 0 errors` in all nine runs. tests/test_block_bench.py plants crossed output rails
 (of an OR and of an XOR bit), a wrong vote, a d3l23_1 fed a wrong input, an XOR product fed a wrong rail,
-completion detectors that always see a spacer, cut branches of the tree, and the vote, an XOR bit and the
-carry left out of completion, and the bench fails each; the faults of a pair left out are seen only with
+completion detectors that always see a spacer, cut branches of the tree, a th33_1 with its third input
+tied to its second, and the vote, an XOR bit and the carry left out of completion, and the bench fails each; the faults of a pair left out are seen only with
 that pair slowed, which shows that each SDF file takes effect.
 
 The die is larger than the cells need because the platform's met4 straps, 27.14 um apart, must fit the
 core. In `signoff run signoff/d3l.toml` on 2026-12-20 the routed check passes DRC (Magic and KLayout), LVS
-(554 devices) and uses every drawn cell as now drawn; it is open only on the four step-3 cells and three
+(570 devices) and uses every drawn cell as now drawn; it is open only on the three step-3 cells and three
 reset variants not drawn yet, which join the block as they are drawn.
 
 ## 7. Repository
@@ -499,7 +557,7 @@ The layout of the repository follows the plan.
 | cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
 | char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
 | lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
-| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central, vectors_core) and the generators of the vector benches; bench/study/ holds printed studies, the order decks' generator and the candidate schematics |
+| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central, vectors_core, hold_core) and the generators of the vector and hold benches; bench/study/ holds printed studies, the order decks' generator and the candidate schematics |
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs, and the free met1 share of a LEF |

@@ -3,7 +3,7 @@
 
 ## 1. Function
 
-xnor2_1 computes Y = !(A^B) (Liberty syntax). It is a NAND2 feeding an OAI21, with A next to VGND in the NAND's stack and B next to VPWR in the OAI's series pull-up.
+xnor2_1 computes Y = !(A^B) (Liberty syntax). It is a NAND2 feeding an OAI21, with the NAND's pull-down and the OAI's series pull-up each split into two halves of opposite input order, so that their inner nodes charge whichever input arrives first.
 
 Its figures stand beside those of the kit's hd xnor2_1, which computes the same function and was characterised by the same code from its own layout, extracted the same way.
 
@@ -13,8 +13,8 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 3.59 | 3.5 |
-| B | input | 3.58 | 3.48 |
+| A | input | 5.68 | 5.54 |
+| B | input | 5.71 | 5.58 |
 | Y | output | - | - |
 
 The supplies are VPWR and VGND, with the wells on VPB and VNB.
@@ -25,7 +25,7 @@ Both cells are one hd row high.
 
 | cell | sites | area (um2) |
 |---|---|---|
-| xnor2_1 | 7 | 8.758 |
+| xnor2_1 | 8 | 10.010 |
 | hd xnor2_1 | 7 | 8.758 |
 
 ## 4. Timing
@@ -34,22 +34,22 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 
 | arc | output edge | corner | xnor2_1 delay (ps) | xnor2_1 transition (ps) | hd xnor2_1 delay (ps) | hd xnor2_1 transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y when !B | rise | tt_025C_1v80 | 361 | 393 | 267 | 251 |
-| A to Y when !B | rise | ss_100C_1v60 | 523 | 582 | 372 | 358 |
-| A to Y when !B | fall | tt_025C_1v80 | 145 | 124 | 119 | 87.9 |
-| A to Y when !B | fall | ss_100C_1v60 | 243 | 223 | 180 | 142 |
-| A to Y when B | rise | tt_025C_1v80 | 223 | 183 | 175 | 114 |
-| A to Y when B | rise | ss_100C_1v60 | 333 | 267 | 256 | 158 |
-| A to Y when B | fall | tt_025C_1v80 | 253 | 133 | 189 | 81.8 |
-| A to Y when B | fall | ss_100C_1v60 | 389 | 238 | 267 | 134 |
-| B to Y when !A | rise | tt_025C_1v80 | 373 | 393 | 255 | 251 |
-| B to Y when !A | rise | ss_100C_1v60 | 545 | 582 | 354 | 358 |
-| B to Y when !A | fall | tt_025C_1v80 | 155 | 132 | 111 | 82.2 |
-| B to Y when !A | fall | ss_100C_1v60 | 261 | 236 | 169 | 133 |
-| B to Y when A | rise | tt_025C_1v80 | 222 | 183 | 177 | 114 |
-| B to Y when A | rise | ss_100C_1v60 | 329 | 267 | 256 | 158 |
-| B to Y when A | fall | tt_025C_1v80 | 233 | 126 | 182 | 88.3 |
-| B to Y when A | fall | ss_100C_1v60 | 361 | 225 | 257 | 145 |
+| A to Y when !B | rise | tt_025C_1v80 | 248 | 235 | 267 | 251 |
+| A to Y when !B | rise | ss_100C_1v60 | 358 | 351 | 372 | 358 |
+| A to Y when !B | fall | tt_025C_1v80 | 122 | 87.7 | 119 | 87.9 |
+| A to Y when !B | fall | ss_100C_1v60 | 186 | 143 | 180 | 142 |
+| A to Y when B | rise | tt_025C_1v80 | 166 | 135 | 175 | 114 |
+| A to Y when B | rise | ss_100C_1v60 | 241 | 188 | 256 | 158 |
+| A to Y when B | fall | tt_025C_1v80 | 202 | 88.5 | 189 | 81.8 |
+| A to Y when B | fall | ss_100C_1v60 | 285 | 145 | 267 | 134 |
+| B to Y when !A | rise | tt_025C_1v80 | 248 | 235 | 255 | 251 |
+| B to Y when !A | rise | ss_100C_1v60 | 358 | 351 | 354 | 358 |
+| B to Y when !A | fall | tt_025C_1v80 | 122 | 87.8 | 111 | 82.2 |
+| B to Y when !A | fall | ss_100C_1v60 | 186 | 143 | 169 | 133 |
+| B to Y when A | rise | tt_025C_1v80 | 166 | 135 | 177 | 114 |
+| B to Y when A | rise | ss_100C_1v60 | 241 | 188 | 256 | 158 |
+| B to Y when A | fall | tt_025C_1v80 | 202 | 88.5 | 182 | 88.3 |
+| B to Y when A | fall | ss_100C_1v60 | 285 | 145 | 257 | 145 |
 
 ## 5. Energy
 
@@ -57,14 +57,14 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | xnor2_1 (fJ) | hd xnor2_1 (fJ) |
 |---|---|---|---|
-| A to Y when !B | tt_025C_1v80 | 8.73 | 15.1 |
-| A to Y when !B | ss_100C_1v60 | 7.12 | 12.5 |
-| A to Y when B | tt_025C_1v80 | 23 | 26.3 |
-| A to Y when B | ss_100C_1v60 | 18.6 | 21.5 |
-| B to Y when !A | tt_025C_1v80 | 11.7 | 12.8 |
-| B to Y when !A | ss_100C_1v60 | 9.47 | 10.7 |
-| B to Y when A | tt_025C_1v80 | 19.2 | 25 |
-| B to Y when A | ss_100C_1v60 | 15.6 | 20.5 |
+| A to Y when !B | tt_025C_1v80 | 17 | 15.1 |
+| A to Y when !B | ss_100C_1v60 | 14.1 | 12.5 |
+| A to Y when B | tt_025C_1v80 | 28.7 | 26.3 |
+| A to Y when B | ss_100C_1v60 | 23.4 | 21.5 |
+| B to Y when !A | tt_025C_1v80 | 17 | 12.8 |
+| B to Y when !A | ss_100C_1v60 | 14.1 | 10.7 |
+| B to Y when A | tt_025C_1v80 | 28.8 | 25 |
+| B to Y when A | ss_100C_1v60 | 23.4 | 20.5 |
 
 ## 6. Leakage
 
@@ -72,8 +72,8 @@ Leakage is the power drawn from VPWR and VPB with the inputs static, the mean ov
 
 | corner | xnor2_1 mean (pW) | xnor2_1 range (pW) | hd xnor2_1 mean (pW) | hd xnor2_1 range (pW) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 3.37 | 0.112 to 5.32 | 3.65 | 0.34 to 5.63 |
-| ss_100C_1v60 | 8.19 | 4.98 to 10.3 | 11.4 | 9.96 to 15.6 |
+| tt_025C_1v80 | 4.35 | 0.359 to 5.73 | 3.65 | 0.34 to 5.63 |
+| ss_100C_1v60 | 15.8 | 9.81 to 18.2 | 11.4 | 9.96 to 15.6 |
 
 ## 7. Source of the figures
 
