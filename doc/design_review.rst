@@ -103,31 +103,39 @@ covered; "not yet" names the part that brings the test.
      - medium
      - One deck runs both sequences.
      - a broken copy of the null part of bench/and.sp fails the digest.
-     - not yet: lands with bench/and.sp
+     - shown: bench/and.sp runs both copies in one transient, and a lost cell, crossed rails or a lost
+       supply reading in the null part alone void every figure (tests/test_digest_charge.py, on stand-in
+       cells)
    * - R12
      - A run shifted by one spacer puts a spacer-to-spacer step in a window.
      - medium
      - One unmeasured token shifts the parity.
      - digest test on a synthetic trace with the parity shift.
-     - not yet: lands with bench/and.sp
+     - shown: the digest finds the parity shift and four tokens of each value at each parity on synthetic
+       traces, and a window from the spacer edge fails the hand sums (tests/test_digest_charge.py)
    * - R13
      - A spread in per cent is diluted by dead load.
      - medium
      - The binding figure is spread_fc in fC.
      - row and_charge_spread reads spread_fc.
-     - not yet: lands with bench/and.sp
+     - shown: and_charge_spread passes on spread_fc, 1.71 fC at tt and 1.89 fC at ss (``signoff run
+       signoff/d3l.toml``, 2026-12-20)
    * - R14
      - The second charge method read the same current over the same window.
      - medium
      - A 100 pF reservoir and a hand sum of C V over the rising nodes.
      - reservoir and hand-sum comparisons at one token.
-     - not yet: lands with bench/and.sp
+     - shown: on bench/and.sp at tt, token 2 draws 85.22 fC, 0.24% from a 100 pF reservoir and 7.0% from
+       the hand sum of C V, and the window from the spacer edge misses the hand sum by more than 25%
+       (tests/test_digest_charge.py, 2026-12-20)
    * - R15
      - The 3% bound was missed 2.8 times and the fault moved the figure the wrong way.
      - high
      - Bound in fC; fault sized by its measured effect once the clean cells meet the bound.
      - fault and_rail_pulldown fails spec:and_charge_spread.
-     - not yet: lands with bench/and.sp
+     - partly: the bound is in fC and the clean cells meet it at both parities and corners; the fault is
+       sized on edited netlists (one half of d3l22_1's stack 3.5 to 4 times as wide) and not drawn yet,
+       so its row stands in signoff/pending
    * - R16
      - A mismatches figure repeated the sign-off's logic check.
      - low

@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 STUDY = os.path.join(ROOT, "bench", "study")
 DECK = os.path.join(STUDY, "and_study.sp")
+BENCH = os.path.join(ROOT, "bench", "and.sp")
 STAND_INS = os.path.join(CASES, "and_cells.sp")
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 WINNER = os.path.join(STUDY, "d3l34w22_staggered.cdl")
@@ -45,10 +46,6 @@ def extracted(cell):
     if not os.path.exists(path):
         pytest.fail(f"{path}: no extracted {cell}; run make extract")
     return path
-
-
-def study_cells(candidate):
-    return [extracted("d3l22_1"), extracted("xnor2_1"), extracted("th33_1"), candidate]
 
 
 # --------------------------------------------------------------------------
@@ -332,7 +329,7 @@ def test_trace_that_ends_early_fails(trace, tmp_path):
 
 
 # --------------------------------------------------------------------------
-#  R11: the real deck, dual and null in one run, on stand-in cells
+#  R11: bench/and.sp, dual and null in one run, on stand-in cells
 # --------------------------------------------------------------------------
 
 # Ways to break the null part alone: a cell it cannot find, two rails crossed
@@ -350,8 +347,11 @@ def null_broken(text, how):
 
 @pytest.fixture(scope="module")
 def stand_in_runs(tmp_path_factory):
-    """python3 -m digest and on the deck whole and with each broken null part, on stand-in cells."""
-    text = open(DECK).read()
+    """python3 -m digest and on bench/and.sp whole and with each broken null part, on stand-in cells."""
+    # The runner takes a log without the closing 'done' as cut short, and only quit prints it
+    text = open(BENCH).read()
+    assert text.count("\n.endc") == 1
+    text = text.replace("\n.endc", "\nquit\n.endc")
     folder = str(tmp_path_factory.mktemp("and_deck"))
     cases = {"whole": text, **{how: null_broken(text, how) for how in BREAKS}}
 
@@ -359,12 +359,13 @@ def stand_in_runs(tmp_path_factory):
         name, deck_text = item
         place = os.path.join(folder, name.replace(" ", "_"))
         os.makedirs(place)
-        deck = os.path.join(place, "and_study.sp")
+        deck = os.path.join(place, "and.sp")
         with open(deck, "w") as handle:
             handle.write(deck_text)
         done = subprocess.run([sys.executable, "-m", "digest", "and", "--deck", deck, "--cells", STAND_INS,
                                "--run", os.path.join(place, "run")],
-                              cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                              cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                              env=dict(os.environ, ROOT=ROOT))
         return name, (done.returncode, done.stdout, done.stderr)
 
     # each run is one ngspice process of one thread, so the four share the cores
@@ -543,14 +544,15 @@ def node_fF(path, cell, net, vdd=VDD):
     return total
 
 
-def rising_fF(candidate):
+def rising_fF():
     """Nets that rise in a token 00 after the all-zero spacer.
 
     Data: Z0 rises, the three completions fall, th33's yb rises. All-one
     spacer: Z1 and the completions rise, done rises, the yb nets fall."""
     d3l22, xnor, th33 = extracted("d3l22_1"), extracted("xnor2_1"), extracted("th33_1")
+    gate = extracted("d3l34w22_1")
     load = 2.0 + gate_fF("n", 0.65, 0.15) + gate_fF("p", 1.0, 0.15)
-    return {"z0": node_fF(candidate, "d3l34w22", "Y") + node_fF(xnor, "xnor2_1", "A") + load,
+    return {"z0": node_fF(gate, "d3l34w22_1", "Y") + node_fF(xnor, "xnor2_1", "A") + load,
             "z1": node_fF(d3l22, "d3l22_1", "Y") + node_fF(xnor, "xnor2_1", "B") + load,
             "ca": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_1", "A"),
             "cb": node_fF(xnor, "xnor2_1", "Y") + node_fF(th33, "th33_1", "B"),
@@ -561,26 +563,41 @@ def rising_fF(candidate):
 
 @pytest.fixture(scope="module")
 def reservoir_run(tmp_path_factory):
-    """The study deck with the winner and one more AND copy fed from 100 pF."""
-    text = open(DECK).read()
+    """bench/and.sp on the extracted cells, with one more AND copy fed from 100 pF: figures, dual copy, vectors, log."""
+    text = open(BENCH).read()
     copy = ("\n* reservoir: 100 pF, kept at vdd through 1 Mohm, feeding an AND of the dual sequence\n"
             f"Rres vand res {RECHARGE:g}\nCres res 0 {RESERVOIR:g}\nVq_res res p_res 0\n"
             "Xres sa0_dual sa1_dual sb0_dual sb1_dual a0_res a1_res b0_res b1_res z0_res z1_res done_res\n"
             "+ p_res p_res vdrive 0 and_bench\n")
-    assert text.count("\n.tran") == 1 and text.count("write and_study.raw ") == 1
-    text = text.replace("\n.tran", copy + "\n.tran").replace("write and_study.raw ", "write and_study.raw i(vq_res) v(res) ")
+    assert text.count("\n.tran") == 1 and text.count("write and.raw ") == 1 and text.count("\n.endc") == 1
+    text = text.replace("\n.tran", copy + "\n.tran").replace("write and.raw ", "write and.raw i(vq_res) v(res) ")
+
+    # The runner takes a log without the closing 'done' as cut short, and
+    # only quit prints it; ROOT is the project, as signoff sets it.
+    text = text.replace("\n.endc", "\nquit\n.endc")
     folder = str(tmp_path_factory.mktemp("reservoir"))
-    deck = os.path.join(folder, "and_study.sp")
+    deck = os.path.join(folder, "and.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    result = charge.run(deck, study_cells(WINNER), TT, os.path.join(folder, "run"))
-    path = os.path.join(folder, "run", "and_study.raw")
+    cells = [extracted(cell) for cell in ("d3l22_1", "xnor2_1", "th33_1", "d3l34w22_1")]
+    saved = os.environ.get("ROOT")
+    os.environ["ROOT"] = ROOT
+    try:
+        result = charge.run(deck, cells, TT, os.path.join(folder, "run"))
+    finally:
+        if saved is None:
+            del os.environ["ROOT"]
+        else:
+            os.environ["ROOT"] = saved
+    path = os.path.join(folder, "run", "and.raw")
     vectors = spice.read_raw(path)
-    return result, charge.read_copy(vectors, "dual", path), vectors
+    with open(os.path.join(folder, "run", "and.sp.log")) as handle:
+        log = handle.read()
+    return result, charge.read_copy(vectors, "dual", path), vectors, log
 
 
 def test_token_against_the_reservoir(reservoir_run):
-    _, dual, vectors = reservoir_run
+    _, dual, vectors, _ = reservoir_run
     time = vectors["time"]
     start, end = edge(2 * CHECK_TOKEN), edge(2 * CHECK_TOKEN + 2)
     level = vectors["v(res)"]
@@ -593,27 +610,46 @@ def test_token_against_the_reservoir(reservoir_run):
 
 
 def test_token_against_the_hand_sum(reservoir_run):
-    _, dual, _ = reservoir_run
+    _, dual, _, _ = reservoir_run
     assert (SEQUENCE[CHECK_TOKEN], CHECK_TOKEN % 2) == ("00", 0)
-    hand_fc = sum(rising_fF(WINNER).values()) * VDD
+    hand_fc = sum(rising_fF().values()) * VDD
     assert dual["supply"][CHECK_TOKEN] == pytest.approx(hand_fc, rel=0.25)
 
 
 def test_hand_sum_rejects_the_window_from_the_next_spacer(reservoir_run):
     # the window from this token's spacer edge to the next token's
-    _, _, vectors = reservoir_run
+    _, _, vectors, _ = reservoir_run
     time = vectors["time"]
     total = charge.integral(time, vectors["i(vq_dual)"])
     shifted = (numpy.interp(edge(2 * CHECK_TOKEN + 3), time, total)
                - numpy.interp(edge(2 * CHECK_TOKEN + 1), time, total)) * 1e15
-    hand_fc = sum(rising_fF(WINNER).values()) * VDD
+    hand_fc = sum(rising_fF().values()) * VDD
     assert abs(shifted - hand_fc) > 0.25 * hand_fc
 
 
 def test_real_deck_figures_read(reservoir_run):
-    result, _, _ = reservoir_run
+    result, _, _, _ = reservoir_run
     assert 0 < result["spread_fc"] < result["charge_mean_fc"]
     assert result["phase_ns"] == pytest.approx(PHASE * 1e9, abs=1e-3)
+
+
+def test_bench_prints_the_digest(reservoir_run):
+    # the deck's own control block prints what the digest reads from its raw file
+    result, _, _, log = reservoir_run
+    printed = dict(re.findall(r"^(\w+) = ([-\d.e+]+)$", log, re.M))
+    expected = dict(re.findall(r"^(\w+) = ([-\d.e+]+)$", charge.report(result), re.M))
+    assert len(expected) == 13
+    assert {name: printed.get(name) for name in expected} == expected
+
+
+def test_bench_keeps_in_step_with_the_study():
+    # the same cells, stimulus and supplies; the bench names the drawn
+    # d3l34w22_1, writes its own raw file and prints the digest
+    def body(path, cell, raw):
+        lines = open(path).read().split("\n.subckt inv ", 1)[1].splitlines()
+        lines = [line.replace(cell, "GATE").replace(raw, "RAW") for line in lines]
+        return [line for line in lines if line not in ("quit", "") and not line.startswith(("shell ", "* "))]
+    assert body(BENCH, " d3l34w22_1", "and.raw") == body(DECK, " d3l34w22", "and_study.raw")
 
 
 # --------------------------------------------------------------------------

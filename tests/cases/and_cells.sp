@@ -23,6 +23,11 @@ Cout Y VGND 10f
 Isupply VPWR VGND 1u
 .ends d3l34w22
 
+* the drawn cell's name, as bench/and.sp places it
+.subckt d3l34w22_1 A B C D VGND VNB VPB VPWR Y
+Xgate A B C D VGND VNB VPB VPWR Y d3l34w22
+.ends d3l34w22_1
+
 .subckt xnor2_1 A B VGND VNB VPB VPWR Y
 Bout t VGND V={vdd * (hi(v(A, VGND)) * hi(v(B, VGND)) + (1 - hi(v(A, VGND))) * (1 - hi(v(B, VGND))))}
 Rout t Y 1k

@@ -410,6 +410,34 @@ deck on 2026-12-20, not kept as a make target). The charge digest is tested on s
 parity shift, against a 100 pF reservoir (0.2% at one token) and against a hand sum of C V (10%)
 (tests/test_digest_charge.py).
 
+bench/and.sp is the same deck with the drawn d3l34w22_1, run by signoff on the extracted cells as the row
+and_charge_spread (bound 3.0 fC at the worst parity). Its control block writes and.raw in the run's folder
+and calls `python3 -m digest and --raw and.raw`, which checks every phase's levels and edges and prints the
+figures below, or nothing when a check fails; tests/test_digest_charge.py holds the bench to the study
+deck line by line, apart from the cell's name, the raw file and that call. In `signoff run signoff/d3l.toml`
+on 2026-12-20 it gave (fC):
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| q after the all-zero spacer, values 00 / 01 / 10 / 11 | 83.69 / 83.39 / 83.41 / 81.98 | 75.32 / 75.06 / 75.04 / 73.42 |
+| q after the all-one spacer, values 00 / 01 / 10 / 11 | 141.65 / 141.81 / 141.15 / 140.67 | 126.64 / 126.57 / 125.88 / 125.79 |
+| spread_fc, p0 / p1 | 1.71 / 1.14 | 1.89 / 0.85 |
+| spread_pct | 2.06% | 2.53% |
+| charge_mean_fc | 112.22 | 100.46 |
+| null_spread_fc (all-zero spacers only) | 9.04 | 8.25 |
+
+The row passes at both corners. The aim of 1.0 fC is missed by 0.71 fC (p0) and 0.14 fC (p1) at tt, and by
+0.89 fC (p0) at ss, where p1 meets it. At p0 the value 11 draws least, 1.7 fC under 00 at tt; d3l34w22_1
+read on its own supply spreads 2.46 / 1.30 fC at tt and 2.56 / 1.33 fC at ss (`make and-study`), more than
+the whole AND, so its windows carry the spread and the other cells partly cancel it. R14's two checks run
+on this deck at tt, token 2 (value 00 after the all-zero spacer), with a second AND fed from 100 pF: the
+token's charge is 85.22 fC, 0.24% from the reservoir's and 7.0% from a hand sum of C V over the nodes that
+rise, from the extracted capacitances (79.67 fC); the window taken from the spacer edge misses the hand sum
+by more than 25% (tests/test_digest_charge.py, run on 2026-12-20). The fault and_rail_pulldown is still to
+be drawn: on extracted d3l22_1 netlists edited by hand, one half of the stack must be 3.5 to 4 times as wide
+as drawn to take spread_fc past 3.0 fC (3x: 2.45 fC, 4x: 3.48 fC at tt; 4x: 2.90 fC at ss; 2x: 1.72 fC, and
+both halves at 0.65 um: 1.80 fC at tt), which needs more fingers than d3l22_1's 6 sites hold.
+
 ## 4. Step 1: the primitives
 
 The test layouts under primitives/ are drawn only with selda's commands and proved by
@@ -557,7 +585,7 @@ The layout of the repository follows the plan.
 | cells/CELL/ | a library cell's hand-written CDL, Verilog model, characterisation set-up and generated datasheet |
 | char/ | the characteriser, its grid and limits, and the set-up of the kit's neighbours (char/hd/) |
 | lef/, lib/ | committed LEF and Liberty views, equal to the rebuilt ones; lib/hdref/ holds the kit's neighbours |
-| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central, vectors_core, hold_core) and the generators of the vector and hold benches; bench/study/ holds printed studies, the order decks' generator and the candidate schematics |
+| bench/ | SPICE benches of the proof (fets, hold_th22, vectors_central, vectors_core, hold_core, and) and the generators of the vector and hold benches; bench/study/ holds printed studies, the order decks' generator and the candidate schematics |
 | digest/ | Python that runs the studies and digests what ngspice prints |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | scripts/ | the Magic batch driver that the Makefile runs, and the free met1 share of a LEF |
