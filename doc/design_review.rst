@@ -133,9 +133,10 @@ covered; "not yet" names the part that brings the test.
      - high
      - Bound in fC; fault sized by its measured effect once the clean cells meet the bound.
      - fault and_rail_pulldown fails spec:and_charge_spread.
-     - partly: the bound is in fC and the clean cells meet it at both parities and corners; the fault is
-       sized on edited netlists (one half of d3l22_1's stack 3.5 to 4 times as wide) and not drawn yet,
-       so its row stands in signoff/pending
+     - shown: the bound is in fC and the clean cells meet it at both parities and corners (1.71 fC at tt,
+       1.89 fC at ss); the fault, one half of d3l22_1's first-stage pull-down widened from 0.36 to 1.36 um,
+       the smallest on a 0.05 um grid of added widths, takes it to 3.17 fC at tt and signoff's faults
+       check catches it (``signoff run signoff/d3l.toml``, 2026-12-20)
    * - R16
      - A mismatches figure repeated the sign-off's logic check.
      - low

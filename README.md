@@ -433,10 +433,14 @@ the whole AND, so its windows carry the spread and the other cells partly cancel
 on this deck at tt, token 2 (value 00 after the all-zero spacer), with a second AND fed from 100 pF: the
 token's charge is 85.22 fC, 0.24% from the reservoir's and 7.0% from a hand sum of C V over the nodes that
 rise, from the extracted capacitances (79.67 fC); the window taken from the spacer edge misses the hand sum
-by more than 25% (tests/test_digest_charge.py, run on 2026-12-20). The fault and_rail_pulldown is still to
-be drawn: on extracted d3l22_1 netlists edited by hand, one half of the stack must be 3.5 to 4 times as wide
-as drawn to take spread_fc past 3.0 fC (3x: 2.45 fC, 4x: 3.48 fC at tt; 4x: 2.90 fC at ss; 2x: 1.72 fC, and
-both halves at 0.65 um: 1.80 fC at tt), which needs more fingers than d3l22_1's 6 sites hold.
+by more than 25% (tests/test_digest_charge.py, run on 2026-12-20). The fault tests/faults/and_rail_pulldown.patch widens the
+VGND-B-A-yb half of d3l22_1's first-stage pull-down from 0.36 to 1.36 um by two more stacks of that half,
+0.50 um wide, drawn between the stack and the inverter (the faulted cell takes 10 sites), in the recipe and
+the CDL together. On extracted d3l22_1 netlists edited by hand, that half had to be 3.5 to 4 times as wide
+to pass 3.0 fC (3x: 2.45 fC, 4x: 3.48 fC at tt; both halves at 0.65 um: 1.80 fC), more than one 6-site row
+holds. Drawn and extracted, stacks of 0.42, 0.45, 0.50 and 0.55 um gave 2.73, 2.90, 3.17 and 3.45 fC at tt,
+so 0.50 um is the smallest on that 0.05 um grid; at ss it gives 2.47 fC. signoff's faults check plants it
+and finds and_charge_spread at 3.17 fC at tt (`signoff run signoff/d3l.toml`, 2026-12-20).
 
 ## 4. Step 1: the primitives
 
