@@ -337,5 +337,6 @@ covered; "not yet" names the part that brings the test.
        generator.
      - each issue's 2-core ``make test`` time in its closing note; ``make bench-char`` over the library.
      - partly: with d3l12_1 and d3l23_1 drawn, ``make test`` took 2120 s and 2266 s in two runs on a fresh
-       clone pinned to two cores, with about 2200 s of characterisation jobs (.ci/run, 2026-12-20); the
-       shortened sweep lands with d3lreg_1
+       clone pinned to two cores; with th33_1 and the new xnor2_1 2515 s, and with bench/and.sp and its
+       fault 2942 s, with about 2650 s of characterisation jobs (.ci/run, 2026-12-20); the shortened sweep
+       lands with d3lreg_1

@@ -223,7 +223,7 @@ its output, and the least held share of its rail at the DC operating point (stat
 fault tests/faults/th33_no_feedback.patch, a project fault in signoff/d3l.toml, removes both feedback
 devices from the recipe and the CDL; LVS still passes and the figure falls to -1.8e-5 at ss and 4.1e-8 at
 tt, so signoff's faults check finds it (`signoff run signoff/d3l.toml`, 2026-12-20). The faulted layout
-also breaks difftap.3 and licon.5c where the diffusion is cut, as th22_no_feedback's does.
+also breaks difftap.3 and licon.5c where the diffusion is cut; only its extracted netlist is judged.
 
 d3l34_1 is a threshold gate, three of four: a static complex gate and an inverter. Its pull-down holds
 A B (C | D) beside C D (A | B), and its pull-up is the dual, (C | D | A B) in series with (A | B | D C). Each
@@ -603,9 +603,10 @@ The layout of the repository follows the plan.
 holds no sky130A. It checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
 signoff/pending and fails on a failed sign-off. It also needs ORFS, named by FLOW_HOME, and OpenROAD and
 Yosys for the routed block. A run on a fresh clone with an empty HOME, pinned to two cores with taskset,
-took 2120 s and 2266 s for `make test` in two runs on 2026-12-20 with the seven cells drawn so far, against
-CI's limit of 60 minutes. Characterisation is most of it (about 2200 s of jobs, d3l34w22_1 at ss the slowest
-at 262 s), then the pytest suite (473 s and 567 s) and the routed block.
+took 2515 s for `make test` on 2026-12-20 with th33_1 and the new xnor2_1, and 2942 s once bench/and.sp
+and its fault joined the sign-off, against CI's limit of 60 minutes. Characterisation is most of it (about
+2650 s of jobs, d3l34w22_1 at ss the slowest at 322 s), then the pytest suite (642 s), the sign-off runs
+and the routed block.
 
 `make bench-char` on 2026-12-19 characterised d3l22_1 and the four hd cells at both corners in 111 s of
 wall time with eight workers, and in 169 s with two, which stands for a 2-core machine. The jobs took
