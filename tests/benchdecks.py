@@ -279,6 +279,22 @@ def assert_releases_match(run, operating, bench, pattern):
 #  Hold benches
 # --------------------------------------------------------------------------
 
+def operating_point_deck(bench, corner_name, cells, folder):
+    """An .op bench with the kit and cells placed after its title line, ending in quit: the deck's path."""
+    with open(bench) as handle:
+        title, _, body = handle.read().partition("\n")
+    if body.count("\n.endc") != 1:
+        pytest.fail(f"{bench}: not exactly one .endc")
+
+    # The runner takes a log without the closing 'done' as cut short, and
+    # only quit prints it, so quit is added as the last control line.
+    body = body.replace("\n.endc", "\nquit\n.endc")
+    path = os.path.join(folder, "hold_op.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([title] + header(corner_name, cells) + [body]))
+    return path
+
+
 def held_levels(raw, outputs, edge, end):
     """Each held output's share of its rail at the edge and at the end of a hold transient.
 

@@ -8,7 +8,7 @@ import pytest
 
 from char import spice
 
-from benchdecks import corner, figures, generator, header, held_levels, netlists
+from benchdecks import corner, figures, generator, header, held_levels, netlists, operating_point_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "hold_core.sp")
@@ -35,22 +35,8 @@ def share_name(cell, vector, state):
 #  Decks
 # --------------------------------------------------------------------------
 
-def bench_deck(cells, folder, text=None):
-    """The bench with the kit and cells placed after its title line."""
-    if text is None:
-        with open(BENCH) as handle:
-            text = handle.read()
-    title, _, body = text.partition("\n")
-    if body.count("\n.endc") != 1:
-        pytest.fail(f"{BENCH}: not exactly one .endc")
-
-    # The runner takes a log without the closing 'done' as cut short, and
-    # only quit prints it, so quit is added as the last control line.
-    body = body.replace("\n.endc", "\nquit\n.endc")
-    path = os.path.join(folder, "hold_op.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join([title] + header(CORNER, cells) + [body]))
-    return path
+def bench_deck(cells, folder):
+    return operating_point_deck(BENCH, CORNER, cells, folder)
 
 
 def transient_deck(cells, folder):

@@ -8,7 +8,7 @@ import pytest
 
 from char import spice
 
-from benchdecks import corner, figures, header, held_levels
+from benchdecks import corner, figures, header, held_levels, operating_point_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "hold_th22.sp")
@@ -49,19 +49,7 @@ def netlist():
 # --------------------------------------------------------------------------
 
 def bench_deck(cell, folder):
-    """The bench with the kit and cell placed after its title line."""
-    with open(BENCH) as handle:
-        title, _, body = handle.read().partition("\n")
-    if body.count("\n.endc") != 1:
-        pytest.fail(f"{BENCH}: not exactly one .endc")
-
-    # The runner takes a log without the closing 'done' as cut short, and
-    # only quit prints it, so quit is added as the last control line.
-    body = body.replace("\n.endc", "\nquit\n.endc")
-    path = os.path.join(folder, "hold_op.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join([title] + header(CORNER, [cell]) + [body]))
-    return path
+    return operating_point_deck(BENCH, CORNER, [cell], folder)
 
 
 def drive(level_start, level_end, vdd):
