@@ -12,7 +12,7 @@ CHAR       := $(PYTHON) -m char
 JOBS       ?= $(shell nproc)
 
 # Library cells built so far (architecture, section 5), and the step-1 test layouts
-CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1 d3l12_1 d3l23_1 th33_1
+CELLS      := d3l22_1 th22_1 xnor2_1 d3l34_1 d3l34w22_1 d3l12_1 d3l23_1 th33_1 d3lreg_1 d3lreg_r0_1 d3lreg_rd0_1
 PRIMITIVES := $(sort $(basename $(notdir $(filter-out primitives/common.tcl,$(wildcard primitives/*.tcl)))))
 
 # The kit's hd neighbours, characterised beside them, and the corners of both
@@ -26,7 +26,7 @@ HDREF_LIBS := $(foreach corner,$(CORNERS),build/lib/hdref/hdref__$(corner).lib)
 SHEETS     := $(foreach cell,$(CELLS),build/datasheet/$(cell).md)
 
 .PHONY: all views gds extract char char-libs datasheets block block-bench signoff test unit pytest lef lib \
-        bench-char study and-study met1free clean
+        bench-char study and-study met1free pipeline clean
 
 all: views extract char
 
@@ -111,9 +111,10 @@ lib: extract
 	$(MAKE) datasheets
 	$(foreach cell,$(CELLS),cp build/datasheet/$(cell).md cells/$(cell)/datasheet.md &&) true
 
-# Wall time, peak memory and time per arc sweep of d3l22_1 and the kit's four
+# Wall and CPU time, peak memory and time per arc sweep of every cell and
+# the kit's four, a line for each cell and corner
 bench-char: extract
-	$(CHAR) bench -j $(JOBS) d3l22_1 $(HDREF)
+	$(CHAR) bench -j $(JOBS) $(CELLS) $(HDREF)
 
 # Each cell's free share of the six inner hd met1 tracks (README section 3)
 met1free:
@@ -184,6 +185,14 @@ build/block/6_final.odb build/block/6_final.gds build/block/6_final.v &: $(BLOCK
 MODELS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 SLOW_PAIRS := and0 and1 or0 or1 vote xor0 xor1 carry
 
+# The three-stage register pipeline on the cells' models, KI from the bench
+PIPELINE_MODELS := $(foreach cell,d3lreg_1 d3lreg_r0_1 d3lreg_rd0_1 th22_1,cells/$(cell)/$(cell).v)
+
+pipeline: bench/pipeline_tb.v $(PIPELINE_MODELS)
+	@mkdir -p build/pipeline
+	iverilog -g2012 -gspecify -o build/pipeline/pipeline_tb.vvp bench/pipeline_tb.v $(PIPELINE_MODELS)
+	$(foreach skew,none data ki,vvp -n build/pipeline/pipeline_tb.vvp +skew=$(skew) &&) true
+
 block-bench: build/block/6_final.v block/d3l_stage_tb.v $(MODELS) $(foreach pair,$(SLOW_PAIRS),block/slow/$(pair).sdf)
 	iverilog -g2012 -gspecify -o build/block/d3l_stage_tb.vvp block/d3l_stage_tb.v build/block/6_final.v $(MODELS)
 	vvp -n build/block/d3l_stage_tb.vvp
@@ -199,7 +208,7 @@ unit: build/views.stamp
 	$(MAGIC) tests/run.tcl </dev/null
 
 pytest: extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff: views extract char block
 	signoff run signoff/primitives.toml

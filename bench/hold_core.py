@@ -11,36 +11,83 @@ DECK = os.path.join(HERE, "hold_core.sp")
 
 # The tests load this file by path, so its folder is put on the path for the shared module.
 sys.path.insert(0, HERE)
-from vectors import chain, lets
+from vectors import RAILS, REGISTERS, chain, columns, connect, lets
 
-# Cells with state: name and inputs, in pin order
-HELD = [("th33", "ABC")]
+# Cells with state: name, pins in order, the inputs a vector drives, and each output that can hold with its inputs
+HELD = [("th33", "A B C VGND VNB VPB VPWR Y", "A B C", {"Y": "A B C"})]
+HELD += [(name, pins, "D0 D1 KI", RAILS) for name, pins in REGISTERS.items()]
 
 STATES = {"high": "{vdd}", "low": "0"}
+LEVELS = {"0": "low", "1": "high"}
 
 
-def holding(inputs):
-    """Vectors on which a C-element of these inputs holds: every one with its inputs apart."""
-    return ["".join(bits) for bits in itertools.product("01", repeat=len(inputs)) if len(set(bits)) > 1]
+def holding(inputs, outputs):
+    """Vectors on which at least one output holds, each with the outputs that hold."""
+    inputs = inputs.split()
+    found = []
+    for bits in itertools.product("01", repeat=len(inputs)):
+        level = dict(zip(inputs, bits))
+        held = [output for output, sources in outputs.items() if len({level[pin] for pin in sources.split()}) > 1]
+        if held:
+            found.append(("".join(bits), held))
+    return found
+
+
+def part(output, state, outputs):
+    """A held level as names spell it; a cell of one output names no rail."""
+    return state if len(outputs) == 1 else f"{output.lower()}_{state}"
 
 
 def copies(held):
-    """One copy a cell, holding vector and held state: cell, vector, state and output net."""
-    return [(cell, vector, state, f"y_{cell}_{vector}_{state}")
-            for cell, inputs in held for vector in holding(inputs) for state in STATES]
+    """One copy a cell, vector and combination of held levels: cell, vector, name, the outputs that hold
+    and each output's level. An output that the vector sets takes its inputs' level."""
+    found = []
+    for cell, pins, inputs, outputs in held:
+        for vector, holds in holding(inputs, outputs):
+            level = dict(zip(inputs.split(), vector))
+            for states in itertools.product(STATES, repeat=len(holds)):
+                chosen = dict(zip(holds, states))
+                levels = {output: chosen.get(output) or LEVELS[level[sources.split()[0]]]
+                          for output, sources in outputs.items()}
+                name = "_".join([cell, vector] + [part(output, chosen[output], outputs) for output in holds])
+                found.append({"cell": cell, "vector": vector, "name": name, "levels": levels, "held": holds})
+    return found
+
+
+def net(output, copy):
+    return f"{output.lower()}_{copy['name']}"
+
+
+def shares(held):
+    """Each held output of each copy: share name, net and level.
+
+    The name gives the cell, the vector, the output's own level and then the other held levels."""
+    outputs = {cell: entry for cell, _, _, entry in held}
+    found = []
+    for copy in copies(held):
+        cell, levels = copy["cell"], copy["levels"]
+        for output in copy["held"]:
+            others = [part(other, levels[other], outputs[cell]) for other in copy["held"] if other != output]
+            name = "_".join(["hold", cell, copy["vector"], part(output, levels[output], outputs[cell])]
+                            + (["with"] + others if others else []))
+            found.append((name, net(output, copy), levels[output]))
+    return found
 
 
 def instances(held):
     rails = {"0": "0", "1": "vdd"}
     found = copies(held)
-    width = max(len(output) for *_, output in found)
     lines = []
-    for cell, inputs in held:
-        lines += ["", f"* {cell}_1 ({' '.join(inputs)} VGND VNB VPB VPWR Y)"]
-        for name, vector, state, output in found:
-            if name == cell:
-                lines.append(f"X{output[2:]:<{width - 2}} {' '.join(rails[bit] for bit in vector)} 0 0 vdd vdd "
-                             f"{output:<{width}} {cell}_1")
+    for cell, pins, inputs, _ in held:
+        lines += ["", f"* {cell}_1 ({pins})"]
+        if "RST" in pins.split():
+            lines.append("* RST is tied low, where the cell runs as d3lreg_1.")
+        rows = []
+        for copy in found:
+            if copy["cell"] == cell:
+                driven = {pin: rails[bit] for pin, bit in zip(inputs.split(), copy["vector"])}
+                rows.append([f"X{copy['name']}"] + connect(pins, driven, copy["name"]) + [f"{cell}_1"])
+        lines += columns(rows)
     return lines
 
 
@@ -59,25 +106,30 @@ def deck(held=HELD):
               "* held states",
               "* Set on the outputs alone, because an extracted or faulted layout names no",
               "* inner net in the top cell."]
-    lines += [f".nodeset v({output})={STATES[state]}" for *_, state, output in found]
+    for cell, *_ in held:
+        lines += columns([[".nodeset"] + [f"v({net(output, copy)})={STATES[state]}"
+                                          for output, state in copy["levels"].items()]
+                          for copy in found if copy["cell"] == cell])
 
-    shares = []
-    for cell, vector, state, output in found:
-        level = f"v({output}) / v(vdd)" if state == "high" else f"(v(vdd) - v({output})) / v(vdd)"
-        shares.append((f"hold_{cell}_{vector}_{state}", level))
     lines += ["",
               ".control",
               "set num_threads=1",
               "op",
               "",
               "* held levels as shares of their rails"]
-    lines += lets(shares)
-    lines += [f'echo "{name} = $&{name}"' for name, _ in shares]
-    lines += ["",
+    levels = []
+    for cell, *_ in held:
+        group = []
+        for name, output, state in shares([entry for entry in held if entry[0] == cell]):
+            level = f"v({output}) / v(vdd)" if state == "high" else f"(v(vdd) - v({output})) / v(vdd)"
+            group.append((name, level))
+        lines += lets(group) + [f'echo "{name} = $&{name}"' for name, _ in group] + [""]
+        levels += group
+    lines += [
               "* least of them",
               "* Each let reads the one before it, so a share that was never set leaves the",
               "* figure unset rather than printing 0 or a pass."]
-    lines += chain("least", [name for name, _ in shares], "lt", "static_hold_worst_frac")
+    lines += chain("least", [name for name, _ in levels], "lt", "static_hold_worst_frac")
     lines += ['echo "static_hold_worst_frac = $&static_hold_worst_frac"',
               ".endc",
               ".end"]

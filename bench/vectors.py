@@ -27,6 +27,12 @@ def rows(words, per_row, gap=" "):
     return [gap.join(words[start:start + per_row]) for start in range(0, len(words), per_row)]
 
 
+def columns(table, gap=" "):
+    """Rows of words with each column padded to its widest entry."""
+    widths = [max(len(row[place]) for row in table if place < len(row)) for place in range(max(map(len, table)))]
+    return [gap.join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in table]
+
+
 def read_at(step):
     return f"{(step + 1) * STEP - BEFORE_EDGE:g}n"
 
@@ -81,6 +87,48 @@ def holds(cell, walk, prefix="hold", origin=False):
     return found
 
 
+def rail_holds(cell, walk, inputs="D0 D1 KI", rails=None):
+    """Levels of each rail of a register at each step where its inputs disagree: name, time and share.
+
+    Each level is named by its vector, rail, held level and the vector it came from. A walk that holds a
+    rail before it has set it is refused, because its level would be whatever ngspice started from."""
+    inputs = inputs.split()
+    found = []
+    for order, (rail, sources) in enumerate((rails or RAILS).items()):
+        places = [inputs.index(pin) for pin in sources.split()]
+        held = None
+        for step, vector in enumerate(walk):
+            bits = {vector[place] for place in places}
+            if len(bits) == 1:
+                held = "high" if bits == {"1"} else "low"
+                continue
+            if held is None:
+                raise ValueError(f"{cell}: {rail} holds at step {step} ({vector}) before the walk sets it")
+            name = f"hold_{cell}_{vector}_{rail.lower()}_{held}_from_{walk[step - 1]}"
+            found.append((step, order, name, read_at(step), f"{held}_{rail.lower()}_{cell}"))
+    return [entry[2:] for entry in sorted(found)]
+
+
+# --------------------------------------------------------------------------
+#  Register bits
+# --------------------------------------------------------------------------
+
+# Pins in order; each rail is a C-element of its inputs
+REGISTERS = {"d3lreg":     "D0 D1 KI KO Q0 Q1 VGND VNB VPB VPWR",
+             "d3lreg_r0":  "D0 D1 KI KO Q0 Q1 RST VGND VNB VPB VPWR",
+             "d3lreg_rd0": "D0 D1 KI KO Q0 Q1 RST VGND VNB VPB VPWR"}
+RAILS = {"Q0": "D0 KI", "Q1": "D1 KI"}
+
+# Pins tied to a supply
+# RST is held low, where both reset variants run as d3lreg_1.
+TIED = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "RST": "0"}
+
+
+def connect(pins, driven, suffix):
+    """Net of each pin: driven inputs as given, supplies and RST tied, every other pin its own net."""
+    return [driven.get(pin) or TIED.get(pin) or f"{pin.lower()}_{suffix}" for pin in pins.split()]
+
+
 # --------------------------------------------------------------------------
 #  Control lines
 # --------------------------------------------------------------------------
@@ -97,6 +145,15 @@ def share(name):
 def held_shares(cell):
     return [(f"high_{cell}", f"v(y_{cell}) / v(vdd)"),
             (f"low_{cell}", f"(v(vdd) - v(y_{cell})) / v(vdd)")]
+
+
+def rail_shares(cell, rails=None):
+    """High and low shares of each rail of a register."""
+    found = []
+    for rail in rails or RAILS:
+        net = f"{rail.lower()}_{cell}"
+        found += [(f"high_{net}", f"v({net}) / v(vdd)"), (f"low_{net}", f"(v(vdd) - v({net})) / v(vdd)")]
+    return found
 
 
 def release_measures(name, levels):

@@ -12,7 +12,8 @@ export SYNTH_NETLIST_FILES = $(SELDA)/block/d3l_stage.v
 export SDC_FILE            = $(SELDA)/block/d3l_stage.sdc
 
 # The library beside the kit's cells
-SELDA_CELLS               := d3l12_1 d3l22_1 d3l23_1 d3l34_1 d3l34w22_1 th22_1 th33_1 xnor2_1
+SELDA_CELLS               := d3l12_1 d3l22_1 d3l23_1 d3l34_1 d3l34w22_1 th22_1 th33_1 xnor2_1 \
+                             d3lreg_1 d3lreg_r0_1 d3lreg_rd0_1
 export ADDITIONAL_LEFS     = $(foreach cell,$(SELDA_CELLS),$(SELDA)/lef/$(cell).lef)
 export ADDITIONAL_LIBS     = $(SELDA)/lib/selda_d3l__tt_025C_1v80.lib
 export ADDITIONAL_GDS      = $(foreach cell,$(SELDA_CELLS),$(SELDA)/build/gds/$(cell).gds)

@@ -13,12 +13,16 @@ module d3l_stage_tb;
     localparam real    STAGGER = 10.0;   // ns between input pairs
     localparam integer TOKENS  = 32;
     localparam integer SHOWN   = 20;     // errors printed in full
+    localparam real    RESET   = 10.0;   // ns of reset, and of KI before its release
 
     // ----------------------------------------------------------------------
     //  Stage under test
     // ----------------------------------------------------------------------
-    // Pair i carries bit i of the value {a[1], a[0], b[1], b[0]}
+    // Pair i carries bit i of the value {a[1], a[0], b[1], b[0]}, and ko[i]
+    // is the completion of its register bit
     reg  [3:0] in_t, in_f;
+    reg        ki, rst;
+    wire [3:0] ko;
     wire [1:0] and_t, and_f, or_t, or_f, xor_t, xor_f;
     wire       vote_t, vote_f, carry_t, carry_f, done;
 
@@ -27,6 +31,9 @@ module d3l_stage_tb;
         .a_f     (in_f[3:2]),
         .b_t     (in_t[1:0]),
         .b_f     (in_f[1:0]),
+        .ki      (ki),
+        .rst     (rst),
+        .ko      (ko),
         .and_t   (and_t),
         .and_f   (and_f),
         .or_t    (or_t),
@@ -52,7 +59,7 @@ module d3l_stage_tb;
     reg      done_seen = 1'bx;
     reg      counting  = 1'b0;
     realtime done_edge = 0, input_last = 0;
-    string   phase = "warm-up";
+    string   phase = "reset";
     reg      timed_out = 1'b0;
     string   sdf_file = "";
 
@@ -67,6 +74,10 @@ module d3l_stage_tb;
         done_edge = $realtime;
     end
 
+    always @(ko)
+        if (counting && ^ko === 1'bx)
+            error($sformatf("ko went to %b", ko));
+
     // ----------------------------------------------------------------------
     //  Reporting
     // ----------------------------------------------------------------------
@@ -79,7 +90,8 @@ module d3l_stage_tb;
     endtask
 
     task automatic show;
-        $display("d3l_stage_tb: a_t %b a_f %b b_t %b b_f %b", in_t[3:2], in_f[3:2], in_t[1:0], in_f[1:0]);
+        $display("d3l_stage_tb: a_t %b a_f %b b_t %b b_f %b ki %b ko %b",
+                 in_t[3:2], in_f[3:2], in_t[1:0], in_f[1:0], ki, ko);
         $display("d3l_stage_tb: and_t %b and_f %b or_t %b or_f %b vote_t %b vote_f %b",
                  and_t, and_f, or_t, or_f, vote_t, vote_f);
         $display("d3l_stage_tb: xor_t %b xor_f %b carry_t %b carry_f %b done %b",
@@ -120,15 +132,23 @@ module d3l_stage_tb;
 
     // The poll reads done_seen, not done, because done can change in the
     // same time step as the poll wakes, before the edge has been counted.
+    // The register bits must show the capture on ko as well.
     task automatic await(input logic level);
         integer steps;
-        for (steps = 0; done_seen !== level && steps < LIMIT; steps = steps + 1)
+        for (steps = 0; (done_seen !== level || ko !== {4{level}}) && steps < LIMIT; steps = steps + 1)
             #(STEP);
-        timed_out = done_seen !== level;
+        timed_out = done_seen !== level || ko !== {4{level}};
         if (timed_out)
-            error($sformatf("time-out, done is %b after %0d steps", done_seen, LIMIT));
+            error($sformatf("time-out, done is %b and ko %b after %0d steps", done_seen, ko, LIMIT));
         else if (done_edge < input_last)
             error($sformatf("done changed at %.3f ns, before the last input", done_edge));
+    endtask
+
+    // KI = !ps, where ps is the last spacer the registers took: they pass a
+    // rising wave after the all-zero spacer and a falling one after the
+    // all-one spacer
+    task automatic took_spacer(input logic level);
+        ki = !level;
     endtask
 
     // A time-out ends the run once the outputs have been checked and shown
@@ -188,11 +208,30 @@ module d3l_stage_tb;
         if ($value$plusargs("sdf=%s", sdf_file))
             $sdf_annotate(sdf_file, dut);
 
+        // Reset, every other state unknown
+        // KI rises before rst falls, because D = KI = 0 would clear reg_b1's
+        // DATA0 as soon as its reset let go.
+        rst  = 1'b1;
+        ki   = 1'b0;
+        in_t = 4'b0000;
+        in_f = 4'b0000;
+        #(RESET);
+        took_spacer(1'b0);
+        #(RESET);
+        rst = 1'b0;
+        #(STAGGER);
+        if (ko !== 4'b1101) begin
+            error($sformatf("ko is %b after reset, expected 1101 (b[1] holds DATA0)", ko));
+            show;
+        end
+
         // Warm-up: the all-one spacer settles the C-elements, then one value
+        phase = "warm-up";
         in_t = 4'b1111;
         in_f = 4'b1111;
         await(1'b1);
         stop_on_time_out;
+        took_spacer(1'b1);
         apply(4'b0000, 4'b1111, 0);
         await(1'b0);
         stop_on_time_out;
@@ -211,6 +250,7 @@ module d3l_stage_tb;
             check_spacer(level);
             check_count(token + 1, token);
             stop_on_time_out;
+            took_spacer(level);
 
             phase = $sformatf("value %h", value);
             apply(value, ~value, first);

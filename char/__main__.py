@@ -139,7 +139,9 @@ def command_bench(arguments):
             raise characterise.CharError(f"{cell} {corner}: {errors}")
         with open(os.path.splitext(out)[0] + ".json") as handle:
             stats = json.load(handle)
-        return dict(stats, job_s=time.monotonic() - started, peak_mb=usage.ru_maxrss / 1024)
+        # wait4 counts the job's ngspice too, which it has waited for
+        return dict(stats, job_s=time.monotonic() - started, cpu_s=usage.ru_utime + usage.ru_stime,
+                    peak_mb=usage.ru_maxrss / 1024)
 
     started = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -147,13 +149,15 @@ def command_bench(arguments):
     wall = time.monotonic() - started
 
     print(f"char bench: {len(jobs)} jobs on {arguments.jobs} workers ({os.cpu_count()} cores)")
-    print(f"{'cell':28} {'corner':14} {'points':>6} {'sweeps':>6} {'wall s':>7} {'spice s':>8} "
+    print(f"{'cell':28} {'corner':14} {'points':>6} {'sweeps':>6} {'wall s':>7} {'cpu s':>7} {'spice s':>8} "
           f"{'s/sweep':>8} {'peak MB':>8}")
     for item in results:
         per_sweep = item["analysis_s"] / item["sweeps"] if item["sweeps"] else 0.0
         print(f"{item['cell']:28} {item['corner']:14} {item['points']:6d} {item['sweeps']:6d} "
-              f"{item['job_s']:7.1f} {item['analysis_s']:8.1f} {per_sweep:8.2f} {item['peak_mb']:8.0f}")
+              f"{item['job_s']:7.1f} {item['cpu_s']:7.1f} {item['analysis_s']:8.1f} {per_sweep:8.2f} "
+              f"{item['peak_mb']:8.0f}")
     print(f"char bench: wall {wall:.1f} s, {sum(item['job_s'] for item in results):.1f} s of jobs, "
+          f"{sum(item['cpu_s'] for item in results):.1f} CPU s, "
           f"largest job {max(item['peak_mb'] for item in results):.0f} MB, "
           f"at most {arguments.jobs * max(item['peak_mb'] for item in results):.0f} MB at once")
 

@@ -154,8 +154,11 @@ def check_states(module, sources, defines, inputs, outputs, supplies, folder, ta
     """Next state of the Verilog model from each held node state and each input vector.
 
     Each held state is set by a walk of single moves to a vector next to the
-    one applied, because several inputs that move at once race in the model."""
+    one applied, because several inputs that move at once race in the model.
+    A vector that sets the nodes whatever they held (a reset) is reached from
+    the nearest one that holds the state, a move at a time."""
     starts = state.starts(table, inputs)
+    setting = {vector for vector, _ in starts}
     held_states = state.held_states(table, inputs)
     steps, expected = [], {}
     for number, held in enumerate(sorted({nodes for _, nodes in held_states})):
@@ -164,13 +167,18 @@ def check_states(module, sources, defines, inputs, outputs, supplies, folder, ta
             near = [(sum(a != b for a, b in zip(vector, other)), other)
                     for other, nodes in held_states if nodes == held]
             distance, beside = min(near)
-            if distance > 1:
+            if distance > 1 and vector not in setting:
                 raise CellError(f"{module}: {state.vector_text(table['nodes'], held)} is held at no vector next to "
                                 f"{expr.minterm(inputs, values)}, so its next state there is a race")
             walk = state.walk(table, inputs, starts, (beside, held))
             label = f"s{number}v" + "".join(map(str, vector))
             steps += [(dict(zip(inputs, step)), None) for step in walk[:-1]]
-            steps += [(dict(zip(inputs, walk[-1])), label + "h"), (values, label)]
+            steps += [(dict(zip(inputs, walk[-1])), label + "h")]
+            moving = list(beside)
+            for index in [index for index in range(len(inputs)) if beside[index] != vector[index]][:-1]:
+                moving[index] = vector[index]
+                steps.append((dict(zip(inputs, moving)), None))
+            steps.append((values, label))
             expected[label + "h"] = (dict(zip(inputs, walk[-1])), held, held)
             expected[label] = (values, held, state.settle(table, values, held))
     found = simulate(module, sources, defines, inputs, outputs, supplies, folder, steps)
@@ -236,7 +244,8 @@ def load(cell, root, setup, corner):
             description = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise CellError(f"{path}: {error}") from None
-    known = {"function", "verilog", "defines", "lef", "netlist", "footprint", "neighbour", "summary", "grid", "statetable"}
+    known = {"function", "verilog", "defines", "lef", "netlist", "footprint", "neighbour", "summary", "grid", "statetable",
+             "window"}
     unknown = set(description) - known
     if unknown:
         raise CellError(f"{path}: unknown keys {sorted(unknown)}")
@@ -298,6 +307,11 @@ def load(cell, root, setup, corner):
     lef = expand(description.get("lef", "lef/{cell}.lef"), cell, root)
     grid = dict(setup["grid"])
     grid.update(description.get("grid", {}))
+    window = dict(setup["window"])
+    unknown = set(description.get("window", {})) - {"intrinsic_ps", "drive_kohm", "tail"}
+    if unknown:
+        raise CellError(f"{path}: unknown window keys {sorted(unknown)}")
+    window.update(description.get("window", {}))
     if "liberty" in grid:
         grid.update(kit_grid(expand(grid.pop("liberty").replace("{corner}", corner["name"]), cell, root), cell))
     for axis in grid.pop("midpoints", []):
@@ -320,6 +334,7 @@ def load(cell, root, setup, corner):
         "footprint": description.get("footprint", cell.rsplit("_", 1)[0]),
         "neighbour": description.get("neighbour", ""),
         "grid": grid,
+        "window": window,
     }
 
 

@@ -47,11 +47,145 @@ def combinational_groups(cell):
 
 
 # --------------------------------------------------------------------------
+#  Cut sweep: every side state at the probes, the grid for the slowest
+# --------------------------------------------------------------------------
+# A table entry is the slowest side state's, so only that state needs the
+# whole grid. The probes are the named point and the ends of the grid's row
+# and column through it, where the order of two side states turns if it
+# turns at all; a state that wins at any probe by more than the margin is
+# swept whole as well. A quiet side state (no output switches) runs at the
+# named slew, and one of each input's quiet states over every slew.
+
+def named_point(cell, setup):
+    slews, loads = cell["grid"]["slews"], cell["grid"]["loads"]
+    return (min(range(len(slews)), key=lambda i: abs(slews[i] - setup["named"]["slew"])),
+            min(range(len(loads)), key=lambda j: abs(loads[j] - setup["named"]["load"])))
+
+
+def probe_points(cell, setup):
+    last_slew, last_load = len(cell["grid"]["slews"]) - 1, len(cell["grid"]["loads"]) - 1
+    slew, load = named_point(cell, setup)
+    found = []
+    for point in [(slew, load), (slew, 0), (slew, last_load), (0, load), (last_slew, load)]:
+        if point not in found:
+            found.append(point)
+    return found
+
+
+def probes(cell, setup, groups, points):
+    """Indices of the points run first: the probes of each side state, every point of a side state
+    that is the only one of some arc, which is swept anyway, and of a quiet one the named slew in a
+    cell with state and every slew in a combinational cell, whose few quiet states are cheap."""
+    kept = set(probe_points(cell, setup))
+    slew, _ = named_point(cell, setup)
+    alone = {members[0][0] for members in arc_members(cell, groups).values()
+             if len({number for number, _ in members}) == 1}
+    quiet_whole = not cell.get("statetable")
+    return [index for index, point in enumerate(points)
+            if (point["slew"], point["load"]) in kept or point["group"] in alone
+            or (not groups[point["group"]]["sensitized"] and (quiet_whole or point["slew"] == slew))]
+
+
+def arc_members(cell, groups):
+    """The side states of each arc, by (pin, output, output edge, sense), each as (group, input edge)."""
+    found = {}
+    for number, group in enumerate(groups):
+        for edge in ("rise", "fall"):
+            for output in group["measured"].get(edge, []):
+                if "situations" in group:
+                    rising = group["situations"][edge]["after"][output] == 1
+                    sense = "positive_unate" if rising == (edge == "rise") else "negative_unate"
+                else:
+                    sense = "positive_unate" if group["high"][output] == 1 else "negative_unate"
+                    rising = (sense == "positive_unate") == (edge == "rise")
+                key = (group["pin"], output, "rise" if rising else "fall", sense)
+                found.setdefault(key, []).append((number, edge))
+    return found
+
+
+def pick(cell, setup, groups, points, results):
+    """Groups to sweep whole: for each arc the slowest side state at the named point, and any that
+    is slower than every one picked by more than the margin at another probe; for the energy of a
+    combinational arc, any side state whose rise and fall draw more than every picked one's by
+    more than the energy margin."""
+    at = {}
+    for index, result in results.items():
+        point = points[index]
+        at[(point["group"], point["slew"], point["load"])] = result
+    named = named_point(cell, setup)
+    others = [point for point in probe_points(cell, setup) if point != named]
+
+    def value(number, point, edge, output, key):
+        result = at.get((number, *point))
+        if result is None:
+            raise CharError(f"{cell['name']}: no probe of {groups[number]['pin']} at slew {point[0]}, load {point[1]}")
+        entry = result["edges"][edge]["outputs"].get(output)
+        if entry is None:
+            raise CharError(f"{cell['name']}: the probe of {groups[number]['pin']} at slew {point[0]}, "
+                            f"load {point[1]} has no {edge} of {output}")
+        return entry[key]
+
+    def greatest(candidates, point, measure):
+        best = None
+        for candidate in candidates:
+            if best is None or measure(candidate, point) > measure(best, point):
+                best = candidate
+        return best
+
+    def choose(candidates, measure, margin, chosen):
+        chosen = chosen or [greatest(candidates, named, measure)]
+        for point in [named] + others:
+            best = greatest(candidates, point, measure)
+            if best not in chosen and measure(best, point) > (1 + margin) * max(
+                    measure(item, point) for item in chosen):
+                chosen.append(best)
+        return chosen
+
+    playing = {point["group"] for point in points}
+    picked = set()
+    for (pin, output, direction, sense), members in arc_members(cell, groups).items():
+        members = [member for member in members if member[0] in playing]
+        if not members:
+            continue
+        chosen = choose(members, lambda item, point: value(item[0], point, item[1], output, "delay"),
+                        setup["cut"]["margin"], [])
+        picked.update(number for number, _ in chosen)
+        if "situations" in groups[members[0][0]]:
+            continue
+        # energy from the slowest state unless another draws more by the energy margin
+        both = sorted({number for number, _ in members})
+        chosen = choose(both, lambda number, point: sum(
+            value(number, point, edge, output, "internal") for edge in ("rise", "fall")),
+            setup["cut"]["energy_margin"], [number for number in both if number in picked])
+        picked.update(chosen)
+
+    # the quiet state of each input and edge nearest the mean of its quiet states
+    for pin in cell["inputs"]:
+        for edge in ("rise", "fall"):
+            quiet = [number for number, group in enumerate(groups) if number in playing
+                     and group["pin"] == pin and not group["sensitized"] and edge in group["events"]]
+            if not quiet:
+                continue
+            energy = {}
+            for number in quiet:
+                result = at.get((number, named[0], 0))
+                if result is None:
+                    raise CharError(f"{cell['name']}: no probe of {pin} at slew {named[0]}, load 0")
+                energy[number] = result["edges"][edge]["energy"]
+            mean = sum(energy.values()) / len(energy)
+            picked.add(min(quiet, key=lambda number: (abs(energy[number] - mean), number)))
+    return sorted(picked)
+
+
+# --------------------------------------------------------------------------
 #  Plan of a cell with state
 # --------------------------------------------------------------------------
-# Each edge starts from a held state that a walk of single input moves
-# sets up, from a vector that sets the nodes whatever they held. The walk
-# works on any netlist, where an initial condition would need node names.
+# Each edge starts from a held state. Where every node is shown by an
+# output, the outputs are forced to the state's levels at the start and let
+# go before the edge: the feedback devices set the inner nodes, on any
+# netlist, where an initial condition would need their names. Otherwise a
+# walk of single input moves sets the state up, from a vector that sets the
+# nodes whatever they held.
 
 def situations(cell, pin):
     """Each held state with pin at 0 (rise) or at 1 (fall), and what the edge of pin does there."""
@@ -86,7 +220,43 @@ def pairs(found):
     return out
 
 
+def shown_nodes(cell):
+    """Each statetable node and the output whose function is that node alone, if every node has one."""
+    found = {}
+    for output in cell["outputs"]:
+        text = cell["function"][output].strip()
+        if text in cell["statetable"]["nodes"]:
+            found.setdefault(text, output)
+    return found if len(found) == len(cell["statetable"]["nodes"]) else None
+
+
 def state_groups(cell):
+    """A group for each edge from each held state: the outputs that show the nodes are held at
+    the state's levels through switches, which open before the edge, so no walk is needed. A cell
+    whose nodes are not all shown walks to each state, a rise and a fall a group."""
+    shown = shown_nodes(cell)
+    if shown is None:
+        return walked_groups(cell)
+    table, inputs = cell["statetable"], cell["inputs"]
+    try:
+        state.check_reach(table, inputs)
+        groups = []
+        for pin in inputs:
+            found = situations(cell, pin)
+            for edge in ("rise", "fall"):
+                for item in found[edge]:
+                    held = dict(zip(table["nodes"], item["start"][1]))
+                    groups.append({"pin": pin, "sensitized": item["switched"],
+                                   "vectors": [dict(zip(inputs, item["start"][0])), dict(zip(inputs, item["end"][0]))],
+                                   "expected": [item["before"], item["after"]], "events": {edge: 1},
+                                   "measured": {edge: item["switched"]}, "situations": {edge: item},
+                                   "force": {output: held[node] for node, output in shown.items()}})
+    except state.StateError as error:
+        raise CharError(f"{cell['name']}: {error}") from None
+    return groups
+
+
+def walked_groups(cell):
     table, inputs = cell["statetable"], cell["inputs"]
     try:
         sources = state.check_reach(table, inputs)
@@ -135,31 +305,51 @@ def holds(cell):
 
 def window(cell, corner, setup, point):
     """First guess of the time an edge needs to settle, in s."""
-    guess = setup["window"]
+    guess = cell.get("window", setup["window"])
     factor = guess["factor"].get(corner["process"], max(guess["factor"].values()))
     load = cell["grid"]["loads"][point["load"]] * 1e-12 + 2e-15
     return (1.2 * ramp_time(cell, setup, point["slew"])
             + factor * (guess["intrinsic_ps"] * 1e-12 + guess["tail"] * guess["drive_kohm"] * 1e3 * load))
 
 
-def step(cell, setup, point):
-    """Largest transient step of a point: the limit, or a share of a fast input ramp."""
-    limit = setup["run"]["max_step_ps"] * 1e-12
+def step(cell, corner, setup, point):
+    """Largest transient step of a point: the limit, or a share of a long window, and at most a
+    share of the input ramp."""
+    limit = max(setup["run"]["max_step_ps"] * 1e-12, setup["run"]["step_per_window"] * window(cell, corner, setup, point))
     return min(limit, setup["run"]["step_per_ramp"] * ramp_time(cell, setup, point["slew"]))
 
 
-def batches(cell, corner, setup, points):
-    """Points with like steps and windows, a batch for each transient."""
+def forced_outputs(cell):
+    shown = shown_nodes(cell) if cell.get("statetable") else None
+    return sorted(shown.values()) if shown else []
+
+
+def first_edge(setup, group):
+    """Time of a group's first edge: after the switches that force its outputs have opened."""
+    run = setup["run"]
+    return (run["first_edge_ps"] + (run["force_ps"] + run["release_ps"] if group.get("force") else 0)) * 1e-12
+
+
+def spans(cell, corner, setup, group, point, scale=1):
+    """Each event's time: the point's window where an output switches, the window at the least
+    load where none does, so that a long walk to a held state is not run at the largest load."""
+    switching = 50e-12 * round(window(cell, corner, setup, point) * 1e12 / 50 + 0.5) * scale
+    quiet = 50e-12 * round(window(cell, corner, setup, dict(point, load=0)) * 1e12 / 50 + 0.5) * scale
+    return [switching if group["expected"][number] != group["expected"][number - 1] else quiet
+            for number in range(1, len(group["vectors"]))]
+
+
+def batches(cell, corner, setup, groups, points):
+    """Points with like steps and lengths, a batch for each transient."""
     copies = setup["run"]["copies"]
-    order = sorted(range(len(points)), key=lambda index: (step(cell, setup, points[index]),
-                                                          window(cell, corner, setup, points[index]),
+    length = lambda index: sum(spans(cell, corner, setup, groups[points[index]["group"]], points[index]))
+    order = sorted(range(len(points)), key=lambda index: (step(cell, corner, setup, points[index]), length(index),
                                                           points[index].get("events", 2), index))
     out = []
     for start in range(0, len(order), copies):
         members = order[start:start + copies]
-        span = max(window(cell, corner, setup, points[index]) for index in members)
-        out.append({"points": members, "window": round(span * 1e12 / 50 + 0.5) * 50e-12,
-                    "step": min(step(cell, setup, points[index]) for index in members)})
+        out.append({"points": members, "scale": 1,
+                    "step": min(step(cell, corner, setup, points[index]) for index in members)})
     return out
 
 
@@ -175,15 +365,24 @@ def pwl(points):
     return "[ " + " ".join(f"{value:.6e}" for pair in points for value in pair) + " ]"
 
 
-def waves(cell, vectors, first, span, ramp, vdd):
-    """Each input's pwl for a run of vectors: the first at time 0, then one every span from first."""
+def starts(first, times):
+    """Time of each event and, last, the end of the run: events follow one another from first."""
+    out = [first]
+    for time in times:
+        out.append(out[-1] + time)
+    return out
+
+
+def waves(cell, vectors, first, times, ramp, vdd):
+    """Each input's pwl for a run of vectors: the first at time 0, then each at its event's start."""
+    at = starts(first, times)
     out = {}
     for pin in cell["inputs"]:
         wave = [(0, vdd * vectors[0][pin])]
         for number in range(1, len(vectors)):
             if vectors[number][pin] != vectors[number - 1][pin]:
-                at = first + (number - 1) * span
-                wave += [(at, vdd * vectors[number - 1][pin]), (at + ramp, vdd * vectors[number][pin])]
+                wave += [(at[number - 1], vdd * vectors[number - 1][pin]),
+                         (at[number - 1] + ramp, vdd * vectors[number][pin])]
         out[pin] = wave
     return out
 
@@ -198,10 +397,12 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
     models = os.path.join(kit, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.exists(models):
         raise CharError(f"{models}: no such model library")
+    forced = forced_outputs(cell)
     lines = [f"char {cell['name']} {corner['name']}",
              f".lib \"{models}\" {corner['process']}",
              f".include \"{os.path.abspath(cell['netlist'])}\"",
-             f".temp {corner['temp']}"]
+             f".temp {corner['temp']}",
+             f".option {setup['run']['solver']}"]
     for copy in range(copies):
         lines.append(f"vsup_{copy} vdd_{copy} 0 {vdd}")
         for pin in cell["inputs"]:
@@ -219,6 +420,13 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
         lines.append(f"x{copy} {' '.join(nodes)} {cell['name']}")
         for output in cell["outputs"]:
             lines.append(f"cl_{output}_{copy} out_{output}_{copy} 0 1e-15")
+        if forced:
+            lines.append(f"vgrip_{copy} grip_{copy} 0 pwl(0 0)")
+        for output in forced:
+            lines += [f"vforce_{output}_{copy} force_{output}_{copy} 0 pwl(0 0)",
+                      f"sforce_{output}_{copy} out_{output}_{copy} force_{output}_{copy} grip_{copy} 0 grip"]
+    if forced:
+        lines.append(f".model grip sw vt=0.5 vh=0.2 ron={setup['run']['force_ohm']} roff=1e15")
     saved = []
     for copy in range(copies):
         saved += [f"in_{pin}_{copy}" for pin in cell["inputs"]]
@@ -254,28 +462,40 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
             chunk = states[start:start + copies]
             for copy in range(copies):
                 item = chunk[copy] if copy < len(chunk) else chunk[0]
-                for pin, wave in waves(cell, item["vectors"], first, slot, ramp, vdd).items():
+                times = [slot] * (len(item["vectors"]) - 1)
+                for pin, wave in waves(cell, item["vectors"], first, times, ramp, vdd).items():
                     lines.append(f"alter @vin_{pin}_{copy}[pwl] = {pwl(wave)}")
+                if forced:
+                    lines.append(f"alter @vgrip_{copy}[pwl] = {pwl([(0, 0)])}")
+                for output in forced:
+                    lines.append(f"alter @vforce_{output}_{copy}[pwl] = {pwl([(0, vdd * item['outputs'][output])])}")
             stop = first + max(len(item["vectors"]) for item in chunk) * slot + hold["time_us"] * 1e-6
             lines += [f"tran 1e-12 {stop:.6e} 0 {hold['time_us'] * 1e-6 / hold['steps']:.3e}",
                       f"write hold_{start // copies}.raw", "destroy all"]
         lines += ["option method=trap", f"option gmin={setup['run']['gmin']:.1e}"]
 
     # switching: one transient a batch
-    first = setup["run"]["first_edge_ps"] * 1e-12
+    force, release = setup["run"]["force_ps"] * 1e-12, setup["run"]["release_ps"] * 1e-12
     for batch in work:
-        span = batch["window"]
         longest = 0
         for copy in range(copies):
             point = points[batch["points"][copy] if copy < len(batch["points"]) else batch["points"][0]]
             group = groups[point["group"]]
             ramp = ramp_time(cell, setup, point["slew"])
-            longest = max(longest, len(group["vectors"]) - 1)
-            for pin, wave in waves(cell, group["vectors"], first, span, ramp, vdd).items():
+            times = spans(cell, corner, setup, group, point, batch["scale"])
+            first = first_edge(setup, group)
+            longest = max(longest, first + sum(times))
+            for pin, wave in waves(cell, group["vectors"], first, times, ramp, vdd).items():
                 lines.append(f"alter @vin_{pin}_{copy}[pwl] = {pwl(wave)}")
             for output in cell["outputs"]:
                 lines.append(f"alter cl_{output}_{copy} = {cell['grid']['loads'][point['load']] * 1e-12:.6e}")
-        stop = first + longest * span + setup["run"]["energy_tail_ps"] * 1e-12
+            if forced:
+                grip = [(0, 1.0), (force, 1.0), (force + release / 10, 0.0)] if group.get("force") else [(0, 0)]
+                lines.append(f"alter @vgrip_{copy}[pwl] = {pwl(grip)}")
+            for output in forced:
+                level = vdd * group.get("force", {}).get(output, 0)
+                lines.append(f"alter @vforce_{output}_{copy}[pwl] = {pwl([(0, level)])}")
+        stop = longest + setup["run"]["energy_tail_ps"] * 1e-12
         largest = step_ps * 1e-12 if step_ps else batch["step"]
         lines += [f"tran 1e-12 {stop:.6e} 0 {largest:.3e}", "rusage time",
                   f"write batch_{batch['name']}.raw", "destroy all"]
@@ -289,8 +509,6 @@ def deck(cell, corner, setup, groups, points, work, leakage, step_ps=None):
 
 def measure_batch(cell, corner, setup, groups, points, batch, vectors, path):
     vdd = float(corner["vdd"])
-    first = setup["run"]["first_edge_ps"] * 1e-12
-    span = batch["window"]
     time_axis = spice.vector(vectors, "time", path)
     tolerance = setup["run"]["settle"]
     low, high = setup["thresholds"]["slew_low"], setup["thresholds"]["slew_high"]
@@ -303,18 +521,19 @@ def measure_batch(cell, corner, setup, groups, points, batch, vectors, path):
         supply = spice.vector(vectors, f"i(vsup_{copy})", path)
         driver = spice.vector(vectors, f"i(vin_{pin}_{copy})", path)
         outputs = {output: spice.vector(vectors, f"v(out_{output}_{copy})", path) for output in cell["outputs"]}
-        checks = [(first + number * span, expected) for number, expected in enumerate(group["expected"])]
+        at = starts(first_edge(setup, group), spans(cell, corner, setup, group, point, batch["scale"]))
+        checks = list(zip(at, group["expected"]))
         held_check(cell, group, checks, time_axis, outputs, vdd, tolerance)
-        settled = all(measure.settled(time_axis, outputs[output], at, vdd * expected[output], vdd, tolerance)
-                      for at, expected in checks for output in cell["outputs"])
+        settled = all(measure.settled(time_axis, outputs[output], checks[number][0],
+                                      vdd * checks[number][1][output], vdd, tolerance)
+                      for number in must_settle(group) for output in cell["outputs"])
         if not settled:
             unsettled.append(index)
             continue
         load = cell["grid"]["loads"][point["load"]] * 1e-12
         result = {"edges": {}}
         for edge, number in group["events"].items():
-            start = first + (number - 1) * span
-            stop = start + span
+            start, stop = at[number - 1], at[number]
             # The last edge's energy runs on to the end of the transient: inner
             # nodes charged through a conducting stack keep drawing a tail of
             # current after the output has settled. Leakage over the window
@@ -324,16 +543,36 @@ def measure_batch(cell, corner, setup, groups, points, batch, vectors, path):
             energy = measure.supply_energy(time_axis, supply, vdd, start, stop)
             charge = -measure.charge(time_axis, driver, start, stop)
             entry = {"energy": energy, "charge": charge, "outputs": {}}
+            # Each output that switches takes half its load's C V^2 out of the
+            # edge's energy, so that where a register's Q and KO switch together
+            # each arc holds the event's internal energy without the other's load
+            switched = sum(1 for output in cell["outputs"]
+                           if group["expected"][number][output] != group["expected"][number - 1][output])
             for output in group["measured"][edge]:
                 rising = group["expected"][number][output] == 1
                 delay, slew = measure.edge(time_axis, source, outputs[output], vdd, edge == "rise", rising,
                                            start, stop, low, high)
                 entry["outputs"][output] = {"rising": rising, "delay": delay, "slew": slew,
-                                            "internal": energy - 0.5 * load * vdd * vdd,
+                                            "internal": energy - 0.5 * load * vdd * vdd * switched,
                                             "from": measure.level(time_axis, outputs[output], start)}
             result["edges"][edge] = entry
         results[index] = result
     return results, unsettled
+
+
+def must_settle(group):
+    """Checks at which every output must have settled: the start, the end of each event that
+    switches an output, the start and end of each measured edge, and the end of the run.
+
+    An event that switches no output is given the unloaded window, and a loaded
+    output that it disturbs (a register's KO as a held rail's stack charges)
+    may still be coming back then; the next check of this list catches it."""
+    expected = group["expected"]
+    found = {0, len(expected) - 1}
+    found.update(number for number in range(1, len(expected)) if expected[number] != expected[number - 1])
+    for number in group["events"].values():
+        found.update((number - 1, number))
+    return sorted(found)
 
 
 def held_check(cell, group, checks, time_axis, outputs, vdd, tolerance):
@@ -399,16 +638,18 @@ def assemble(cell, corner, setup, groups, points, results, leakage):
     inputs = []
     for pin in cell["inputs"]:
         mine = [number for number, group in enumerate(groups) if group["pin"] == pin]
-        rise_cap = max(by_point[(number, named_slew, 0)]["edges"]["rise"]["charge"] for number in mine) / vdd
-        fall_cap = max(-by_point[(number, named_slew, 0)]["edges"]["fall"]["charge"] for number in mine) / vdd
+        rise_cap = max(by_point[(number, named_slew, 0)]["edges"]["rise"]["charge"] for number in mine
+                       if "rise" in groups[number]["events"]) / vdd
+        fall_cap = max(-by_point[(number, named_slew, 0)]["edges"]["fall"]["charge"] for number in mine
+                       if "fall" in groups[number]["events"]) / vdd
         entry = {"name": pin, "rise_capacitance": rise_cap * 1e12, "fall_capacitance": fall_cap * 1e12,
                  "capacitance": 0.5 * (rise_cap + fall_cap) * 1e12}
-        quiet = [number for number in mine if not groups[number]["sensitized"]]
-        if quiet:
-            entry["rise_power"] = [sum(by_point[(number, slew, 0)]["edges"]["rise"]["energy"]
-                                       for number in quiet) / len(quiet) * 1e12 for slew in range(len(slews))]
-            entry["fall_power"] = [sum(by_point[(number, slew, 0)]["edges"]["fall"]["energy"]
-                                       for number in quiet) / len(quiet) * 1e12 for slew in range(len(slews))]
+        for edge in ("rise", "fall"):
+            quiet = [number for number in mine if not groups[number]["sensitized"] and edge in groups[number]["events"]]
+            if quiet:
+                entry[f"{edge}_power"] = quiet_power(cell, by_point, pin, quiet, edge, named_slew)
+        if ("rise_power" in entry) != ("fall_power" in entry):
+            raise CharError(f"{cell['name']}: {pin} has quiet side states for one edge only")
         inputs.append(entry)
 
     if cell.get("statetable"):
@@ -435,6 +676,22 @@ def assemble(cell, corner, setup, groups, points, results, leakage):
             "leakage": leakage, "leakage_mean": mean, "inputs": inputs, "outputs": outputs}
 
 
+def quiet_power(cell, by_point, pin, quiet, edge, named_slew):
+    """An input's energy where no output switches, in pJ at each slew: the mean of its quiet states
+    at the named slew, shifted over the slews as the mean of those swept over every slew moves."""
+    slews = range(len(cell["grid"]["slews"]))
+    swept = [number for number in quiet if all((number, slew, 0) in by_point for slew in slews)]
+    if not swept:
+        raise CharError(f"{cell['name']}: no quiet side state of {pin} was run over every slew")
+    energy = lambda members, slew: sum(by_point[(number, slew, 0)]["edges"][edge]["energy"]
+                                       for number in members) / len(members)
+    missing = [number for number in quiet if (number, named_slew, 0) not in by_point]
+    if missing:
+        raise CharError(f"{cell['name']}: a quiet side state of {pin} was not run at the named slew")
+    shift = energy(quiet, named_slew) - energy(swept, named_slew)
+    return [(energy(swept, slew) + shift) * 1e12 for slew in slews]
+
+
 def state_tables(cell, groups, by_point, leakage):
     """Arcs and leakage of a cell with state: an arc for each output edge, with the side states as its condition."""
     wanted = [item["when"] for item in holds(cell)]
@@ -453,7 +710,7 @@ def state_tables(cell, groups, by_point, leakage):
                 if group["pin"] != pin:
                     continue
                 for edge in ("rise", "fall"):
-                    if output in group["measured"][edge]:
+                    if output in group["measured"].get(edge, []):
                         rising = group["situations"][edge]["after"][output] == 1
                         sense = "positive_unate" if rising == (edge == "rise") else "negative_unate"
                         edges.setdefault(("rise" if rising else "fall", sense), []).append((number, edge))
@@ -484,8 +741,13 @@ def state_arc(cell, groups, by_point, pin, output, direction, sense, members, ot
             if condition not in conditions:
                 conditions.append(condition)
         arc["when"] = " | ".join(conditions)
-    arc.update(edge_tables(slews, loads, direction, lambda i, j: slowest(
-        [by_point[(number, i, j)]["edges"][edge]["outputs"][output] for number, edge in members])))
+    def worst(i, j):
+        swept = [(number, edge) for number, edge in members if (number, i, j) in by_point]
+        if not swept:
+            raise CharError(f"{cell['name']}: no side state of {pin} to {output} was run at slew {i}, load {j}")
+        return slowest([by_point[(number, i, j)]["edges"][edge]["outputs"][output] for number, edge in swept])
+
+    arc.update(edge_tables(slews, loads, direction, worst))
     return arc
 
 
@@ -506,8 +768,11 @@ def arc_tables(cell, groups, by_point, pin, output, sense, members, conditional)
         arc["when"] = " | ".join(expr.minterm(others, groups[number]["side"]) for number in members) \
             if others else ""
     def edges_of(number, i, j):
-        """The output's rise and fall in one side state's run, by output edge."""
+        """The output's rise and fall in one side state's run, by output edge; none where the
+        cut sweep did not run that state."""
         found = {}
+        if (number, i, j) not in by_point:
+            return found
         for edge in ("rise", "fall"):
             entry = by_point[(number, i, j)]["edges"][edge]["outputs"].get(output)
             if entry:
@@ -558,27 +823,18 @@ def edge_tables(slews, loads, direction, worst, energy=None):
 #  One cell, one corner
 # --------------------------------------------------------------------------
 
-def run(cell_name, corner, setup, root, folder, step_ps=None, pins=None):
-    """Characterise one cell; step_ps, where given, sets one largest step for every transient."""
-    started = time.monotonic()
-    cell = cells.load(cell_name, root, setup, corner)
-    groups, points = plan(cell)
-    if pins:
-        keep = {number for number, group in enumerate(groups) if group["pin"] in pins}
-        points = [point for point in points if point["group"] in keep]
-    work = batches(cell, corner, setup, points)
+def simulate(cell, corner, setup, groups, points, indices, folder, tag, step_ps, results, leakage):
+    """Run the points of indices, doubling the spans of a point that has not settled; returns
+    the leakage (measured in the first deck where none is given) and each deck's analysis time."""
+    work = batches(cell, corner, setup, groups, [points[index] for index in indices])
     for number, batch in enumerate(work):
-        batch["name"] = number
-    os.makedirs(folder, exist_ok=True)
-    for name in os.listdir(folder):
-        if name.endswith((".raw", ".sp", ".log")):
-            os.remove(os.path.join(folder, name))
-
-    results, leakage, analysis = {}, None, []
+        batch["points"] = [indices[member] for member in batch["points"]]
+        batch["name"] = f"{tag}{number}"
+    analysis = []
     pending = work
     copies = setup["run"]["copies"]
     for attempt in range(setup["run"]["attempts"]):
-        deck_path = os.path.join(folder, f"char_{attempt}.sp")
+        deck_path = os.path.join(folder, f"char_{tag}{attempt}.sp")
         with open(deck_path, "w") as handle:
             handle.write(deck(cell, corner, setup, groups, points, pending, leakage is None, step_ps))
         log = spice.run(deck_path, folder)
@@ -601,22 +857,49 @@ def run(cell_name, corner, setup, root, folder, step_ps=None, pins=None):
                                              spice.read_raw(path), path)
             results.update(found)
             if unsettled:
-                retry.append({"points": unsettled, "window": 2 * batch["window"], "step": batch["step"],
+                retry.append({"points": unsettled, "scale": 2 * batch["scale"], "step": batch["step"],
                               "name": f"{batch['name']}r{attempt + 1}"})
         pending = retry
         if not pending:
             break
     if pending:
         missing = sum(len(batch["points"]) for batch in pending)
-        raise CharError(f"{cell_name} {corner['name']}: {missing} points did not settle after "
+        raise CharError(f"{cell['name']} {corner['name']}: {missing} points did not settle after "
                         f"{setup['run']['attempts']} attempts")
+    return leakage, analysis
+
+
+def run(cell_name, corner, setup, root, folder, step_ps=None, pins=None):
+    """Characterise one cell; step_ps, where given, sets one largest step for every transient."""
+    started = time.monotonic()
+    cell = cells.load(cell_name, root, setup, corner)
+    groups, points = plan(cell)
+    if pins:
+        keep = {number for number, group in enumerate(groups) if group["pin"] in pins}
+        points = [point for point in points if point["group"] in keep]
+    os.makedirs(folder, exist_ok=True)
+    for name in os.listdir(folder):
+        if name.endswith((".raw", ".sp", ".log")):
+            os.remove(os.path.join(folder, name))
+
+    # every side state at the probes, then the whole grid of those picked
+    results = {}
+    first = probes(cell, setup, groups, points)
+    leakage, analysis = simulate(cell, corner, setup, groups, points, first, folder, "p", step_ps, results, None)
+    picked = set(pick(cell, setup, groups, points, results))
+    rest = [index for index, point in enumerate(points) if point["group"] in picked and index not in results]
+    if rest:
+        _, more = simulate(cell, corner, setup, groups, points, rest, folder, "g", step_ps, results, leakage)
+        analysis += more
+    used = sorted(results)
+    points, results = [points[index] for index in used], {number: results[index] for number, index in enumerate(used)}
 
     if pins:
         return {"cell": cell, "groups": groups, "points": points, "results": results, "leakage": leakage}
     tables = assemble(cell, corner, setup, groups, points, results, leakage)
     stats = {"cell": cell_name, "corner": corner["name"], "points": len(points),
              "sweeps": sum(1 for group in groups if group["sensitized"]),
-             "groups": len(groups), "attempts": len(analysis),
+             "swept": len(picked), "groups": len(groups), "attempts": len(analysis),
              "transients": sum(item["transients"] for item in analysis),
              "analysis_s": sum(item["seconds"] for item in analysis),
              "wall_s": time.monotonic() - started}

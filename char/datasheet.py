@@ -110,20 +110,26 @@ def write(cell, root, setup):
               f"Delay and output transition (20 to 80%) are read from the tables at an input transition of "
               f"{slew * 1e3:.0f} ps and a load of {load_pf * 1e3:.2f} fF.", ""]
     if statetable:
-        lines += ["Each arc holds one output edge, measured from the held state that its condition allows. "
-                  "That state is set by a walk of single input moves before the edge, never by an initial "
-                  "condition.", ""]
+        nodes = statetable[0].args[1].split()
+        shown = {pin.attributes.get("function", "").strip() for pin in own_first.find("pin")}
+        how = ("by holding the outputs that show its nodes at their levels and letting them go before the edge"
+               if set(nodes) <= shown else "by a walk of single input moves before the edge")
+        lines += ["Each arc holds one output edge, measured from the slowest held state that its condition "
+                  f"allows. That state is set {how}, never by an initial condition on an inner node.", ""]
     columns = [cell] + ([short(neighbour, cell)] if neighbour else [])
     lines.append("| arc | output edge | corner | " +
                  " | ".join(f"{name} delay (ps) | {name} transition (ps)" for name in columns) + " |")
     lines.append("|" + "---|" * (3 + 2 * len(columns)))
-    for output, pin, when, _, _ in tables.arcs(own_first):
-        label = f"{pin} to {output}" + (f" when {when}" if when else "")
+    for output, pin, when, sense, _ in tables.arcs(own_first):
         for edge in ("rise", "fall"):
+            # an arc of a cell with state names its input edge, since two can share a condition
+            moved = "" if not statetable else (" rise" if (edge == "rise") == (sense == "positive_unate") else " fall")
+            label = escaped(f"{pin}{moved} to {output}" + (f" when {when}" if when else ""))
             for name in names:
                 own, kit = data[name]
-                cells_row = [figure(timing_value(own, output, pin, when, f"cell_{edge}", slew, load_pf), 1e3),
-                             figure(timing_value(own, output, pin, when, f"{edge}_transition", slew, load_pf), 1e3)]
+                cells_row = [figure(timing_value(own, output, pin, when, f"cell_{edge}", slew, load_pf, sense), 1e3),
+                             figure(timing_value(own, output, pin, when, f"{edge}_transition", slew, load_pf, sense),
+                                    1e3)]
                 if cells_row[0] == "-" and statetable:
                     continue
                 if kit is not None:
@@ -136,7 +142,9 @@ def write(cell, root, setup):
     # energy
     lines += ["## 5. Energy", "",
               "Internal energy is the energy drawn from the supplies over one rise and one fall of the output, "
-              "less the load's C V^2, at the same grid point.", "",
+              "less the load's C V^2, at the same grid point"
+              + (", and where several conditions give an output edge, the costliest of them." if statetable else "."),
+              "",
               "| arc | corner | " + " | ".join(f"{name} (fJ)" for name in columns) + " |",
               "|" + "---|" * (2 + len(columns))]
     if statetable:
@@ -154,7 +162,7 @@ def write(cell, root, setup):
                 row_values = [figure(tables.power(own, output, pin, when, slew, load_pf), 1e3)]
                 if kit is not None:
                     row_values.append(figure(tables.power(kit, output_map.get(output, ""), pin, when, slew, load_pf), 1e3))
-                label = f"{pin} to {output}" + (f" when {when}" if when else "")
+                label = escaped(f"{pin} to {output}" + (f" when {when}" if when else ""))
                 lines.append(f"| {label} | {name} | " + " | ".join(row_values) + " |")
     lines.append("")
 
@@ -182,7 +190,7 @@ def write(cell, root, setup):
                   "|" + "---|" * (1 + len(names))]
         by_corner = {name: dict(tables.leakage(data[name][0])[1]) for name in names}
         for when, _ in tables.leakage(own_first)[1]:
-            lines.append(f"| {when} | " + " | ".join(figure(by_corner[name].get(when), 1e3) for name in names) + " |")
+            lines.append(f"| {escaped(when)} | " + " | ".join(figure(by_corner[name].get(when), 1e3) for name in names) + " |")
         lines.append("")
 
     # source
@@ -215,8 +223,13 @@ def state_function(cell, statetable, functions, summary):
     return lines
 
 
-def timing_value(cell, output, pin, when, kind, slew, load):
-    for arc_output, arc_pin, arc_when, _, timing in tables.arcs(cell):
-        if (arc_output, arc_pin, arc_when) == (output, pin, when):
+def timing_value(cell, output, pin, when, kind, slew, load, sense=None):
+    for arc_output, arc_pin, arc_when, arc_sense, timing in tables.arcs(cell):
+        if (arc_output, arc_pin, arc_when) == (output, pin, when) and sense in (None, arc_sense):
             return tables.at(timing, kind, slew, load)
     return None
+
+
+def escaped(text):
+    """A table cell's text, with the bar of a Liberty condition kept from splitting the row."""
+    return text.replace("|", "\\|")

@@ -28,18 +28,28 @@ def block(cell_name, typical, others, slew, load):
     lines = [f"    {MARKER} from {typical.split('/')[-1]} at slew {slew} ns, load {load} pF",
              "    specify"]
     paths = {}
-    for output, pin, when, _, timing in tables.arcs(cell):
+    for output, pin, when, sense, timing in tables.arcs(cell):
         delays = {kind: value for kind in ("cell_rise", "cell_fall")
                   if (value := tables.at(timing, kind, slew, load)) is not None}
         if not delays:
             raise SpecifyError(f"{cell_name}: arc {pin} to {output} has neither cell_rise nor cell_fall")
         for other in corners:
-            matching = [other_timing for other_output, other_pin, other_when, _, other_timing in tables.arcs(other)
-                        if (other_output, other_pin, other_when) == (output, pin, when)]
+            matching = [other_timing for other_output, other_pin, other_when, other_sense, other_timing
+                        in tables.arcs(other) if (other_output, other_pin, other_when, other_sense) == (output, pin, when, sense)]
             if len(matching) != 1 or any(not other_timing.find(kind) for other_timing in matching for kind in delays):
                 raise SpecifyError(f"{cell_name}: arc {pin} to {output}" + (f" when {when}" if when else "")
                                    + " is not in another corner with the same tables")
-        paths.setdefault((output, pin), []).append((when, delays))
+        # A register's KO falls under one condition whether KI rises or falls;
+        # a path has one delay an output edge, so the slower is kept
+        arcs = paths.setdefault((output, pin), [])
+        same = [delays_before for when_before, delays_before in arcs if when_before == when]
+        if same and not set(same[0]) & set(delays):
+            same[0].update(delays)
+        elif same:
+            for kind, value in delays.items():
+                same[0][kind] = max(same[0].get(kind, value), value)
+        else:
+            arcs.append((when, delays))
 
     for (output, pin), arcs in paths.items():
         path = f"({pin} => {output})"

@@ -56,13 +56,14 @@ def power(cell, output, pin, when, slew, load):
 
 
 def edge_power(cell, output, pin, slew, load):
-    """Rise plus fall internal energy where each output edge has its own arc, as in a cell with state."""
+    """Rise plus fall internal energy where each output edge has its own arc, as in a cell with state;
+    where several conditions give an edge, the costliest of them."""
     groups = [group for group in cell.one("pin", output).find("internal_power") if group.get("related_pin") == pin]
-    rises = [group for group in groups if group.find("rise_power")]
-    falls = [group for group in groups if group.find("fall_power")]
-    if len(rises) != 1 or len(falls) != 1:
+    rises = [at(group, "rise_power", slew, load) for group in groups if group.find("rise_power")]
+    falls = [at(group, "fall_power", slew, load) for group in groups if group.find("fall_power")]
+    if not rises or not falls:
         return None
-    return at(rises[0], "rise_power", slew, load) + at(falls[0], "fall_power", slew, load)
+    return max(rises) + max(falls)
 
 
 def leakage(cell):

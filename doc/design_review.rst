@@ -6,7 +6,8 @@ The plan has had four reviews. The first, before design work, gave R1 to R16. Th
 reading the plan and the specification, with nothing simulated, and gave C1 to C4. The third, of step 2's
 plan after step 1 landed, gave S1 to S5, S5 from a second simulation of the extracted d3l22_1. The fourth,
 of the early routed block, gave B1 to B5. The fifth, of step 3's plan after step 2 landed, worked a
-gate-level event model of the 2-bit ring and gave T1 to T5. Each row gives the failing case, its severity, the fix or the
+gate-level event model of the 2-bit ring and gave T1 to T5; the register's three-stage pipeline bench
+found T6 and T7 once d3lreg_1 was drawn. Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the state of that test. This is the project's one
 review table.
 
@@ -77,12 +78,15 @@ covered; "not yet" names the part that brings the test.
    * - R8
      - Characterisation costed at 10 minutes; measured sweeps make it 18 minutes a corner on 2 cores.
      - medium
-     - 10 ps largest step held to a 1 ps run; ff and drives only when CI shows room.
+     - 10 ps largest step held to a 1 ps run, or 0.25% of a window over 4 ns; ff and drives only when CI
+       shows room.
      - tests/test_char_run.py holds char's own run of A to Y of d3l22_1 at tt (largest step 10 ps, and a
-       quarter of the input ramp) to a 1 ps run at all 49 points of both edges; CI times in README section
-       7.
+       quarter of the input ramp) to a 1 ps run at all 49 points of both edges, and xnor2_1's rise at the
+       largest load (steps near 35 ps) likewise at every slew; CI times in README section 8.
      - shown: worst 0.49 ps (pytest, 2026-12-19, layout before the S5 redraw); a flat 10 ps step gave 1.05
-       ps at the 10 ps slew, which the ramp limit answers
+       ps at the 10 ps slew, which the ramp limit answers; a 20 ps largest step gave 1.0005 ps (pytest,
+       2026-12-20), so it stays 10 ps below 4 ns; the window share gave 0.94 ps on xnor2_1 and 0.88 ps on
+       d3lreg_1 at the two largest loads (a run of the same comparison, 2026-12-20)
    * - R9
      - Whole-library characterisation leaves two edit loops an issue.
      - low
@@ -315,8 +319,9 @@ covered; "not yet" names the part that brings the test.
        d3lreg_r0_1 resets the other registers to the all-zero spacer. Each is a library cell with every
        view.
      - the ring bench from reset; a planted all-spacer reset of the ring, which must stall.
-     - not yet: lands with d3lreg_r0_1, d3lreg_rd0_1, kigen_r_1 and the ring; each cell's checks are
-       listed in signoff/pending
+     - partly: d3lreg_r0_1 and d3lreg_rd0_1 are drawn and pass every check of signoff/d3l.toml; the
+       three-stage pipeline bench starts from d3lreg_rd0_1's DATA0 and fails with stage 1 reset to a
+       spacer (pytest, 2026-12-20); kigen_r_1 and the ring follow, listed in signoff/pending
    * - T4
      - spfilter_1 as a two-level sum of products glitches on the rail that stays high: with PS = 0 and the
        filter register holding 11 under KI = 0, D moves from 00 to data, the staying rail passes from the
@@ -332,11 +337,40 @@ covered; "not yet" names the part that brings the test.
        at 16 to 23 s a sweep on one core: 60 to 75 CPU-minutes, not the 25 planned, so CI nears 50 to 60
        minutes on 2 cores.
      - medium
-     - Characterisation sweeps every side state at the named grid point and the full grid only for the
-       slowest, with the arcs check judging the pick; it lands with the register, before the KI
-       generator.
-     - each issue's 2-core ``make test`` time in its closing note; ``make bench-char`` over the library.
+     - Characterisation sweeps every side state at five probes (the named point and the ends of its row
+       and column) and the full grid only for the slowest of each arc, with the arcs check judging the
+       pick. A cell with state is measured an edge a copy from each held state, its outputs forced to
+       the state's levels and let go, not walked there. ngspice solves with KLU; windows over 4 ns take
+       steps of 0.25% of the window. The three register cells take a 5 by 5 grid of the kit's, to
+       61 fF.
+     - each issue's 2-core ``make test`` time in its closing note; ``make bench-char`` over the library;
+       tests/test_char_cut.py (the pick in both orders, a turn of the order at a probe just either side
+       of the margin, a turn at a grid corner as a listed miss) and tests/test_char_run.py (the steps
+       against 1 ps steps).
      - partly: with d3l12_1 and d3l23_1 drawn, ``make test`` took 2120 s and 2266 s in two runs on a fresh
        clone pinned to two cores; with th33_1 and the new xnor2_1 2515 s, and with bench/and.sp and its
        fault 2942 s, with about 2650 s of characterisation jobs (.ci/run, 2026-12-20); the shortened sweep
        lands with d3lreg_1
+   * - T6
+     - KI = KO ? (KN xor rail) : (!KN xor ps) with one rail of a 2-bit word stalls: the word leaves a
+       spacer, one bit takes data before the other, the chosen rail moves, KI closes and the other bit
+       never captures (three-stage pipeline with bit 1's D 3 ns late: stage 3 stops at token 0 with bit 0
+       at DATA0 and bit 1 waiting). No single rail serves, since each moves for some data value.
+     - high
+     - In the spacer term the word's level AND(rails) | ps OR(rails) stands for the rail: at a complete
+       spacer it is the rails' own value, and part-way it is ps, which keeps T1's property. kigen_1 is
+       drawn to it or to an equivalent.
+     - bench/pipeline_tb.v computes KI so, with each bit's D and KI skewed in turn;
+       tests/test_pipeline.py keeps the one-rail form as a planted case that must fail, and the parity
+       form of T1 as well.
+     - shown at gate level: 33 tokens, 0 errors in the three runs, and the one-rail form fails (pytest,
+       2026-12-20); the parity form is a listed miss since the models' specify delays (0.28 ns and more)
+       filter its 0.24 ns pulse; the drawn kigen_1 follows in its own issue
+   * - T7
+     - A register's KI changes on its own capture and must reach every bit before the upstream stage's
+       next spacer reaches D: with KI 2 ns late at one bit and the D wires at 0.05 ns the pipeline stalls.
+     - medium
+     - KI is placed and routed beside its register's bits, and the ring's SDF runs skew KI as well as D.
+     - bench/pipeline_tb.v's KI-skew run (D wires 3.05 ns, bit 0's KI 2 ns late) and its planted case with
+       KI later than the upstream spacer, which must fail.
+     - partly: shown at gate level (pytest, 2026-12-20); the margin on routed wires is the ring's

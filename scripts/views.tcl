@@ -19,7 +19,7 @@ set status [catch {
     }
     if {[info exists env(SELDA_CELLS)] && $env(SELDA_CELLS) ne ""} {
         foreach name $env(SELDA_CELLS) {
-            if {![regexp {^([a-z0-9]+)_([0-9]+)$} $name -> base drive]} {
+            if {![regexp {^([a-z0-9_]+)_([0-9]+)$} $name -> base drive]} {
                 error "views: '$name' is not BASE_DRIVE"
             }
             selda::cell $base -drive $drive

@@ -14,7 +14,7 @@ proc selda::recipe_file {base} {
 proc selda::cell {base args} {
     set option [options cell {drive 1} $args]
     set drive [dict get $option drive]
-    if {![regexp {^[a-z0-9]+$} $base] || ![file isfile [recipe_file $base]]} {
+    if {![regexp {^[a-z0-9]+(_[a-z0-9]+)*$} $base] || ![file isfile [recipe_file $base]]} {
         error "selda::cell: no recipe for cell '$base'"
     }
     if {![dict exists $::selda::cells::drives $base]} {

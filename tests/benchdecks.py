@@ -7,11 +7,12 @@ import itertools
 import os
 import re
 import tomllib
+import warnings
 
 import numpy
 import pytest
 
-from char import spice
+from char import spice, state
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "d3l.limits.toml")
@@ -99,6 +100,29 @@ def netlists(folder, cells):
                 pytest.fail(f"{path}: older than {source}; extract {cell} again")
         paths.append(path)
     return paths
+
+
+def netlists_or_schematics(folder, cells, layouts=None, schematics=None):
+    """Extracted netlists of a bench's cells, or the schematic of a cell that has no layout yet.
+
+    A cell with a layout needs its fresh extracted netlist, as netlists() asks. Each schematic used
+    in place of one is named in a warning, so that the run says it was not the extracted cell."""
+    layouts = layouts or os.path.join(ROOT, "build", "gds")
+    schematics = schematics or os.path.join(ROOT, "cells")
+    paths, drawn, undrawn = [], [], []
+    for cell in cells:
+        extracted = os.path.join(folder, f"{cell}.spice")
+        if os.path.exists(extracted) or os.path.exists(os.path.join(layouts, f"{cell}.gds")):
+            drawn.append(cell)
+            continue
+        schematic = os.path.join(schematics, cell, f"{cell}.cdl")
+        if not os.path.exists(schematic):
+            pytest.fail(f"{cell}: neither an extracted netlist in {folder} nor a schematic {schematic}")
+        undrawn.append(cell)
+        paths.append(schematic)
+    if undrawn:
+        warnings.warn(f"run on the schematics of {', '.join(undrawn)}, which have no layout yet")
+    return netlists(folder, drawn) + paths
 
 
 def levels(bench):
@@ -273,6 +297,56 @@ def assert_releases_match(run, operating, bench, pattern):
         assert abs(run["figures"][name] - point) <= TOLERANCE, \
             f"{name} = {run['figures'][name]:g}, the operating point {point:g}"
     assert abs(run["figures"]["release_worst_frac"] - worst) <= TOLERANCE
+
+
+# --------------------------------------------------------------------------
+#  Cells with state
+# --------------------------------------------------------------------------
+
+def statetable(cell):
+    """A cell's statetable from its char.toml with RST held low, and the output of each node."""
+    path = os.path.join(ROOT, "cells", cell, "char.toml")
+    with open(path, "rb") as handle:
+        description = tomllib.load(handle)
+    entry = dict(description["statetable"])
+    names = entry["inputs"].split()
+    if "RST" in names:
+        place = names.index("RST")
+        rows = []
+        for row in entry["table"]:
+            given, held, following = row.split(":")
+            given = given.split()
+            if given[place] != "H":
+                rows.append(" ".join(given[:place] + given[place + 1:]) + " :" + held + ":" + following)
+        entry = {**entry, "inputs": " ".join(names[:place] + names[place + 1:]), "table": rows}
+    table = state.read(entry, entry["inputs"].split())
+    outputs = {node: pin for pin, function in description["function"].items() for node in table["nodes"]
+               if function.strip() == node}
+    assert len(outputs) == len(table["nodes"]), f"{path}: a node drives no output of its own"
+    return table, outputs
+
+
+def states_along(cell, vectors):
+    """Each output's level at each vector of a walk, which must start where every node is set."""
+    table, outputs = statetable(cell)
+    starts = dict(state.starts(table, table["inputs"]))
+    assert vectors[0] in starts, f"{cell}: the walk starts at {bits(vectors[0])}, which sets no node"
+    nodes, found = starts[vectors[0]], []
+    for vector in vectors:
+        nodes = state.settle(table, dict(zip(table["inputs"], vector)), nodes)
+        found.append({outputs[node]: level for node, level in zip(table["nodes"], nodes)})
+    return found
+
+
+def subcircuit_pins(cell):
+    """Pins of a cell's schematic in order; a missing schematic fails."""
+    path = os.path.join(ROOT, "cells", cell, f"{cell}.cdl")
+    if not os.path.exists(path):
+        pytest.fail(f"{path}: no schematic of {cell} yet")
+    with open(path) as handle:
+        found = re.findall(rf"^\.SUBCKT\s+{cell}\s+(.*)$", handle.read(), re.M | re.I)
+    assert len(found) == 1, f"{path}: not exactly one .SUBCKT {cell}"
+    return found[0].split()
 
 
 # --------------------------------------------------------------------------

@@ -480,6 +480,18 @@ tcltest::test cell-d3l22-drive-1-ports {ports in name order} -body {
     dict get [selda::cell d3l22 -drive 1] ports
 } -result {A B VGND VNB VPB VPWR Y}
 
+tcltest::test cell-d3lreg-rd0-ports {a base name with an underscore} -body {
+    dict get [selda::cell d3lreg_rd0 -drive 1] ports
+} -result {D0 D1 KI KO Q0 Q1 RST VGND VNB VPB VPWR}
+
+tcltest::test cell-trailing-underscore-refused {no empty part in a base name} -body {
+    refused cell_underscore {selda::cell d3lreg_}
+} -match glob -result {selda::cell: *'d3lreg_'*}
+
+tcltest::test cell-d3lreg-reset-one-refused {no such reset} -body {
+    refused d3lreg_reset {::selda::cells::d3lreg -reset one}
+} -match glob -result {selda::d3lreg: *-reset 'one'*}
+
 # --------------------------------------------------------------------------
 #  selda::rules::locals
 # --------------------------------------------------------------------------

@@ -25,10 +25,10 @@ FAILED = re.compile(r"^d3l_stage_tb: \d+ (of 32 )?tokens, [1-9]\d* errors", re.M
 # bench must print and the delays it runs with (None for the models' own)
 FAULTS = {
     "or0_rails_crossed": (
-        "d3l34w22_1 or_t0 (.A(a_t[0]), .B(b_t[0]), .C(a_f[0]), .D(b_f[0]), .Y(or_t[0]));\n"
-        "    d3l22_1    or_f0 (.A(a_f[0]), .B(b_f[0]), .Y(or_f[0]));",
-        "d3l34w22_1 or_t0 (.A(a_t[0]), .B(b_t[0]), .C(a_f[0]), .D(b_f[0]), .Y(or_f[0]));\n"
-        "    d3l22_1    or_f0 (.A(a_f[0]), .B(b_f[0]), .Y(or_t[0]));",
+        "d3l34w22_1 or_t0 (.A(held_a_t[0]), .B(held_b_t[0]), .C(held_a_f[0]), .D(held_b_f[0]), .Y(or_t[0]));\n"
+        "    d3l22_1    or_f0 (.A(held_a_f[0]), .B(held_b_f[0]), .Y(or_f[0]));",
+        "d3l34w22_1 or_t0 (.A(held_a_t[0]), .B(held_b_t[0]), .C(held_a_f[0]), .D(held_b_f[0]), .Y(or_f[0]));\n"
+        "    d3l22_1    or_f0 (.A(held_a_f[0]), .B(held_b_f[0]), .Y(or_t[0]));",
         "or[0] is 1 for a 00 b 00, expected 0",
         None,
     ),
@@ -39,8 +39,8 @@ FAULTS = {
         None,
     ),
     "b1_detector_stuck_at_spacer": (
-        "xnor2_1 done_b1 (.A(b_t[1]), .B(b_f[1]), .Y(spacer[3]));",
-        "xnor2_1 done_b1 (.A(b_f[1]), .B(b_f[1]), .Y(spacer[3]));",
+        "xnor2_1 done_b1 (.A(held_b_t[1]), .B(held_b_f[1]), .Y(spacer[3]));",
+        "xnor2_1 done_b1 (.A(held_b_f[1]), .B(held_b_f[1]), .Y(spacer[3]));",
         "time-out, done is 1",
         None,
     ),
@@ -51,8 +51,8 @@ FAULTS = {
         None,
     ),
     "a0_detector_on_a1": (
-        "xnor2_1 done_a0 (.A(a_t[0]), .B(a_f[0]), .Y(spacer[0]));",
-        "xnor2_1 done_a0 (.A(a_t[1]), .B(a_f[1]), .Y(spacer[0]));",
+        "xnor2_1 done_a0 (.A(held_a_t[0]), .B(held_a_f[0]), .Y(spacer[0]));",
+        "xnor2_1 done_a0 (.A(held_a_t[1]), .B(held_a_f[1]), .Y(spacer[0]));",
         "before the last input",
         None,
     ),
@@ -65,14 +65,14 @@ FAULTS = {
         None,
     ),
     "carry_t_on_and1": (
-        "d3l23_1    carry_t0 (.A(a_t[1]), .B(b_t[1]), .C(and_t[0]), .Y(carry_t));",
-        "d3l23_1    carry_t0 (.A(a_t[1]), .B(b_t[1]), .C(and_t[1]), .Y(carry_t));",
+        "d3l23_1    carry_t0 (.A(held_a_t[1]), .B(held_b_t[1]), .C(and_t[0]), .Y(carry_t));",
+        "d3l23_1    carry_t0 (.A(held_a_t[1]), .B(held_b_t[1]), .C(and_t[1]), .Y(carry_t));",
         "carry is 00, not data",
         None,
     ),
     "xor1_product_on_a0": (
-        "d3l22_1    only_b1  (.A(a_f[1]), .B(b_t[1]), .Y(only_b[1]));",
-        "d3l22_1    only_b1  (.A(a_f[0]), .B(b_t[1]), .Y(only_b[1]));",
+        "d3l22_1    only_b1  (.A(held_a_f[1]), .B(held_b_t[1]), .Y(only_b[1]));",
+        "d3l22_1    only_b1  (.A(held_a_f[0]), .B(held_b_t[1]), .Y(only_b[1]));",
         "xor[1] is 00, not data",
         None,
     ),
@@ -86,13 +86,13 @@ FAULTS = {
     # faults are only seen with the pair's gates slowed
     "vote_left_out_of_completion": (
         "xnor2_1 done_vote (.A(vote_t), .B(vote_f), .Y(spacer[8]));",
-        "xnor2_1 done_vote (.A(a_t[1]), .B(a_f[1]), .Y(spacer[8]));",
+        "xnor2_1 done_vote (.A(held_a_t[1]), .B(held_a_f[1]), .Y(spacer[8]));",
         "vote is 11, not data",
         SLOW["vote"],
     ),
     "xor1_left_out_of_completion": (
         "xnor2_1 done_xor1 (.A(xor_t[1]), .B(xor_f[1]), .Y(spacer[10]));",
-        "xnor2_1 done_xor1 (.A(b_t[1]), .B(b_f[1]), .Y(spacer[10]));",
+        "xnor2_1 done_xor1 (.A(held_b_t[1]), .B(held_b_f[1]), .Y(spacer[10]));",
         "xor[1] is 00, not data",
         SLOW["xor1"],
     ),
@@ -114,6 +114,50 @@ FAULTS = {
         "carry is 00, not data",
         SLOW["carry"],
     ),
+    # Register bits: KI tied to one level, the wrong reset variant, reset
+    # inputs cut, and crossed rails
+    "reg_a0_ki_high": (
+        "d3lreg_1     reg_a0 (.D0(a_f[0]), .D1(a_t[0]), .KI(ki),",
+        "d3lreg_1     reg_a0 (.D0(a_f[0]), .D1(a_t[0]), .KI(1'b1),",
+        "time-out, done is 1 and ko 0100",
+        None,
+    ),
+    "reg_b0_ki_low": (
+        "d3lreg_r0_1  reg_b0 (.D0(b_f[0]), .D1(b_t[0]), .KI(ki),",
+        "d3lreg_r0_1  reg_b0 (.D0(b_f[0]), .D1(b_t[0]), .KI(1'b0),",
+        "time-out, done is",
+        None,
+    ),
+    "reg_b1_reset_to_spacer": (
+        "d3lreg_rd0_1 reg_b1",
+        "d3lreg_r0_1  reg_b1",
+        "ko is 1111 after reset, expected 1101",
+        None,
+    ),
+    "reg_b1_reset_cut": (
+        ".RST(rst), .KO(ko[1])",
+        ".RST(1'b0), .KO(ko[1])",
+        "ko is 1111 after reset, expected 1101",
+        None,
+    ),
+    "reg_b0_reset_cut": (
+        ".RST(rst), .KO(ko[0])",
+        ".RST(1'b0), .KO(ko[0])",
+        "ko is",
+        None,
+    ),
+    "reg_a1_rails_crossed": (
+        ".D0(a_f[1]), .D1(a_t[1])",
+        ".D0(a_t[1]), .D1(a_f[1])",
+        "or[1] is 1 for a 00 b 00, expected 0",
+        None,
+    ),
+}
+
+# Faults the bench should catch and does not, with the reason
+MISSES = {
+    "reg_b0_reset_cut": "reset holds D = KI = 0, which takes reg_b0 to the all-zero spacer with or without "
+                        "its RST, so the bench cannot see the cut",
 }
 
 
@@ -157,7 +201,9 @@ def test_stage_passes(tmp_path, slow):
     assert done.stdout.strip().splitlines() == [result]
 
 
-@pytest.mark.parametrize("fault", sorted(FAULTS))
+@pytest.mark.parametrize("fault", [
+    pytest.param(fault, marks=pytest.mark.xfail(strict=True, reason=MISSES[fault])) if fault in MISSES else fault
+    for fault in sorted(FAULTS)])
 def test_planted_fault_fails(tmp_path, fault):
     _, _, words, delays = FAULTS[fault]
     done = run_bench(planted(tmp_path, fault), str(tmp_path), delays)

@@ -215,7 +215,7 @@ def test_unset_database_fails():
 def test_routed_block_passes(block):
     done = check(block, BLOCK_VERILOG)
     assert done.returncode == 0, done.stderr
-    assert "45 instances" in done.stdout
+    assert "49 instances" in done.stdout
 
 
 def test_routed_block_with_kit_buffer_fails(tmp_path, block):

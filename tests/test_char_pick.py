@@ -112,20 +112,35 @@ def test_binate_arc_gets_conditions():
                     ("B", "negative_unate"): "!A", ("B", "positive_unate"): "A"}
 
 
-@pytest.mark.parametrize("slews", [[0.01, 1.0], [1.0, 0.01]])
-def test_batch_takes_the_longest_window_and_the_finest_step(slews):
-    cell = dict(majority(), grid={"slews": slews, "loads": [0.001]})
-    setup = {"run": {"copies": 8, "max_step_ps": 10, "step_per_ramp": 0.25},
+SETUP_RUN = {"run": {"copies": 8, "max_step_ps": 10, "step_per_ramp": 0.25, "step_per_window": 0.0025,
+                     "first_edge_ps": 50, "force_ps": 200, "release_ps": 150},
              "thresholds": {"slew_low": 0.2, "slew_high": 0.8},
              "window": {"intrinsic_ps": 400, "drive_kohm": 5, "tail": 6, "factor": {"tt": 1.0}}}
-    corner = {"process": "tt"}
+
+
+@pytest.mark.parametrize("slews", [[0.01, 1.0], [1.0, 0.01]])
+def test_batch_takes_the_finest_step(slews):
+    cell = dict(majority(), grid={"slews": slews, "loads": [0.001]})
+    groups = [{"vectors": [{}, {}, {}], "expected": [{"Y": 0}, {"Y": 1}, {"Y": 0}]}]
     points = [{"group": 0, "slew": 0, "load": 0}, {"group": 0, "slew": 1, "load": 0}]
-    windows = [characterise.window(cell, corner, setup, point) for point in points]
-    steps = [characterise.step(cell, setup, point) for point in points]
-    work = characterise.batches(cell, corner, setup, points)
-    assert len(work) == 1
-    assert work[0]["window"] >= max(windows) and work[0]["window"] < max(windows) + 50e-12
+    steps = [characterise.step(cell, {"process": "tt"}, SETUP_RUN, point) for point in points]
+    work = characterise.batches(cell, {"process": "tt"}, SETUP_RUN, groups, points)
+    assert len(work) == 1 and work[0]["scale"] == 1
     assert work[0]["step"] == min(steps) == pytest.approx(0.25 * 0.01e-9 / 0.6)
+
+
+# The walk switches Y on its second and fourth events only
+@pytest.mark.parametrize("scale", [1, 2])
+def test_events_that_switch_no_output_take_the_unloaded_window(scale):
+    cell = dict(majority(), grid={"slews": [0.1], "loads": [0.001, 0.1]})
+    group = {"vectors": [{}] * 5, "expected": [{"Y": 0}, {"Y": 0}, {"Y": 1}, {"Y": 1}, {"Y": 0}]}
+    point = {"group": 0, "slew": 0, "load": 1}
+    loaded = characterise.window(cell, {"process": "tt"}, SETUP_RUN, point)
+    unloaded = characterise.window(cell, {"process": "tt"}, SETUP_RUN, dict(point, load=0))
+    times = characterise.spans(cell, {"process": "tt"}, SETUP_RUN, group, point, scale)
+    assert times[0] == times[2] < times[1] == times[3]
+    for time, guess in zip(times, [unloaded, loaded, unloaded, loaded]):
+        assert guess * scale <= time < (guess + 50e-12) * scale
 
 
 def xnor():

@@ -1,5 +1,5 @@
 # ==========================================================================
-#  test_char_run.py : settling, attempts and the 10 ps step on d3l22_1
+#  test_char_run.py : settling, attempts and the transient step
 # ==========================================================================
 import copy
 import os
@@ -8,6 +8,7 @@ import tomllib
 import numpy
 import pytest
 
+from char import cell as cells
 from char import characterise, spice
 from char import __main__ as command
 
@@ -95,6 +96,33 @@ def test_ten_ps_step_within_one_ps_of_one_ps(tmp_path):
     assert compared == 2 * 49
 
 
+def test_step_of_a_long_window_within_one_ps_of_one_ps(tmp_path):
+    """xnor2_1's rise when !B at the largest load, whose 14 kohm window takes steps of a quarter
+    of a percent of it (about 35 ps), against 1 ps steps, at every slew."""
+    setup = library()
+    cell = cells.load("xnor2_1", ROOT, setup, tt())
+    groups, points = characterise.plan(cell)
+    last = len(cell["grid"]["loads"]) - 1
+    chosen = [index for index, point in enumerate(points) if point["load"] == last
+              and groups[point["group"]]["pin"] == "A" and groups[point["group"]]["side"] == {"B": 0}]
+    assert max(characterise.step(cell, tt(), setup, points[index]) for index in chosen) > 30e-12
+    runs = {}
+    for label, step_ps in (("rule", None), ("fine", 1)):
+        runs[label] = {}
+        os.makedirs(tmp_path / label)
+        characterise.simulate(cell, tt(), setup, groups, points, chosen, str(tmp_path / label), "s", step_ps,
+                              runs[label], None)
+    compared = 0
+    for index in chosen:
+        for edge, entry in runs["rule"][index]["edges"].items():
+            for output, measured in entry["outputs"].items():
+                reference = runs["fine"][index]["edges"][edge]["outputs"][output]
+                assert abs(measured["delay"] - reference["delay"]) < 1e-12, (index, edge)
+                assert abs(measured["slew"] - reference["slew"]) < 1e-12, (index, edge)
+                compared += 1
+    assert compared == 2 * 7
+
+
 # Energy of the last edge: a supply tail that outlasts the output's window
 
 def tail_vectors(span, tail, charges, tau):
@@ -116,10 +144,11 @@ def test_last_edge_energy_takes_the_tail_past_its_window(tau):
     cell = {"name": "case_buf", "inputs": ["A"], "outputs": ["Y"], "function": {"Y": "A"},
             "grid": {"slews": [0.01], "loads": [0.001]}, "statetable": None}
     groups, points = characterise.plan(cell)
-    span, tail = 1e-9, library()["run"]["energy_tail_ps"] * 1e-12
+    span = characterise.spans(cell, tt(), library(), groups[0], points[0])[0]
+    tail = library()["run"]["energy_tail_ps"] * 1e-12
     vectors = tail_vectors(span, tail, (5e-15, 8e-15), tau)
     results, unsettled = characterise.measure_batch(cell, tt(), library(), groups, points,
-                                                    {"points": [0], "window": span}, vectors, "case.raw")
+                                                    {"points": [0], "scale": 1}, vectors, "case.raw")
     assert not unsettled
     edges = results[0]["edges"]
     # By hand: the rise keeps what falls inside its window, and the fall takes the rest
@@ -127,3 +156,22 @@ def test_last_edge_energy_takes_the_tail_past_its_window(tau):
     kept = 5e-15 * (1 - numpy.exp(-span / tau))
     assert edges["rise"]["energy"] == pytest.approx(1.8 * kept, rel=0.01)
     assert edges["fall"]["energy"] == pytest.approx(1.8 * (13e-15 - kept), rel=0.01)
+
+
+# Two outputs that switch on one edge each give up half their load's C V^2,
+# so that neither arc holds the other's load; one output gives up its own alone
+@pytest.mark.parametrize("outputs", [["Y"], ["Y", "Z"]])
+def test_internal_energy_leaves_out_every_switching_load(outputs):
+    cell = {"name": "case_buf", "inputs": ["A"], "outputs": outputs, "function": {name: "A" for name in outputs},
+            "grid": {"slews": [0.01], "loads": [0.01]}, "statetable": None}
+    groups, points = characterise.plan(cell)
+    span = characterise.spans(cell, tt(), library(), groups[0], points[0])[0]
+    vectors = tail_vectors(span, library()["run"]["energy_tail_ps"] * 1e-12, (30e-15, 10e-15), 20e-12)
+    vectors["v(out_z_0)"] = vectors["v(out_y_0)"]
+    results, unsettled = characterise.measure_batch(cell, tt(), library(), groups, points,
+                                                    {"points": [0], "scale": 1}, vectors, "case.raw")
+    assert not unsettled
+    rise = results[0]["edges"]["rise"]
+    load_energy = 0.5 * 0.01e-12 * 1.8 ** 2
+    for name in outputs:
+        assert rise["outputs"][name]["internal"] == pytest.approx(rise["energy"] - len(outputs) * load_energy)

@@ -93,11 +93,50 @@ def test_garbled_statetable_fails(case_root, old, new, message):
         cells.load("case_th22", str(case_root), setup(), tt())
 
 
-def test_held_state_only_far_from_a_vector_is_a_race(case_root):
-    # IQ = 1 is held at 11 alone, so its next state at 00 needs two inputs to move at once
+def test_held_state_far_from_a_setting_vector_is_walked_there(case_root):
+    # IQ = 1 is held at 11 alone, and 00 sets IQ = 0 whatever it held, so 00 is
+    # reached from 11 a move at a time; the UDP, a C-element, holds at 01
+    # where these rows reset, which the walk shows
     rewrite(case_root, '"L H : - : N",\n          "H L : - : N"', '"L H : - : L",\n          "H L : - : L"')
-    with pytest.raises(cells.CellError, match="race"):
+    with pytest.raises(cells.CellError, match="IQ=0 at !A&B, Y = IQ gives 0, the Verilog 1"):
         cells.load("case_th22", str(case_root), setup(), tt())
+
+
+RESET_UDP = """`timescale 1ns / 1ps
+primitive case_thr_state (Y, A, B, R);
+    output Y;
+    reg    Y;
+    input  A, B, R;
+    table
+        ?  ?  1 : ? : LEVEL ;
+        0  0  0 : ? : 0 ;
+        1  1  0 : ? : 1 ;
+        0  1  0 : ? : - ;
+        1  0  0 : ? : - ;
+    endtable
+endprimitive
+
+module case_thr (input A, input B, input R, output Y);
+    case_thr_state state (Y, A, B, R);
+endmodule
+"""
+
+
+# A C-element whose R forces Y low: at A B R = 001 no vector next to it holds
+# Y = 1, so that state is reached a move at a time, as R sets it whatever it held
+@pytest.mark.parametrize("level, agrees", [("0", True), ("1", False)])
+def test_reset_vector_is_checked_from_each_held_state(tmp_path, level, agrees):
+    source = tmp_path / "case_thr.v"
+    source.write_text(RESET_UDP.replace("LEVEL", level))
+    rows = ["- - H : - : L", "L L L : - : L", "H H L : - : H", "L H L : - : N", "H L L : - : N"]
+    table = state.read({"inputs": "A B R", "nodes": "IQ", "table": rows}, ["A", "B", "R"])
+    check = lambda: cells.check_states("case_thr", [str(source)], [], ["A", "B", "R"], ["Y"], [], str(tmp_path),
+                                       table, {"Y": "IQ"})
+    if agrees:
+        check()
+    else:
+        with pytest.raises(cells.CellError, match="the Verilog 1"):
+            check()
 
 
 def test_statetable_of_edges_is_refused(case_root):
@@ -110,8 +149,30 @@ def test_statetable_of_edges_is_refused(case_root):
 #  Walks to the held states
 # --------------------------------------------------------------------------
 
-def test_walks_pass_through_00_before_a_rise_and_11_before_a_fall():
+def test_each_edge_starts_from_its_held_state_with_the_output_forced():
     groups, points = characterise.plan(state_cell())
+    busy = [group for group in groups if group["sensitized"]]
+    assert [(group["pin"], [bits(values, "AB") for values in group["vectors"]], group["force"], group["events"])
+            for group in busy] == [
+        ("A", ["01", "11"], {"Y": 0}, {"rise": 1}), ("A", ["10", "00"], {"Y": 1}, {"fall": 1}),
+        ("B", ["10", "11"], {"Y": 0}, {"rise": 1}), ("B", ["01", "00"], {"Y": 1}, {"fall": 1})]
+    assert len(points) == 4 * 4 + 8 * 2
+    # every held state with the pin low gives a rise, with it high a fall
+    assert len(groups) == 2 * len(HELD)
+
+
+def test_cell_whose_node_no_output_shows_walks_to_each_state():
+    cell = state_cell()
+    cell["function"] = {"Y": "(IQ)"}
+    groups, points = characterise.plan(cell)
+    assert all("force" not in group for group in groups)
+    assert characterise.forced_outputs(cell) == []
+
+
+def test_walks_pass_through_00_before_a_rise_and_11_before_a_fall():
+    cell = state_cell()
+    cell["function"] = {"Y": "(IQ)"}
+    groups, points = characterise.plan(cell)
     busy = [group for group in groups if group["sensitized"]]
     assert [(group["pin"], [bits(values, "AB") for values in group["vectors"]]) for group in busy] == [
         ("A", ["00", "01", "11", "10", "00"]), ("B", ["00", "10", "11", "01", "00"])]
@@ -151,7 +212,7 @@ def synthetic(cell, delays):
     for index, point in enumerate(points):
         group = groups[point["group"]]
         edges = {}
-        for edge in ("rise", "fall"):
+        for edge in group["events"]:
             side = group["situations"][edge]["side"]
             delay = delays[side.get("C", 0)] if group["pin"] == "A" else 50e-12
             outputs = {output: {"rising": edge == "rise", "delay": delay, "slew": 0.4 * delay, "internal": 1e-15}

@@ -2,14 +2,15 @@
 #  test_char_views.py : functions, Liberty, specify blocks and cell set-up
 # ==========================================================================
 import os
+import re
 import shutil
 import subprocess
 import tomllib
 
 import pytest
 
-from char import cell as cells
-from char import datasheet, expr, liberty, specify
+from char import characterise, cell as cells
+from char import datasheet, expr, liberty, specify, tables
 from char import __main__ as command
 
 ROOT = command.ROOT
@@ -127,6 +128,26 @@ def test_unknown_key_fails(case_root):
         cells.load("case_and2", str(case_root), setup(), CORNER)
 
 
+def test_window_of_the_cell_overrides_the_library(case_root):
+    description = case_root / "cells" / "case_and2" / "char.toml"
+    description.write_text(description.read_text().replace("[function]", 'window = {drive_kohm = 14}\n[function]'))
+    cell = cells.load("case_and2", str(case_root), setup(), CORNER)
+    assert cell["window"]["drive_kohm"] == 14
+    assert cell["window"]["intrinsic_ps"] == setup()["window"]["intrinsic_ps"]
+    point = {"slew": 0, "load": len(cell["grid"]["loads"]) - 1}
+    plain = dict(cell, window=setup()["window"])
+    grown = characterise.window(cell, CORNER, setup(), point) - characterise.window(plain, CORNER, setup(), point)
+    load = (cell["grid"]["loads"][-1] * 1e-12 + 2e-15)
+    assert grown == pytest.approx(setup()["window"]["tail"] * 9e3 * load)
+
+
+def test_unknown_window_key_fails(case_root):
+    description = case_root / "cells" / "case_and2" / "char.toml"
+    description.write_text(description.read_text().replace("[function]", 'window = {drive = 14}\n[function]'))
+    with pytest.raises(cells.CellError, match="unknown window keys"):
+        cells.load("case_and2", str(case_root), setup(), CORNER)
+
+
 def test_missing_netlist_fails(case_root):
     os.remove(case_root / "cells" / "case_and2" / "case_and2.spice")
     with pytest.raises(cells.CellError, match="no extracted netlist"):
@@ -200,7 +221,53 @@ def test_specify_of_edge_arcs_is_one_plain_path(tmp_path):
     assert "if (" not in text
 
 
+# A register's KO falls when KI rises and when it falls, under one condition:
+# the path keeps the slower fall, in either order of the arcs
+@pytest.mark.parametrize("falls", [(0.5, 0.7), (0.7, 0.5)])
+def test_specify_keeps_the_slower_of_two_senses_under_one_condition(tmp_path, falls):
+    cell = state_cell()
+    table = lambda value: [[value, value + 0.1], [value + 0.2, value + 0.3]]
+    base = {"pin": "A", "when": "B", "fall_transition": table(0.1), "fall_power": table(0.1)}
+    cell["outputs"][0]["arcs"] = [dict(base, sense="negative_unate", cell_fall=table(falls[0])),
+                                  dict(base, sense="positive_unate", cell_fall=table(falls[1]))]
+    (tmp_path / "sense.lib").write_text(liberty.library("sense", CORNER, GRID, [cell], "tests"))
+    text = specify.block("case_th22", str(tmp_path / "sense.lib"), [str(tmp_path / "sense.lib")], 0.01, 0.001)
+    assert "        if (B) (A => Y) = 0.7000;\n" in text
+    assert text.count("(A => Y)") == 1
+
+
 # Datasheet
+
+# Two rises of Y from A under two conditions, 0.2 and 0.5 fJ, and one fall
+@pytest.mark.parametrize("rises", [(0.2, 0.5), (0.5, 0.2)])
+def test_edge_power_takes_the_costliest_condition(tmp_path, rises):
+    cell = state_cell()
+    flat = lambda value: [[value, value], [value, value]]
+    cell["outputs"][0]["arcs"] = [
+        {"pin": "A", "sense": "positive_unate", "when": "B", "cell_rise": flat(0.1), "rise_transition": flat(0.1),
+         "rise_power": flat(rises[0])},
+        {"pin": "A", "sense": "negative_unate", "when": "!B", "cell_rise": flat(0.1), "rise_transition": flat(0.1),
+         "rise_power": flat(rises[1])},
+        {"pin": "A", "sense": "positive_unate", "when": "B", "cell_fall": flat(0.1), "fall_transition": flat(0.1),
+         "fall_power": flat(0.3)}]
+    (tmp_path / "power.lib").write_text(liberty.library("power", CORNER, GRID, [cell], "tests"))
+    group = liberty.read_cell(str(tmp_path / "power.lib"), "case_th22")
+    assert tables.edge_power(group, "Y", "A", 0.01, 0.001) == pytest.approx(0.8)
+    assert tables.edge_power(group, "Y", "B", 0.01, 0.001) is None
+
+
+def test_datasheet_rows_keep_their_columns_where_a_condition_has_a_bar():
+    # d3lreg_1's conditions are sums of terms, as its committed datasheet shows
+    with open(os.path.join(ROOT, "cells", "d3lreg_1", "datasheet.md")) as handle:
+        text = handle.read()
+    assert "\\|" in text
+    widths = set()
+    for line in text.splitlines():
+        if line.startswith("| D0 rise to Q0") or line.startswith("| arc | output edge"):
+            widths.add(len(re.split(r"(?<!\\)\|", line)))
+    assert len(widths) == 1
+    assert datasheet.escaped("!A&B | A&!B") == "!A&B \\| A&!B"
+
 
 @pytest.mark.parametrize("order", [[("!A&!B", 0.01), ("A&B", 0.02)], [("A&B", 0.02), ("!A&!B", 0.01)]])
 def test_datasheet_leakage_range_in_both_orders(tmp_path, order):
@@ -253,9 +320,9 @@ def test_datasheet_of_a_cell_with_state_beside_its_kit_cell(tmp_path):
     assert "Both cells are one hd row high." in text
     assert "\\" not in text
     assert "| H | H | - | H |" in text and "| L | H | - | N |" in text
-    assert "| A to Y when B | rise | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text
-    assert "| A to Y when !B | fall | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text
-    assert "| A to Y when B | fall |" not in text
+    assert "| A rise to Y when B | rise | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text
+    assert "| A fall to Y when !B | fall | tt_025C_1v80 | 388 | 388 | 588 | 588 |" in text
+    assert "to Y when B | fall |" not in text
     assert "| A to Y | tt_025C_1v80 | 776 | 1.18e+03 |" in text
     assert "| !A&B&Y | 20 | 20 |" in text
 

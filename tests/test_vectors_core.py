@@ -8,8 +8,9 @@ import re
 import pytest
 
 from benchdecks import (BEFORE_EDGE, OPERATING_CORNER, RAIL, STEP, VECTOR_CORNERS, assert_flat, at, bits, cube_edges,
-                        generator, levels, netlists, operating_points, step_of, transient, walk, releases_circuit,
-                        release_outputs, run_bench, unread_neighbours, assert_releases_match)
+                        generator, levels, netlists_or_schematics, operating_points, states_along, step_of,
+                        subcircuit_pins, transient, walk, releases_circuit, release_outputs, run_bench,
+                        unread_neighbours, assert_releases_match)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "vectors_core.sp")
@@ -18,6 +19,9 @@ EXTRACTED = os.path.join(ROOT, "build", "extracted")
 
 # Outputs as the bench names them
 CELLS = {"d3l12_1": "y_d3l12", "d3l23_1": "y_d3l23", "th33_1": "y_th33"}
+REGISTERS = ["d3lreg", "d3lreg_r0", "d3lreg_rd0"]
+OUTPUTS = dict(CELLS)
+OUTPUTS.update({f"{cell}_1 {pin}": f"{pin.lower()}_{cell}" for cell in REGISTERS for pin in ("Q0", "Q1", "KO")})
 
 # Walks: inputs, steps and edges
 SQUARE_INPUTS = ("a", "b")
@@ -35,6 +39,10 @@ RELEASE = re.compile(rf"release_({'|'.join(GATES)})_([01]+)_(start|from_[01]+)")
 HELD = {"th33": CUBE_INPUTS}
 HOLD = re.compile(rf"hold_({'|'.join(HELD)})_([01]+)_(high|low)_from_([01]+)")
 
+# Register bits on the cube (D0 D1 KI) with RST low: each rail and the places of its D and KI
+RAILS = {"q0": (0, 2), "q1": (1, 2)}
+RAIL_HOLD = re.compile(rf"hold_({'|'.join(REGISTERS)})_([01]+)_(q0|q1)_(high|low)_from_([01]+)")
+
 
 def states(vectors):
     """A C-element's output at each step of a walk that starts at all zeros."""
@@ -51,7 +59,17 @@ def releases_of(bench):
 
 
 def holds_of(bench):
-    return [level for level in levels(bench) if HOLD.fullmatch(level[0])]
+    return [level for level in levels(bench) if HOLD.fullmatch(level[0]) or RAIL_HOLD.fullmatch(level[0])]
+
+
+def rail_holds_of(bench):
+    return [level for level in levels(bench) if RAIL_HOLD.fullmatch(level[0])]
+
+
+def net_of(share):
+    """The net a share reads: high_q0_d3lreg reads q0_d3lreg, high_th33 reads y_th33."""
+    _, _, rest = share.partition("_")
+    return rest if rest.split("_")[0] in RAILS else "y_" + rest
 
 
 
@@ -59,12 +77,13 @@ def holds_of(bench):
 #  Runs
 # --------------------------------------------------------------------------
 
-NETS = [*SQUARE_INPUTS, *CUBE_INPUTS, *CELLS.values()]
+NETS = [*SQUARE_INPUTS, *CUBE_INPUTS, *OUTPUTS.values()]
+NETLISTS = [*CELLS, *(f"{cell}_1" for cell in REGISTERS)]
 
 
 @pytest.fixture(scope="module")
 def cells():
-    return netlists(EXTRACTED, CELLS)
+    return netlists_or_schematics(EXTRACTED, NETLISTS)
 
 
 @pytest.fixture(scope="module")
@@ -117,8 +136,20 @@ def test_outputs_follow_their_functions(run):
                 f"{run['corner']}: {cell}_1 at {share:.4f} of vdd in step {step}, where it holds {state}"
 
 
+# Q0 and Q1 from the cell's statetable with RST low, and KO = XNOR(Q0, Q1)
+@pytest.mark.parametrize("cell", REGISTERS)
+def test_registers_follow_their_statetables(run, cell):
+    vectors = walk(run, CUBE_INPUTS)[:STEPS]
+    for step, levels in enumerate(states_along(f"{cell}_1", vectors)):
+        levels = dict(levels, KO=int(levels["Q0"] == levels["Q1"]))
+        for pin, level in levels.items():
+            share = at(run, f"{pin.lower()}_{cell}", (step + 1) * STEP - BEFORE_EDGE)
+            assert abs(share - level) < RAIL, \
+                f"{run['corner']}: {cell}_1 {pin} at {share:.4f} of vdd in step {step} ({bits(vectors[step])}), not {level}"
+
+
 def test_levels_are_flat_before_each_edge(run):
-    assert_flat(run, CELLS)
+    assert_flat(run, OUTPUTS)
 
 
 # --------------------------------------------------------------------------
@@ -147,7 +178,7 @@ def test_levels_are_named_by_their_steps(run):
 
 def test_holds_are_named_by_their_steps(run):
     named = {cell: set() for cell in HELD}
-    for name, share, time in holds_of(BENCH):
+    for name, share, time in [level for level in levels(BENCH) if HOLD.fullmatch(level[0])]:
         step = step_of(time)
         cell, vector, state, origin = HOLD.fullmatch(name).groups()
         vectors = walks_of(run)[HELD[cell]]
@@ -165,6 +196,25 @@ def walks_of(run):
     return {inputs: walk(run, inputs) for inputs in WALKS}
 
 
+def test_rail_holds_are_named_by_their_steps(run):
+    vectors = walk(run, CUBE_INPUTS)
+    named = {(cell, rail): set() for cell in REGISTERS for rail in RAILS}
+    for name, share, time in rail_holds_of(BENCH):
+        step = step_of(time)
+        cell, vector, rail, level, origin = RAIL_HOLD.fullmatch(name).groups()
+        held = states_along(f"{cell}_1", vectors[:step + 1])[step][rail.upper()]
+        data, ack = RAILS[rail]
+        assert vectors[step][data] != vectors[step][ack], f"{name} reads step {step}, where {rail} is set"
+        assert share == f"{level}_{rail}_{cell}"
+        assert (vector, level, origin) == (bits(vectors[step]), ("low", "high")[held], bits(vectors[step - 1])), \
+            f"{name} reads step {step}, {bits(vectors[step])} held {held} from {bits(vectors[step - 1])}"
+        named[cell, rail].add(step)
+    for (cell, rail), steps in named.items():
+        data, ack = RAILS[rail]
+        assert steps == {step for step, vector in enumerate(vectors[:STEPS]) if vector[data] != vector[ack]}, \
+            f"{cell}_1 {rail}"
+
+
 def test_every_release_is_entered_from_every_neighbour(run):
     for gate, missing in unread_neighbours(run, BENCH, GATES, RELEASE).items():
         assert not missing, f"{run['corner']}: {gate}_1 never read after {missing}"
@@ -172,8 +222,8 @@ def test_every_release_is_entered_from_every_neighbour(run):
 
 def test_figures_read_the_transient(run):
     for name, share, time in levels(BENCH):
-        kind, _, cell = share.partition("_")
-        expected = at(run, "y_" + cell, time)
+        kind = share.partition("_")[0]
+        expected = at(run, net_of(share), time)
         expected = 1 - expected if kind == "low" else expected
         assert name in run["figures"], f"{run['corner']}: the bench printed no {name}"
         assert abs(run["figures"][name] - expected) < 1e-6, \
@@ -210,7 +260,7 @@ def test_deck_is_generated():
 
 # th22_1 on the square: a second cell with state on the other walk
 def test_generator_takes_cells_with_state():
-    text = generator(GENERATOR).deck(held=[("th22", "square")])
+    text = generator(GENERATOR).deck(held=[("th22", "square")], registers=[])
     found = {name: (share, time) for name, share, time in
              re.findall(r"^meas tran (hold_\w+)\s+find (\w+)\s+at=([\d.]+)n\s*$", text, re.M)}
     assert found == {"hold_th22_01_low_from_00": ("low_th22", "9.9"), "hold_th22_10_high_from_11": ("high_th22", "19.9"),
@@ -227,10 +277,68 @@ def test_cube_walk_holds_both_states():
     assert held == {(vector, state) for vector in mixed for state in ("low", "high")}
 
 
-@pytest.mark.parametrize("missing", CELLS)
+def test_cube_walk_holds_each_rail_at_both_levels():
+    module = generator(GENERATOR)
+    for cell in REGISTERS:
+        found = {tuple(RAIL_HOLD.fullmatch(name).group(2, 3, 4)) for name, _, _ in module.rail_holds(cell, module.CUBE)}
+        wanted = {(bits(vector), rail, level) for vector in itertools.product((0, 1), repeat=3)
+                  for rail, (data, ack) in RAILS.items() if vector[data] != vector[ack] for level in ("low", "high")}
+        assert found == wanted, cell
+
+
+def test_rail_holds_on_a_short_walk():
+    found = generator(GENERATOR).rail_holds("reg", ["000", "100", "101", "001", "011"])
+    assert found == [("hold_reg_100_q0_low_from_000", "9.9n", "low_q0_reg"),
+                     ("hold_reg_101_q1_low_from_100", "14.9n", "low_q1_reg"),
+                     ("hold_reg_001_q0_high_from_101", "19.9n", "high_q0_reg"),
+                     ("hold_reg_001_q1_low_from_101", "19.9n", "low_q1_reg"),
+                     ("hold_reg_011_q0_high_from_001", "24.9n", "high_q0_reg")]
+
+
+def test_rail_holds_refuse_a_walk_that_starts_held():
+    with pytest.raises(ValueError, match="Q0 holds at step 0"):
+        generator(GENERATOR).rail_holds("reg", ["001", "000"])
+
+
+@pytest.mark.parametrize("cell", REGISTERS)
+def test_registers_follow_their_schematics(cell):
+    """Each register's nets by its schematic's pin order: the cube's inputs, RST and supplies tied."""
+    pins = subcircuit_pins(f"{cell}_1")
+    with open(BENCH) as handle:
+        placed = re.findall(rf"^X{cell}\s+(.*)\s+{cell}_1\s*$", handle.read(), re.M)
+    assert len(placed) == 1, f"{cell}_1 is not placed once"
+    nets = dict(zip(pins, placed[0].split()))
+    assert len(nets) == len(placed[0].split()) == len(pins)
+    wanted = {"D0": "a3", "D1": "b3", "KI": "c3", "KO": f"ko_{cell}", "Q0": f"q0_{cell}", "Q1": f"q1_{cell}",
+              "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "RST": "0"}
+    assert nets == {pin: wanted[pin] for pin in pins}
+
+
+@pytest.mark.parametrize("missing", NETLISTS)
 def test_missing_netlist_fails(tmp_path, missing):
-    for cell in CELLS:
+    layouts = tmp_path / "gds"
+    layouts.mkdir()
+    for cell in NETLISTS:
+        (layouts / f"{cell}.gds").write_text("")
         if cell != missing:
             (tmp_path / f"{cell}.spice").write_text("")
     with pytest.raises(pytest.fail.Exception, match=f"no extracted {missing}"):
-        netlists(str(tmp_path), CELLS)
+        netlists_or_schematics(str(tmp_path), NETLISTS, layouts=str(layouts))
+
+
+def test_undrawn_cell_runs_on_its_schematic(tmp_path):
+    schematics = tmp_path / "cells"
+    (schematics / "d3lreg_1").mkdir(parents=True)
+    (schematics / "d3lreg_1" / "d3lreg_1.cdl").write_text("")
+    (tmp_path / "gds").mkdir()
+    with pytest.warns(UserWarning, match="schematics of d3lreg_1"):
+        paths = netlists_or_schematics(str(tmp_path), ["d3lreg_1"], layouts=str(tmp_path / "gds"),
+                                       schematics=str(schematics))
+    assert paths == [str(schematics / "d3lreg_1" / "d3lreg_1.cdl")]
+
+
+def test_cell_with_neither_netlist_nor_schematic_fails(tmp_path):
+    (tmp_path / "gds").mkdir()
+    with pytest.raises(pytest.fail.Exception, match="neither an extracted netlist"):
+        netlists_or_schematics(str(tmp_path), ["d3lreg_1"], layouts=str(tmp_path / "gds"),
+                               schematics=str(tmp_path / "cells"))

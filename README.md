@@ -225,6 +225,54 @@ devices from the recipe and the CDL; LVS still passes and the figure falls to -1
 tt, so signoff's faults check finds it (`signoff run signoff/d3l.toml`, 2026-12-20). The faulted layout
 also breaks difftap.3 and licon.5c where the diffusion is cut; only its extracted netlist is judged.
 
+d3lreg_1 is the register bit: two C-elements, Q0 of D0 and KI and Q1 of D1 and KI, each th22_1's circuit
+with its widths, and KO = XNOR(Q0, Q1) from xnor2_1's split stacks. A rail passes a rising wave (all-zero
+spacer, data, all-one spacer) while KI is high and a falling wave while KI is low, and holds while its D and
+KI disagree. Its statetable has two nodes ("D0 D1 KI", "IQ0 IQ1"), Q0 and Q1 are the nodes and KO is a
+function of them. The rows carry the XNOR (N Q1 Q0 Q1 Q0 Q1 Q0, KO on li1 at the left edge), one diffusion
+break, and then the two bits mirrored about a shared rail column (yb0 KI Q0 KI D0 D0 | D1 D1 KI Q1 KI yb1),
+with one poly bridge over the pull-ups joining KI's four gates. On met1 are the XNOR's n1, each yb from its
+riser to its output gate, and Q1's run to the XNOR (part of Q1's pin), which leaves 54.6% of the six inner
+tracks free. Each row has four nodes of odd degree, so one break cannot be avoided, and with straight
+columns it falls between the XNOR and the bits, which puts Q0 and Q1 at opposite ends. The cell takes 21
+sites (26.275 um2) against 22 (27.528 um2) for two th22_1 and an xnor2_1 placed apart; the aim was 20.
+
+The reset variants replace each output inverter by a two-input gate, so that RST (active high) forces the
+output while the C-element's feedback, still gated by the output, makes its inner node follow the inputs
+without contention: d3lreg_r0_1 puts NOR(yb, RST) on both rails (RST's pfet next to VPWR, 1.0 um pfets, the
+most the row allows), which forces the all-zero spacer, and on release each rail takes D KI, the
+statetable's next state from 0. d3lreg_rd0_1 forces DATA0 (Q0 = 1, Q1 = 0): rail 1 as in d3lreg_r0_1, and
+rail 0 NAND(yb0, RSTB) with RSTB from an inverter in the cell, so that on release rail 0 takes D0 | KI, the
+next state from 1. They take 23 and 25 sites. The table gives the register's figures at 122 ps and 8.9 fF
+(`make lib`, 2026-12-20); each arc's delay is that of its slowest held state, and each energy the costliest
+condition's rise plus fall.
+
+| figure | d3lreg_1 tt | d3lreg_r0_1 tt | d3lreg_rd0_1 tt | d3lreg_1 ss | d3lreg_r0_1 ss | d3lreg_rd0_1 ss |
+|---|---|---|---|---|---|---|
+| area (um2), sites | 26.275, 21 | 28.778, 23 | 31.280, 25 | | | |
+| D0 to Q0, rise / fall (ps) | 282 / 407 | 426 / 420 | 290 / 451 | 494 / 608 | 705 / 629 | 509 / 686 |
+| KI to Q0, rise / fall (ps) | 282 / 384 | 425 / 396 | 289 / 427 | 488 / 573 | 696 / 591 | 501 / 648 |
+| KI to Q1, rise (ps) | 292 | 445 | 453 | 501 | 717 | 731 |
+| D0 to KO, slowest (ps) | 658 | 672 | 723 | 1000 | 1020 | 1120 |
+| RST to Q0 / Q1, forcing (ps) | | 116 / 122 | 229 / 123 | | 159 / 167 | 318 / 169 |
+| internal energy D0 to Q0 / to KO (fJ) | 46.8 / 94.5 | 48.9 / 97.0 | 48.8 / 97.2 | 37.4 / 75.0 | 39.1 / 76.9 | 38.9 / 77.0 |
+| leakage, mean (pW) | 11.5 | 9.97 | 13.6 | 31.2 | 34.1 | 38.8 |
+| input capacitance D0 / KI / RST (fF) | 2.70 / 6.15 / - | 2.73 / 6.47 / 5.81 | 2.77 / 6.49 / 4.68 | 2.56 / 5.88 / - | 2.60 / 6.21 / 5.72 | 2.63 / 6.22 / 4.58 |
+
+A rail rises through the NOR's two series pfets in d3lreg_r0_1 and rail 1 of d3lreg_rd0_1, which makes
+those rises about 1.5 times d3lreg_1's. KO follows a rail through the XNOR, so its arcs are a rail's delay
+and the XNOR's. Where Q and KO switch on one input edge, each output's arc holds the whole event's
+internal energy (the supplies' energy less half the C V^2 of every load that switched), as signoff's
+arcs check measures it, so a power tool that adds both arcs counts that event twice.
+
+bench/hold_core.sp holds each register rail at each holding vector (16 copies a cell, each held rail's
+level and the other rail's) and bench/vectors_core.sp reads each held rail on the 3-cube walk, as for
+th33_1. The fault tests/faults/d3lreg_no_feedback.patch removes rail 0's feedback devices (XMN03, XMP03)
+from d3lreg_1's recipe and CDL; LVS still matches (36 devices) and static_hold_core falls to 2.9e-6 at tt
+and 2.0e-7 at ss on six of d3lreg_1's Q0 states, which signoff's faults check catches (a run of the check
+on 2026-12-20). The faulted layout breaks difftap.3 where the diffusion is cut, and only its extracted
+netlist is judged.
+
 d3l34_1 is a threshold gate, three of four: a static complex gate and an inverter. Its pull-down holds
 A B (C | D) beside C D (A | B), and its pull-up is the dual, (C | D | A B) in series with (A | B | D C). Each
 input drives two nfets of 0.36 um and two pfets of 0.60 um, so that the four see equal gate area. No single
@@ -362,10 +410,12 @@ held output was at its rail (hold_worst_frac 1, bound 0.90). A .op at each vecto
 transient within 1% of vdd at tt (tests/test_vectors_central.py).
 
 bench/vectors_core.sp, written by bench/vectors_core.py, does the same for step 3: d3l12_1 walks the square,
-and beside it d3l23_1 and th33_1 walk a circuit of the 24 directed edges of the 3-cube on their own inputs,
-so that d3l23_1 is read at each of its four vectors with Y = 0 from each of its three neighbours (3 levels
-for d3l12_1, 13 for d3l23_1, each with the start), and th33_1 at each of its six holding vectors in both held
-states, 18 levels named by the vector each came from. Both generators share bench/vectors.py. In `signoff
+and beside it d3l23_1, th33_1 and the three register cells walk a circuit of the 24 directed edges of the
+3-cube on their own inputs, so that d3l23_1 is read at each of its four vectors with Y = 0 from each of its
+three neighbours (3 levels for d3l12_1, 13 for d3l23_1, each with the start), th33_1 at each of its six
+holding vectors in both held states (18 levels named by the vector each came from), and each register
+bit (D0 D1 KI, RST low) wherever a rail holds because its D and KI disagree (72 levels, named by cell,
+vector, rail and origin). Both generators share bench/vectors.py. In `signoff
 run signoff/d3l.toml` on 2026-12-20 the highest release was 2.8e-7 of vdd at tt and 1.2e-7 at ss
 (release_core, bound 0.10), and th33_1's least held level was 1 at both (hold_core, bound 0.90).
 tests/test_vectors_core.py holds the walks, the outputs' functions and th33_1's held states, their
@@ -470,27 +520,55 @@ that `signoff extract` writes (build/extracted/CELL.spice), with the kit's model
 at the two corners of the specification, tt_025C_1v80 and ss_100C_1v60. Pins come from the cell's Verilog,
 and the Liberty function given in cells/CELL/char.toml must match the truth table that Icarus Verilog
 simulates from it. One ngspice process serves one cell at one corner: it loads the models once, measures
-leakage in every input state, and then runs each input of each side state through a rise and a fall at
-every grid point. Eight copies of the cell share one transient, each with its own input source, load and
-supply, so that a batch of points with like windows costs one transient. A point whose outputs have not
-settled to 0.5% of vdd by the next edge is run again with its window doubled, at most twice.
-Each edge's energy is what the supply delivers from that edge to the next, and the last edge's runs on
-for 3 ns after the others' windows (energy_tail_ps), because inner nodes charged through a conducting
-stack keep drawing current after the output has settled: cut at the output's window, d3l34w22_1's energy
-from C was 26 fJ at the smallest grid point, against 35 to 39 fJ over full cycles in ngspice. An arc's
-rise and fall energy come from one side state, the one whose rise and fall draw the most together.
+leakage in every input state, and then runs each input of each side state through a rise and a fall.
+Eight copies of the cell share one transient, each with its own input source, load and supply, so that a
+batch of points with like steps and lengths costs one transient. An event that switches an output is
+given a window for the point's load, and one that switches none the window at the least load. A point
+whose outputs have not settled to 0.5% of vdd where they must (before and after each measured edge,
+after each switching event, at the end) is run again with every window doubled, at most twice.
 
-A cell with state carries a statetable in its char.toml (th22_1: inputs A B, node IQ, Y = IQ), which char
-holds to the Verilog model's UDP from every held state and input vector. Each arc is measured from the held
-state that its condition allows, and that state is reached by a walk of single input moves from 00 or 11
-before the measured edge, never by an initial condition on an inner node. Leakage is taken in every input
-state and held output after such a walk, with the state held for 2 ms (char/library.toml) before it is
-measured; at 00 and 11 the held figure matches an operating point within 0.5% (tests/test_char_state.py).
+A table entry is the slowest side state's, so only the slowest needs the whole grid. Each side state is
+run first at five probes: the named point (slew 122 ps, load 8.9 fF) and the ends of the grid's row and
+column through it. For each arc the side state slowest at the named point is then swept over all 49
+points, with any other state that is slower than it by more than 3% at another probe. A combinational
+arc's energy adds the state whose rise and fall draw the most, where it draws over 5% more than the
+slowest. A state that is the only one of some arc is swept whole at once. An input's energy where no
+output switches is the mean of its quiet states at the named slew, moved over the slews as the quiet
+state nearest that mean moves. signoff's arcs check judges the pick at its own grid points. The probes
+do not reach the corners of the grid, so a turn in the order of two states there alone goes unseen
+(tests/test_char_cut.py keeps that case as a listed miss).
+
+Each edge's energy is what the supply delivers from that edge to the next, and the last edge's runs on
+for 1 ns after the longest window of its transient (energy_tail_ps), because inner nodes charged through
+a conducting stack keep drawing current after the output has settled: cut at the output's window,
+d3l34w22_1's energy from C was 26 fJ at the smallest grid point, against 35 to 39 fJ over full cycles in
+ngspice. The tail was 3 ns until the register landed; in d3l34w22_1's decks the last 2 ns of it carried
+0.2 fJ at most. A combinational arc's rise and fall energy come from one side state, the one whose rise
+and fall draw the most together.
+
+A cell with state carries a statetable in its char.toml (th22_1: inputs A B, node IQ, Y = IQ; d3lreg_1:
+inputs D0 D1 KI, nodes IQ0 IQ1), which char holds to the Verilog model's UDPs from every held state and
+input vector. Each edge of each input is measured from every held state, one edge a copy. The outputs that
+show the nodes (Y, or Q0 and Q1) are held at the state's levels through 10 ohm switches while the inputs
+sit at the state's vector, and the switches open 250 ps before the edge, so that the cell's own feedback
+devices set its inner nodes; no initial condition names an inner node, and no walk is needed. A cell
+whose nodes are not all outputs is walked to each state by single input moves instead. Leakage is taken in
+every input state and held output after such a walk, with the state held for 2 ms (char/library.toml)
+before it is measured; at 00 and 11 the held figure matches an operating point within 0.5%
+(tests/test_char_state.py).
 
 The grid, thresholds and run limits are in char/library.toml. The index grid is the kit's for hd cells of
 drive 1 (7 slews by 7 loads), slews are taken between 20% and 80% and delays at 50%, and the input is a
-straight ramp. The largest transient step is 10 ps, and at most a quarter of the input ramp, so that the
-10 ps slew is taken with 4 ps steps. Leakage is taken at a gmin of 1e-15 S, because ngspice's default of
+straight ramp. The largest transient step is 10 ps, or a quarter of a percent of a point's window where
+that is longer than 4 ns, and at most a quarter of the input ramp, so that the 10 ps slew is taken with
+4 ps steps. tests/test_char_run.py holds both rules to 1 ps steps within 1 ps (d3l22_1's A at all 49
+points, and xnor2_1's rise at the largest load, where the steps are 35 ps). ngspice solves with KLU, which
+ran the register's decks 1.6 times as fast as its default solver with the same tables to 0.01%.
+
+The three register cells take a grid of their own (char.toml): five of the kit's slews (10, 53, 122,
+282 and 1500 ps) and five of its loads (0.5, 3.4, 8.9, 23 and 61 fF), so their max_capacitance is 61 fF.
+Each has 54 or 104 edges from held states against 6 to 16 for the other cells, and on the kit's grid
+they alone would have taken more CPU time than the rest of the library at both corners. Leakage is taken at a gmin of 1e-15 S, because ngspice's default of
 1e-12 S on each node would add about 10 pW to a leakage of a few pW.
 
 The kit's hd neighbours (and2_1, or2_1, maj3_1 and xnor2_1) are characterised by the same code from their
@@ -505,8 +583,13 @@ peak memory and the time a sweep takes.
 
 ## 6. The routed block
 
-block/d3l_stage.v is the first form of the request's block: a dual-rail stage in which each of the eight
-cells drawn so far does logic or completion work. For two 2-bit operands a and b it gives the bitwise AND (d3l22_1 on the
+block/d3l_stage.v is the first form of the request's block: a registered dual-rail stage in which each of
+the eleven cells drawn so far does register, logic or completion work. Each of the four input rail pairs
+passes a register bit first (reg_a0 and reg_a1 are d3lreg_1, reg_b0 d3lreg_r0_1 and reg_b1 d3lreg_rd0_1,
+rail 0 of each bit on the false rail), all on one KI from the port ki, with RST on the port rst and each
+bit's KO on ko[3:0]. The bench drives ki as the register's KI generator will: 1 after the register has
+taken the all-zero spacer, 0 after the all-one spacer. For two 2-bit operands a and b, read from the
+registers, the stage gives the bitwise AND (d3l22_1 on the
 true rails and d3l34w22_1 on the false rails, as in the dual-rail AND), the bitwise OR (the same gates with
 the rails swapped), a vote that is 1 when three or more of the four input bits are 1 (d3l34_1 on the true
 rails; on the false rails two or more of four, from d3l34w22_1, d3l22_1 and a d3l34w22_1 used as an OR), the
@@ -551,14 +634,17 @@ The table gives the block as routed on 2026-12-20 (`make block`, build/block/wor
 |---|---|
 | die | 60 x 60 um (3600 um2) |
 | core | 48.76 x 48.96 um (2387 um2) |
-| cells | 45 library cells, 30 taps, 267 fill |
-| standard-cell area | 480 um2, 20% of the core |
-| wirelength after detailed routing | 1034 um (met1 259, met2 430, met3 344), 361 vias |
-| detailed-routing violations | 27, 10, 23, 1, 1 and 0 in its six iterations |
-| run time of the flow | 98 s |
+| cells | 49 library cells, 30 taps, 265 fill |
+| standard-cell area | 593 um2, 25% of the core |
+| wirelength after detailed routing | 1247 um (met1 333, met2 671, met3 243), 424 vias |
+| detailed-routing violations | 48, 21, 20, 1, 1 and 0 in its six iterations |
+| run time of the flow | 90 s |
 
 block/d3l_stage_tb.v is a four-phase testbench in Icarus Verilog on the routed netlist with the cells'
-models (`make block-bench`, part of `make test`). It plays 32 tokens: the 16 values of a and b twice, the
+models (`make block-bench`, part of `make test`). It holds rst high with every input rail and ki low,
+raises ki before it lets rst go (D = KI = 0 would otherwise clear reg_b1's DATA0 at once), checks that ko
+shows 1101 (three spacers and reg_b1's data), and then drives ki from the spacer the registers took last,
+waiting for ko as well as for done. It plays 32 tokens: the 16 values of a and b twice, the
 second pass shifted by one so that every value follows both kinds of spacer, with the spacers alternating
 all-zero and all-one. The input pairs change one at a time, 10 ns apart, the last one a different pair
 each time. For each token it waits for done to rise on the spacer and to fall on the data, with a
@@ -571,12 +657,25 @@ XOR against a ^ b and the carry against bit 2 of a + b. On the routed netlist of
 (of an OR and of an XOR bit), a wrong vote, a d3l23_1 fed a wrong input, an XOR product fed a wrong rail,
 completion detectors that always see a spacer, cut branches of the tree, a th33_1 with its third input
 tied to its second, and the vote, an XOR bit and the carry left out of completion, and the bench fails each; the faults of a pair left out are seen only with
-that pair slowed, which shows that each SDF file takes effect.
+that pair slowed, which shows that each SDF file takes effect. It also plants register faults: reg_a0's
+KI tied high, reg_b0's KI tied low, reg_b1 swapped for the all-zero-spacer variant, reg_b1's RST cut and
+reg_a1's rails crossed, each of which fails the bench. reg_b0's RST cut is not caught, because D = KI = 0
+during reset clears that bit anyway; the case stays as a listed miss.
+
+bench/pipeline_tb.v (`make pipeline`, and tests/test_pipeline.py) runs three register stages of 2-bit
+words on the cells' models: d3lreg_rd0_1, whose reset value DATA0 is the first token, then d3lreg_r0_1,
+then d3lreg_1, with word completion from th22_1, ps behavioural and reset to 0, and KI computed by the
+bench. It passes 33 tokens in order with alternating spacers on every rail pair and no stall (1000 polls
+of 0.1 ns), once plainly, once with bit 1's D 3 ns late in every stage, and once with bit 0's KI 2 ns late,
+and 13 planted cases fail it, among them KI inverted in one stage, ps not reset, the one-rail KI of
+design review T6, ps from one bit (T2) and stage 1 reset to a spacer (T3). The parity KI of T1 failed it
+on the models without delays and passes once the models carry their specify delays, which filter its
+0.24 ns pulse; the case stays as a listed miss, and T1 is left to the drawn KI generator's bench.
 
 The die is larger than the cells need because the platform's met4 straps, 27.14 um apart, must fit the
 core. In `signoff run signoff/d3l.toml` on 2026-12-20 the routed check passes DRC (Magic and KLayout), LVS
-(570 devices) and uses every drawn cell as now drawn; it is open only on the three step-3 cells and three
-reset variants not drawn yet, which join the block as they are drawn.
+(732 devices) and uses every drawn cell as now drawn; it is open only on kigen_1, spfilter_1 and kigen_r_1,
+not drawn yet, which join the block as they are drawn.
 
 ## 7. Repository
 

@@ -37,7 +37,7 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 | A to Y | rise | tt_025C_1v80 | 160 | 111 | 167 | 111 |
 | A to Y | rise | ss_100C_1v60 | 249 | 154 | 239 | 154 |
 | A to Y | fall | tt_025C_1v80 | 220 | 78.7 | 307 | 81.3 |
-| A to Y | fall | ss_100C_1v60 | 348 | 128 | 497 | 127 |
+| A to Y | fall | ss_100C_1v60 | 348 | 128 | 497 | 126 |
 | B to Y | rise | tt_025C_1v80 | 161 | 111 | 162 | 111 |
 | B to Y | rise | ss_100C_1v60 | 250 | 154 | 232 | 154 |
 | B to Y | fall | tt_025C_1v80 | 222 | 78.8 | 294 | 81.1 |

@@ -40,8 +40,8 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 | A to Y | fall | ss_100C_1v60 | 330 | 98.2 | 298 | 93.4 |
 | B to Y | rise | tt_025C_1v80 | 149 | 113 | 187 | 114 |
 | B to Y | rise | ss_100C_1v60 | 244 | 156 | 286 | 161 |
-| B to Y | fall | tt_025C_1v80 | 220 | 63.7 | 220 | 61.4 |
-| B to Y | fall | ss_100C_1v60 | 326 | 98 | 327 | 94.6 |
+| B to Y | fall | tt_025C_1v80 | 220 | 63.7 | 220 | 61.5 |
+| B to Y | fall | ss_100C_1v60 | 326 | 98.1 | 327 | 94.6 |
 
 ## 5. Energy
 

@@ -37,12 +37,12 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 |---|---|---|---|---|---|---|
 | A to Y | rise | tt_025C_1v80 | 217 | 117 | 221 | 117 |
 | A to Y | rise | ss_100C_1v60 | 383 | 172 | 348 | 167 |
-| A to Y | fall | tt_025C_1v80 | 403 | 105 | 436 | 95.9 |
+| A to Y | fall | tt_025C_1v80 | 403 | 105 | 436 | 96 |
 | A to Y | fall | ss_100C_1v60 | 666 | 165 | 722 | 149 |
 | B to Y | rise | tt_025C_1v80 | 217 | 117 | 226 | 118 |
 | B to Y | rise | ss_100C_1v60 | 384 | 172 | 348 | 171 |
-| B to Y | fall | tt_025C_1v80 | 406 | 105 | 398 | 100 |
-| B to Y | fall | ss_100C_1v60 | 672 | 165 | 658 | 156 |
+| B to Y | fall | tt_025C_1v80 | 406 | 105 | 398 | 101 |
+| B to Y | fall | ss_100C_1v60 | 671 | 165 | 658 | 156 |
 | C to Y | rise | tt_025C_1v80 | 216 | 117 | 226 | 115 |
 | C to Y | rise | ss_100C_1v60 | 380 | 172 | 350 | 167 |
 | C to Y | fall | tt_025C_1v80 | 398 | 105 | 442 | 96 |
@@ -54,11 +54,11 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | d3l23_1 (fJ) | maj3_1 (fJ) |
 |---|---|---|---|
-| A to Y | tt_025C_1v80 | 26.1 | 28.1 |
-| A to Y | ss_100C_1v60 | 20.9 | 22.7 |
+| A to Y | tt_025C_1v80 | 26 | 28 |
+| A to Y | ss_100C_1v60 | 20.9 | 22.6 |
 | B to Y | tt_025C_1v80 | 26 | 26.2 |
-| B to Y | ss_100C_1v60 | 20.9 | 21.4 |
-| C to Y | tt_025C_1v80 | 25.9 | 27.5 |
+| B to Y | ss_100C_1v60 | 20.9 | 21.3 |
+| C to Y | tt_025C_1v80 | 25.8 | 27.4 |
 | C to Y | ss_100C_1v60 | 20.7 | 22.3 |
 
 ## 6. Leakage

@@ -13,7 +13,7 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 |---|---|---|---|
 | A | input | 3.22 | 3.08 |
 | B | input | 2.77 | 2.64 |
-| C | input | 3.24 | 3.08 |
+| C | input | 3.23 | 3.08 |
 | D | input | 2.93 | 2.77 |
 | Y | output | - | - |
 
@@ -47,7 +47,7 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 | C to Y | fall | ss_100C_1v60 | 624 | 146 |
 | D to Y | rise | tt_025C_1v80 | 306 | 132 |
 | D to Y | rise | ss_100C_1v60 | 612 | 219 |
-| D to Y | fall | tt_025C_1v80 | 410 | 89.2 |
+| D to Y | fall | tt_025C_1v80 | 410 | 89.1 |
 | D to Y | fall | ss_100C_1v60 | 611 | 133 |
 
 ## 5. Energy
@@ -56,14 +56,14 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | d3l34_1 (fJ) |
 |---|---|---|
-| A to Y | tt_025C_1v80 | 38.8 |
-| A to Y | ss_100C_1v60 | 30.5 |
-| B to Y | tt_025C_1v80 | 36.3 |
-| B to Y | ss_100C_1v60 | 28.5 |
-| C to Y | tt_025C_1v80 | 37.1 |
-| C to Y | ss_100C_1v60 | 29.4 |
+| A to Y | tt_025C_1v80 | 38.7 |
+| A to Y | ss_100C_1v60 | 30.4 |
+| B to Y | tt_025C_1v80 | 36.2 |
+| B to Y | ss_100C_1v60 | 28.4 |
+| C to Y | tt_025C_1v80 | 37 |
+| C to Y | ss_100C_1v60 | 29.3 |
 | D to Y | tt_025C_1v80 | 35.4 |
-| D to Y | ss_100C_1v60 | 28.2 |
+| D to Y | ss_100C_1v60 | 28.1 |
 
 ## 6. Leakage
 

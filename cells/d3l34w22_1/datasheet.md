@@ -11,10 +11,10 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 5.5 | 5.27 |
-| B | input | 4.44 | 4.22 |
-| C | input | 2.66 | 2.57 |
-| D | input | 2.56 | 2.47 |
+| A | input | 5.49 | 5.26 |
+| B | input | 4.44 | 4.21 |
+| C | input | 2.66 | 2.56 |
+| D | input | 2.55 | 2.46 |
 | Y | output | - | - |
 
 The supplies are VPWR and VGND, with the wells on VPB and VNB.
@@ -56,14 +56,14 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | d3l34w22_1 (fJ) |
 |---|---|---|
-| A to Y | tt_025C_1v80 | 38.6 |
-| A to Y | ss_100C_1v60 | 31.2 |
-| B to Y | tt_025C_1v80 | 37.7 |
-| B to Y | ss_100C_1v60 | 30.2 |
-| C to Y | tt_025C_1v80 | 38.3 |
-| C to Y | ss_100C_1v60 | 30.4 |
-| D to Y | tt_025C_1v80 | 38.1 |
-| D to Y | ss_100C_1v60 | 30.2 |
+| A to Y | tt_025C_1v80 | 38.5 |
+| A to Y | ss_100C_1v60 | 31.1 |
+| B to Y | tt_025C_1v80 | 37.6 |
+| B to Y | ss_100C_1v60 | 30.1 |
+| C to Y | tt_025C_1v80 | 38.2 |
+| C to Y | ss_100C_1v60 | 30.3 |
+| D to Y | tt_025C_1v80 | 38 |
+| D to Y | ss_100C_1v60 | 30.1 |
 
 ## 6. Leakage
 

@@ -22,7 +22,7 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 2.72 | 2.59 |
+| A | input | 2.73 | 2.6 |
 | B | input | 2.92 | 2.78 |
 | Y | output | - | - |
 
@@ -41,29 +41,29 @@ Both cells are one hd row high.
 
 Delay and output transition (20 to 80%) are read from the tables at an input transition of 122 ps and a load of 8.90 fF.
 
-Each arc holds one output edge, measured from the held state that its condition allows. That state is set by a walk of single input moves before the edge, never by an initial condition.
+Each arc holds one output edge, measured from the slowest held state that its condition allows. That state is set by holding the outputs that show its nodes at their levels and letting them go before the edge, never by an initial condition on an inner node.
 
 | arc | output edge | corner | th22_1 delay (ps) | th22_1 transition (ps) | maj3_1 delay (ps) | maj3_1 transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y when B | rise | tt_025C_1v80 | 241 | 136 | 221 | 117 |
-| A to Y when B | rise | ss_100C_1v60 | 439 | 197 | 348 | 167 |
-| A to Y when !B | fall | tt_025C_1v80 | 378 | 98.3 | 436 | 95.9 |
-| A to Y when !B | fall | ss_100C_1v60 | 567 | 149 | 722 | 149 |
-| B to Y when A | rise | tt_025C_1v80 | 240 | 136 | 226 | 118 |
-| B to Y when A | rise | ss_100C_1v60 | 429 | 197 | 348 | 171 |
-| B to Y when !A | fall | tt_025C_1v80 | 354 | 98.5 | 398 | 100 |
-| B to Y when !A | fall | ss_100C_1v60 | 528 | 149 | 658 | 156 |
+| A rise to Y when B | rise | tt_025C_1v80 | 242 | 136 | 221 | 117 |
+| A rise to Y when B | rise | ss_100C_1v60 | 441 | 197 | 348 | 167 |
+| A fall to Y when !B | fall | tt_025C_1v80 | 382 | 98.4 | 436 | 96 |
+| A fall to Y when !B | fall | ss_100C_1v60 | 574 | 149 | 722 | 149 |
+| B rise to Y when A | rise | tt_025C_1v80 | 240 | 136 | 226 | 118 |
+| B rise to Y when A | rise | ss_100C_1v60 | 429 | 197 | 348 | 171 |
+| B fall to Y when !A | fall | tt_025C_1v80 | 354 | 98.5 | 398 | 101 |
+| B fall to Y when !A | fall | ss_100C_1v60 | 528 | 149 | 658 | 156 |
 
 ## 5. Energy
 
-Internal energy is the energy drawn from the supplies over one rise and one fall of the output, less the load's C V^2, at the same grid point.
+Internal energy is the energy drawn from the supplies over one rise and one fall of the output, less the load's C V^2, at the same grid point, and where several conditions give an output edge, the costliest of them.
 
 | arc | corner | th22_1 (fJ) | maj3_1 (fJ) |
 |---|---|---|---|
-| A to Y | tt_025C_1v80 | 34.5 | 28.1 |
-| A to Y | ss_100C_1v60 | 27.2 | 22.7 |
+| A to Y | tt_025C_1v80 | 34.5 | 28 |
+| A to Y | ss_100C_1v60 | 27.3 | 22.6 |
 | B to Y | tt_025C_1v80 | 33.6 | 26.2 |
-| B to Y | ss_100C_1v60 | 26.7 | 21.4 |
+| B to Y | ss_100C_1v60 | 26.7 | 21.3 |
 
 ## 6. Leakage
 
@@ -71,14 +71,14 @@ Leakage is the power drawn from VPWR and VPB with the inputs static, the mean ov
 
 | corner | th22_1 mean (pW) | th22_1 range (pW) | maj3_1 mean (pW) | maj3_1 range (pW) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 3.65 | 2.72 to 5.32 | 6.12 | 2.74 to 12.4 |
+| tt_025C_1v80 | 3.65 | 2.71 to 5.32 | 6.12 | 2.74 to 12.4 |
 | ss_100C_1v60 | 7.98 | 5.64 to 10.1 | 10.3 | 7.2 to 12.9 |
 
 The leakage of th22_1 in each input state and held output is listed below. Each held state is reached by a walk of input moves and held for 2 ms before it is measured.
 
 | state | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) |
 |---|---|---|
-| !A&!B&!Y | 2.72 | 5.64 |
+| !A&!B&!Y | 2.71 | 5.64 |
 | !A&B&!Y | 2.84 | 6.94 |
 | !A&B&Y | 5.32 | 9.83 |
 | A&!B&!Y | 2.85 | 5.92 |

@@ -25,8 +25,8 @@ Input capacitance is the charge drawn over the swing, the larger of rise and fal
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
 | A | input | 3.43 | 3.34 |
-| B | input | 3.4 | 3.32 |
-| C | input | 3.06 | 2.97 |
+| B | input | 3.37 | 3.29 |
+| C | input | 3.08 | 2.99 |
 | Y | output | - | - |
 
 The supplies are VPWR and VGND, with the wells on VPB and VNB.
@@ -43,35 +43,35 @@ The cell is one hd row high.
 
 Delay and output transition (20 to 80%) are read from the tables at an input transition of 122 ps and a load of 8.90 fF.
 
-Each arc holds one output edge, measured from the held state that its condition allows. That state is set by a walk of single input moves before the edge, never by an initial condition.
+Each arc holds one output edge, measured from the slowest held state that its condition allows. That state is set by holding the outputs that show its nodes at their levels and letting them go before the edge, never by an initial condition on an inner node.
 
 | arc | output edge | corner | th33_1 delay (ps) | th33_1 transition (ps) |
 |---|---|---|---|---|
-| A to Y when B&C | rise | tt_025C_1v80 | 282 | 137 |
-| A to Y when B&C | rise | ss_100C_1v60 | 451 | 196 |
-| A to Y when !B&!C | fall | tt_025C_1v80 | 453 | 109 |
-| A to Y when !B&!C | fall | ss_100C_1v60 | 701 | 166 |
-| B to Y when A&C | rise | tt_025C_1v80 | 280 | 138 |
-| B to Y when A&C | rise | ss_100C_1v60 | 451 | 197 |
-| B to Y when !A&!C | fall | tt_025C_1v80 | 489 | 110 |
-| B to Y when !A&!C | fall | ss_100C_1v60 | 740 | 167 |
-| C to Y when A&B | rise | tt_025C_1v80 | 284 | 137 |
-| C to Y when A&B | rise | ss_100C_1v60 | 466 | 196 |
-| C to Y when !A&!B | fall | tt_025C_1v80 | 498 | 109 |
-| C to Y when !A&!B | fall | ss_100C_1v60 | 771 | 166 |
+| A rise to Y when B&C | rise | tt_025C_1v80 | 282 | 137 |
+| A rise to Y when B&C | rise | ss_100C_1v60 | 451 | 196 |
+| A fall to Y when !B&!C | fall | tt_025C_1v80 | 453 | 109 |
+| A fall to Y when !B&!C | fall | ss_100C_1v60 | 701 | 166 |
+| B rise to Y when A&C | rise | tt_025C_1v80 | 279 | 137 |
+| B rise to Y when A&C | rise | ss_100C_1v60 | 451 | 197 |
+| B fall to Y when !A&!C | fall | tt_025C_1v80 | 485 | 110 |
+| B fall to Y when !A&!C | fall | ss_100C_1v60 | 737 | 167 |
+| C rise to Y when A&B | rise | tt_025C_1v80 | 287 | 137 |
+| C rise to Y when A&B | rise | ss_100C_1v60 | 472 | 196 |
+| C fall to Y when !A&!B | fall | tt_025C_1v80 | 509 | 109 |
+| C fall to Y when !A&!B | fall | ss_100C_1v60 | 788 | 166 |
 
 ## 5. Energy
 
-Internal energy is the energy drawn from the supplies over one rise and one fall of the output, less the load's C V^2, at the same grid point.
+Internal energy is the energy drawn from the supplies over one rise and one fall of the output, less the load's C V^2, at the same grid point, and where several conditions give an output edge, the costliest of them.
 
 | arc | corner | th33_1 (fJ) |
 |---|---|---|
 | A to Y | tt_025C_1v80 | 34.8 |
 | A to Y | ss_100C_1v60 | 28.1 |
-| B to Y | tt_025C_1v80 | 35.5 |
-| B to Y | ss_100C_1v60 | 28 |
-| C to Y | tt_025C_1v80 | 36.6 |
-| C to Y | ss_100C_1v60 | 29.4 |
+| B to Y | tt_025C_1v80 | 35.2 |
+| B to Y | ss_100C_1v60 | 27.8 |
+| C to Y | tt_025C_1v80 | 36.9 |
+| C to Y | ss_100C_1v60 | 29.6 |
 
 ## 6. Leakage
 

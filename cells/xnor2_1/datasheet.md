@@ -35,12 +35,12 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 | arc | output edge | corner | xnor2_1 delay (ps) | xnor2_1 transition (ps) | hd xnor2_1 delay (ps) | hd xnor2_1 transition (ps) |
 |---|---|---|---|---|---|---|
 | A to Y when !B | rise | tt_025C_1v80 | 248 | 235 | 267 | 251 |
-| A to Y when !B | rise | ss_100C_1v60 | 358 | 351 | 372 | 358 |
-| A to Y when !B | fall | tt_025C_1v80 | 122 | 87.7 | 119 | 87.9 |
+| A to Y when !B | rise | ss_100C_1v60 | 358 | 351 | 373 | 358 |
+| A to Y when !B | fall | tt_025C_1v80 | 122 | 87.8 | 119 | 87.8 |
 | A to Y when !B | fall | ss_100C_1v60 | 186 | 143 | 180 | 142 |
 | A to Y when B | rise | tt_025C_1v80 | 166 | 135 | 175 | 114 |
 | A to Y when B | rise | ss_100C_1v60 | 241 | 188 | 256 | 158 |
-| A to Y when B | fall | tt_025C_1v80 | 202 | 88.5 | 189 | 81.8 |
+| A to Y when B | fall | tt_025C_1v80 | 202 | 88.7 | 189 | 81.8 |
 | A to Y when B | fall | ss_100C_1v60 | 285 | 145 | 267 | 134 |
 | B to Y when !A | rise | tt_025C_1v80 | 248 | 235 | 255 | 251 |
 | B to Y when !A | rise | ss_100C_1v60 | 358 | 351 | 354 | 358 |
@@ -48,7 +48,7 @@ Delay and output transition (20 to 80%) are read from the tables at an input tra
 | B to Y when !A | fall | ss_100C_1v60 | 186 | 143 | 169 | 133 |
 | B to Y when A | rise | tt_025C_1v80 | 166 | 135 | 177 | 114 |
 | B to Y when A | rise | ss_100C_1v60 | 241 | 188 | 256 | 158 |
-| B to Y when A | fall | tt_025C_1v80 | 202 | 88.5 | 182 | 88.3 |
+| B to Y when A | fall | tt_025C_1v80 | 202 | 88.7 | 182 | 88.3 |
 | B to Y when A | fall | ss_100C_1v60 | 285 | 145 | 257 | 145 |
 
 ## 5. Energy
@@ -57,13 +57,13 @@ Internal energy is the energy drawn from the supplies over one rise and one fall
 
 | arc | corner | xnor2_1 (fJ) | hd xnor2_1 (fJ) |
 |---|---|---|---|
-| A to Y when !B | tt_025C_1v80 | 17 | 15.1 |
-| A to Y when !B | ss_100C_1v60 | 14.1 | 12.5 |
+| A to Y when !B | tt_025C_1v80 | 17.1 | 15.1 |
+| A to Y when !B | ss_100C_1v60 | 14.2 | 12.5 |
 | A to Y when B | tt_025C_1v80 | 28.7 | 26.3 |
 | A to Y when B | ss_100C_1v60 | 23.4 | 21.5 |
 | B to Y when !A | tt_025C_1v80 | 17 | 12.8 |
 | B to Y when !A | ss_100C_1v60 | 14.1 | 10.7 |
-| B to Y when A | tt_025C_1v80 | 28.8 | 25 |
+| B to Y when A | tt_025C_1v80 | 28.7 | 24.9 |
 | B to Y when A | ss_100C_1v60 | 23.4 | 20.5 |
 
 ## 6. Leakage
