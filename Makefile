@@ -207,18 +207,21 @@ unit: build/views.stamp
 	@test -f tests/run.tcl || { echo "unit: no tests/run.tcl" >&2; exit 1; }
 	$(MAGIC) tests/run.tcl </dev/null
 
+# A worker a test file, so that each file's module fixtures (whole bench runs)
+# are computed once
 pytest: extract
-	$(PYTHON) -m pytest -q -n $(JOBS) tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 signoff: views extract char block
 	signoff run signoff/primitives.toml
 	signoff run signoff/hdref.toml
 	signoff run signoff/d3l.toml
 
+# The order studies (make study) are printed, not gated, and take about 8
+# minutes on one core, so they stay out of test as the AND study does
 test: views extract char block block-bench
 	$(MAKE) unit
 	$(MAKE) pytest
-	$(MAKE) study
 	$(MAKE) met1free
 	$(MAKE) signoff
 

@@ -13,7 +13,7 @@ Two commands build and check the library from a clone.
 | command | what it does |
 |---|---|
 | `make` | draws every cell and test layout (mag, GDS, LEF, Magic's SPICE), writes the netlists that sign-off simulates, and characterises the library and the kit's hd neighbours at both corners |
-| `make test` | runs `make`, routes the block (`make block`), the Tcl unit tests, the pytest suites, the printed studies (`make study`), the free met1 share of each cell (`make met1free`) and the sign-off runs in order: primitives, hdref, d3l |
+| `make test` | runs `make`, routes the block (`make block`), the Tcl unit tests, the pytest suites (a worker a test file on every core), the free met1 share of each cell (`make met1free`) and the sign-off runs in order: primitives, hdref, d3l; the printed studies (`make study`, `make and-study`) are run by hand |
 
 Two more commands follow a change of layout or circuit: `make lef` copies the rebuilt LEF into lef/, and
 `make lib` copies the rebuilt Liberty into lib/ and regenerates the specify blocks of the Verilog models and
@@ -578,8 +578,8 @@ against a limit of 10%. At ss the falls come out 15 to 21% faster than the kit's
 tables, for a median of 10.7%. That corner is left out of the hdref sign-off and listed in
 signoff/pending. Its Liberty is still built and feeds the datasheets.
 
-`make bench-char` characterises d3l22_1 and the four hd cells at both corners and prints the wall time, the
-peak memory and the time a sweep takes.
+`make bench-char` characterises every cell and the four hd cells at both corners and prints the time and
+memory of each job (section 8).
 
 ## 6. The routed block
 
@@ -699,17 +699,33 @@ The layout of the repository follows the plan.
 ## 8. CI
 
 `.ci/run` takes PDK_ROOT from the environment and stops with a message that names it when it is unset or
-holds no sky130A. It checks for the tools, installs NumPy and pytest where Python lacks them, runs `make test`, prints
-signoff/pending and fails on a failed sign-off. It also needs ORFS, named by FLOW_HOME, and OpenROAD and
-Yosys for the routed block. A run on a fresh clone with an empty HOME, pinned to two cores with taskset,
-took 2515 s for `make test` on 2026-12-20 with th33_1 and the new xnor2_1, and 2942 s once bench/and.sp
-and its fault joined the sign-off, against CI's limit of 60 minutes. Characterisation is most of it (about
-2650 s of jobs, d3l34w22_1 at ss the slowest at 322 s), then the pytest suite (642 s), the sign-off runs
-and the routed block.
+holds no sky130A. It checks for the tools, installs NumPy, pytest and pytest-xdist where Python lacks them,
+runs `make test`, prints signoff/pending and fails on a failed sign-off. It also needs ORFS, named by
+FLOW_HOME, and OpenROAD and Yosys for the routed block. CI's limit is 60 minutes on two cores. A run on a
+fresh clone with an empty HOME, pinned to two cores with taskset, took 2833 s for `make test` before the
+register (commit ef9deab), and 3168 s with the three register cells (commit 7c87c26, 2026-12-20):
+characterisation 3014 s of jobs on two workers, of which the register cells took about 2000 s
+(d3lreg_rd0_1 at ss the slowest, 377 s), then the sign-off runs, the pytest suite (613 s on two workers)
+and the order studies (about 5 minutes). The studies then left `make test`, and pytest now gives each test
+file to one worker, so that a file's module fixtures, whole bench runs of up to 4 minutes, are computed
+once.
 
-`make bench-char` on 2026-12-19 characterised d3l22_1 and the four hd cells at both corners in 111 s of
-wall time with eight workers, and in 169 s with two, which stands for a 2-core machine. The jobs took
-308 s in all, and the largest ngspice process peaked at 141 MB. The slowest job is maj3_1 at ss, which
-takes 88 s on the kit's ss grid of slews up to 5 ns and loads up to 0.33 pF. A sweep of 49 points (both edges of one
-arc in one side state) costs 1.7 s of simulation for d3l22_1 at tt and 3.0 s at ss, beside about 5 s a
-process to load the models.
+`make bench-char` characterises every cell and the four hd cells at both corners and prints, for each
+cell and corner, the points, the side-state sweeps, the wall and CPU time, the time of simulation and the
+peak memory. The table gives its CPU seconds before the cut sweep (the characteriser of commit a669dc5)
+and after it (commit 7c87c26), 2026-12-20, with two workers pinned to two cores, except the first figure,
+run with four workers on a busy machine. Before, d3lreg_1 was run on its own 5 by 5 grid too; the reset variants could not be characterised, since the old statetable check
+took their reset vector for a race.
+
+| cells | before (CPU s) | after (CPU s) |
+|---|---|---|
+| the eight cells of steps 2 and 3 before the register, both corners | 1771 | 832 |
+| the four hd cells, both corners | 726 | 339 |
+| d3lreg_1, both corners | 2100 | 339 |
+| d3lreg_r0_1 and d3lreg_rd0_1, both corners | - | 1326 |
+| all | - | 2837 |
+
+The cut's tables were compared with the whole sweep's on every entry of the eight earlier cells and of
+d3lreg_1 at both corners. The largest differences were 4.7% (1.5 ps) on a transition of d3lreg_1 and
+3.1% (21 ps) on th33_1's fall from C at ss, where the old method walked to the held state and the new one
+forces it, all inside the arcs check's 5% or 2 ps.
