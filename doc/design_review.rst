@@ -351,8 +351,8 @@ covered; "not yet" names the part that brings the test.
        clone pinned to two cores; with th33_1 and the new xnor2_1 2515 s, and with bench/and.sp and its
        fault 2942 s, with about 2650 s of characterisation jobs (.ci/run, 2026-12-20). With the cut sweep
        and the three register cells 3168 s, with 3014 s of characterisation jobs, of which the register
-       cells took about 2000 s (.ci/run, 2026-12-20, commit 7c87c26): under the 60-minute limit, over the
-       aim of 45 minutes. ``make bench-char`` gives the library's 2837 CPU s, and the cut's tables lie
+       cells took about 2000 s (.ci/run, 2026-12-20, commit 7c87c26), and 2904 s once the printed order
+       studies left ``make test`` (commit e1a2702): under the 60-minute limit, over the aim of 45 minutes. ``make bench-char`` gives the library's 2837 CPU s, and the cut's tables lie
        within the arcs check's tolerance of the whole sweep's (README section 8).
    * - T6
      - KI = KO ? (KN xor rail) : (!KN xor ps) with one rail of a 2-bit word stalls: the word leaves a

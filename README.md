@@ -550,7 +550,7 @@ A cell with state carries a statetable in its char.toml (th22_1: inputs A B, nod
 inputs D0 D1 KI, nodes IQ0 IQ1), which char holds to the Verilog model's UDPs from every held state and
 input vector. Each edge of each input is measured from every held state, one edge a copy. The outputs that
 show the nodes (Y, or Q0 and Q1) are held at the state's levels through 10 ohm switches while the inputs
-sit at the state's vector, and the switches open 250 ps before the edge, so that the cell's own feedback
+sit at the state's vector, and the switches open 200 ps before the edge, so that the cell's own feedback
 devices set its inner nodes; no initial condition names an inner node, and no walk is needed. A cell
 whose nodes are not all outputs is walked to each state by single input moves instead. Leakage is taken in
 every input state and held output after such a walk, with the state held for 2 ms (char/library.toml)
@@ -708,7 +708,8 @@ characterisation 3014 s of jobs on two workers, of which the register cells took
 (d3lreg_rd0_1 at ss the slowest, 377 s), then the sign-off runs, the pytest suite (613 s on two workers)
 and the order studies (about 5 minutes). The studies then left `make test`, and pytest now gives each test
 file to one worker, so that a file's module fixtures, whole bench runs of up to 4 minutes, are computed
-once.
+once: the next run (commit e1a2702) took 2904 s for `make test` and 48 minutes for the whole `.ci/run`,
+with pytest at 605 s on two workers.
 
 `make bench-char` characterises every cell and the four hd cells at both corners and prints, for each
 cell and corner, the points, the side-state sweeps, the wall and CPU time, the time of simulation and the
