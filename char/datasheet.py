@@ -141,9 +141,14 @@ def write(cell, root, setup):
 
     # energy
     lines += ["## 5. Energy", "",
-              "Internal energy is the energy drawn from the supplies over one rise and one fall of the output, "
-              "less the load's C V^2, at the same grid point"
-              + (", and where several conditions give an output edge, the costliest of them." if statetable else "."),
+              ("Internal energy is the energy drawn from the supplies over one rise and one fall of the output, "
+               "at the same grid point, less half the C V^2 of every output load that switched on each edge. "
+               "Where several conditions give an output edge, the costliest condition is shown; each "
+               "condition's entry is its slowest held state, so another held state of the same condition "
+               "can draw more."
+               if statetable else
+               "Internal energy is the energy drawn from the supplies over one rise and one fall of the output, "
+               "less the load's C V^2, at the same grid point."),
               "",
               "| arc | corner | " + " | ".join(f"{name} (fJ)" for name in columns) + " |",
               "|" + "---|" * (2 + len(columns))]

@@ -57,7 +57,8 @@ def power(cell, output, pin, when, slew, load):
 
 def edge_power(cell, output, pin, slew, load):
     """Rise plus fall internal energy where each output edge has its own arc, as in a cell with state;
-    where several conditions give an edge, the costliest of them."""
+    where several conditions give an edge, the costliest of them (each condition's entry is that of
+    its slowest held state)."""
     groups = [group for group in cell.one("pin", output).find("internal_power") if group.get("related_pin") == pin]
     rises = [at(group, "rise_power", slew, load) for group in groups if group.find("rise_power")]
     falls = [at(group, "fall_power", slew, load) for group in groups if group.find("fall_power")]

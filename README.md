@@ -244,8 +244,8 @@ most the row allows), which forces the all-zero spacer, and on release each rail
 statetable's next state from 0. d3lreg_rd0_1 forces DATA0 (Q0 = 1, Q1 = 0): rail 1 as in d3lreg_r0_1, and
 rail 0 NAND(yb0, RSTB) with RSTB from an inverter in the cell, so that on release rail 0 takes D0 | KI, the
 next state from 1. They take 23 and 25 sites. The table gives the register's figures at 122 ps and 8.9 fF
-(`make lib`, 2026-12-20); each arc's delay is that of its slowest held state, and each energy the costliest
-condition's rise plus fall.
+(`make lib`, 2026-12-20); each arc's delay is that of its slowest held state, and each energy that of
+the slowest held state of the costliest condition, rise plus fall.
 
 | figure | d3lreg_1 tt | d3lreg_r0_1 tt | d3lreg_rd0_1 tt | d3lreg_1 ss | d3lreg_r0_1 ss | d3lreg_rd0_1 ss |
 |---|---|---|---|---|---|---|

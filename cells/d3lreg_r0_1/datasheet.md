@@ -106,7 +106,7 @@ Each arc holds one output edge, measured from the slowest held state that its co
 
 ## 5. Energy
 
-Internal energy is the energy drawn from the supplies over one rise and one fall of the output, less the load's C V^2, at the same grid point, and where several conditions give an output edge, the costliest of them.
+Internal energy is the energy drawn from the supplies over one rise and one fall of the output, at the same grid point, less half the C V^2 of every output load that switched on each edge. Where several conditions give an output edge, the costliest condition is shown; each condition's entry is its slowest held state, so another held state of the same condition can draw more.
 
 | arc | corner | d3lreg_r0_1 (fJ) |
 |---|---|---|
